@@ -1,0 +1,54 @@
+# Kasor photodiode receiver channel
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+BUILD := build
+CONFIG := signoff/kasor.toml
+CELLS := rgc_pair gain_stage offset_dac limiter output_buffer bias
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+SEARCH := $(BUILD)/rtl/kasor_search.vvp
+PYTHON ?= python3
+
+# xschem needs a folder .xschem under HOME, and CI runs with an empty one
+XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
+
+.PHONY: all build netlists rtl detect unit signoff test clean
+
+all: detect
+
+build: netlists rtl
+
+netlists: $(NETLISTS)
+
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
+
+rtl: $(SEARCH)
+
+$(SEARCH): rtl/kasor_search.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# The main job: the whole channel at typical, with the search acting
+detect: build
+	signoff sim $(CONFIG) detect --corner tt
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: clean
+	$(MAKE) build
+	$(MAKE) unit
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,33 @@
+* Kasor transimpedance and bandwidth at the gain-stage output, photodiode model, limiter as load
+
+.include $ROOT/spice/kasor.spice
+
+.param vdd=1.8
+.param supply_tone=0 ground_tone=0 input_tone=1
+.csparam supply={vdd}
+
+.include $ROOT/benches/static.spi
+
+.control
+save v(xdut.gain_p) v(xdut.gain_n) v(sign)
+
+* find the null as the search does, then drop half
+.include $ROOT/benches/search.ctl
+let code_apply = search_code
+.include $ROOT/benches/apply_code.ctl
+alter vhalf_src = 0
+echo "code = $&search_code"
+
+ac dec 50 1meg 10g
+let zt = mag(v(xdut.gain_p) - v(xdut.gain_n))
+let zt_dbohm = db(zt[0])
+let edge = zt[0] / sqrt(2)
+meas ac bw when zt=$&edge fall=1
+let bw_mhz = bw / 1e6
+let peak_db = db(vecmax(zt) / zt[0])
+echo "zt_dbohm = $&zt_dbohm"
+echo "bw_mhz = $&bw_mhz"
+echo "peaking_db = $&peak_db"
+.endc
+
+.end

@@ -1,0 +1,62 @@
+* Kasor detect bench: power-up, search, 600 ns of dark, ten 10 uA pulses, aggressor running
+
+.include $ROOT/spice/kasor.spice
+
+.param vdd=1.8
+.param supply_start=0
+.param ramp=200n
+.param reset_release=1u
+.param pulse_first=2.1u
+.param pulse_period=40n
+.param pulse_count=10
+.param aggressor_switch=1.61u
+.csparam pulse_first={pulse_first}
+.csparam pulse_period={pulse_period}
+.csparam pulse_count={pulse_count}
+.csparam reset_release={reset_release}
+.csparam supply={vdd}
+
+.include $ROOT/benches/channel.spi
+
+.control
+save v(detect) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
+save i(vrgc_src) i(vgain_src) i(vlim_src) i(vaux_src)
+tran 50p 2.55u 0 50p
+
+* idle currents in the dark after calibration, before the first pulse
+meas tran i_rgc avg i(vrgc_src) from=1.65u to=2.05u
+meas tran i_gain avg i(vgain_src) from=1.65u to=2.05u
+meas tran i_lim avg i(vlim_src) from=1.65u to=2.05u
+meas tran i_aux avg i(vaux_src) from=1.65u to=2.05u
+let idd_rgc_ma = -1000 * i_rgc
+let idd_gain_ma = -1000 * i_gain
+let idd_limiter_ma = -1000 * i_lim
+let idd_aux_ma = -1000 * i_aux
+let idd_ma = idd_rgc_ma + idd_gain_ma + idd_limiter_ma + idd_aux_ma
+echo "idd_rgc_ma = $&idd_rgc_ma"
+echo "idd_gain_ma = $&idd_gain_ma"
+echo "idd_limiter_ma = $&idd_limiter_ma"
+echo "idd_aux_ma = $&idd_aux_ma"
+echo "idd_ma = $&idd_ma"
+
+* searched code, with the threshold step, held after cal_done
+meas tran bit5 find v(code5) at=2.05u
+meas tran bit4 find v(code4) at=2.05u
+meas tran bit3 find v(code3) at=2.05u
+meas tran bit2 find v(code2) at=2.05u
+meas tran bit1 find v(code1) at=2.05u
+meas tran bit0 find v(code0) at=2.05u
+let level = supply / 2
+let code = 32 * (bit5 gt level) + 16 * (bit4 gt level) + 8 * (bit3 gt level) + 4 * (bit2 gt level) + 2 * (bit1 gt level) + (bit0 gt level)
+echo "code = $&code"
+
+* edges are counted by the post script
+echo "pulse_first $&pulse_first" > pulses.txt
+echo "pulse_period $&pulse_period" >> pulses.txt
+echo "pulse_count $&pulse_count" >> pulses.txt
+echo "reset_release $&reset_release" >> pulses.txt
+echo "supply $&supply" >> pulses.txt
+wrdata detect.txt v(detect) v(cal_done)
+.endc
+
+.end

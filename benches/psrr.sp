@@ -1,0 +1,58 @@
+* Kasor supply rejection: a supply tone referred to the input, at the searched code
+
+.include $ROOT/spice/kasor.spice
+
+.param vdd=1.8
+.param supply_tone=0 ground_tone=0 input_tone=0
+.csparam supply={vdd}
+
+.include $ROOT/benches/static.spi
+
+.control
+save v(xdut.lim_p) v(xdut.lim_n) v(sign)
+
+* find the null as the search does, then drop half
+.include $ROOT/benches/search.ctl
+let code_apply = search_code
+.include $ROOT/benches/apply_code.ctl
+alter vhalf_src = 0
+echo "code = $&search_code"
+
+* input current to the limiter output
+alter @idark[acmag] = 1
+ac dec 20 1meg 100meg
+let gain = mag(v(xdut.lim_p) - v(xdut.lim_n))
+alter @idark[acmag] = 0
+
+* 10 mV on the four vdd pins together
+alter @vrgc_src[acmag] = 0.01
+alter @vgain_src[acmag] = 0.01
+alter @vlim_src[acmag] = 0.01
+alter @vaux_src[acmag] = 0.01
+ac dec 20 1meg 100meg
+let from_supply = mag(v(xdut.lim_p) - v(xdut.lim_n))
+alter @vrgc_src[acmag] = 0
+alter @vgain_src[acmag] = 0
+alter @vlim_src[acmag] = 0
+alter @vaux_src[acmag] = 0
+
+* 10 mV on the on-chip ground against the bench ground
+alter @vgnd_src[acmag] = 0.01
+ac dec 20 1meg 100meg
+let from_ground = mag(v(xdut.lim_p) - v(xdut.lim_n))
+
+* input-referred, peak to peak, worst over 1 to 100 MHz
+let supply_pp = 2e6 * vecmax(ac2.from_supply / ac1.gain)
+let ground_pp = 2e6 * vecmax(ac3.from_ground / ac1.gain)
+let first = supply_pp
+let second = ground_pp
+.include $ROOT/benches/worse.ctl
+let iin_pp_ua = worse
+let zt_limiter_dbohm = db(ac1.gain[0])
+echo "supply_pp_ua = $&supply_pp"
+echo "ground_pp_ua = $&ground_pp"
+echo "iin_pp_ua = $&iin_pp_ua"
+echo "zt_limiter_dbohm = $&zt_limiter_dbohm"
+.endc
+
+.end

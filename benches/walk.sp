@@ -1,0 +1,39 @@
+* Kasor walk: detect delay of a 10 uA and a 100 uA pulse at the operating code
+
+.include $ROOT/spice/kasor.spice
+
+.param vdd=1.8
+.param supply_tone=0 ground_tone=0 input_tone=0
+.csparam supply={vdd}
+
+.include $ROOT/benches/static.spi
+
+* 4 ns pulses with 0.5 ns edges: 10 uA at 20 ns, 100 uA at 70 ns
+iweak pd_junction 0 pulse(0 10u 20n 0.5n 0.5n 3.5n 1 1)
+istrong pd_junction 0 pulse(0 100u 70n 0.5n 0.5n 3.5n 1 1)
+
+.control
+save v(detect) v(sign)
+
+* null as the search finds it, then the 10 LSB step and cal_done
+.include $ROOT/benches/search.ctl
+let code_apply = search_code + 10
+let code_apply = code_apply - (code_apply - 63) * (code_apply gt 63)
+.include $ROOT/benches/apply_code.ctl
+alter vhalf_src = 0
+alter vcal_done_src = $&supply
+echo "code = $&code_apply"
+
+tran 10p 110n
+let level = supply / 2
+meas tran weak when v(detect)=$&level rise=1 td=20n
+meas tran strong when v(detect)=$&level rise=1 td=70n
+let delay_weak_ns = (weak - 20n) * 1e9
+let delay_strong_ns = (strong - 70n) * 1e9
+let walk_ns = abs(delay_weak_ns - delay_strong_ns)
+echo "delay_weak_ns = $&delay_weak_ns"
+echo "delay_strong_ns = $&delay_strong_ns"
+echo "walk_ns = $&walk_ns"
+.endc
+
+.end

@@ -1,0 +1,127 @@
+// Power-up offset search of the Kasor channel.
+//
+// After reset is released the channel sits dark while we run a successive-approximation
+// search on the offset DAC code, MSB first, reading the limiter's sign through a two-flop
+// synchroniser. Each trial is made with the half-LSB cell on, so the search ends within half
+// an LSB of the null; the last three bits take a majority of three samples because input
+// noise decides them otherwise. Then the half cell goes off, the code steps up by 10 LSB
+// (saturating at 63) to set the detect threshold, and cal_done is asserted until the next reset.
+
+`timescale 1ns / 1ps
+
+module kasor_search (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       sign,
+    output logic [5:0] code,
+    output logic       half,
+    output logic       cal_done
+);
+
+    localparam int SETTLE_CYCLES = 8;
+    localparam int COARSE_CYCLES = 4;
+    localparam int FINE_CYCLES = 6;
+    localparam int FINISH_CYCLES = 4;
+    localparam int LAST_COARSE_BIT = 3;
+    localparam logic [5:0] RESET_CODE = 6'd32;
+    localparam logic [5:0] THRESHOLD_STEP = 6'd10;
+
+    typedef enum logic [1:0] {SETTLE, SEARCH, STEP, FINISH} state_t;
+
+    state_t state;
+    logic [2:0] count;
+    logic [2:0] bit_index;
+    logic [1:0] reset_sync;
+    logic [1:0] sign_sync;
+    logic [1:0] samples;
+    logic search_rst_n;
+    logic sign_high;
+    logic coarse;
+    logic window_end;
+    logic majority;
+    logic keep;
+    logic [6:0] stepped;
+
+    // Reset: asserted at once, released on a clock edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign search_rst_n = reset_sync[1];
+
+    // Sign synchroniser
+    always_ff @(posedge clk or negedge search_rst_n) begin
+        if (!search_rst_n) sign_sync <= 2'b00;
+        else sign_sync <= {sign_sync[0], sign};
+    end
+
+    // Only a clean 1 counts as high. An unknown from a sign near balance reads as 0.
+    always_comb begin
+        if (sign_sync[1]) sign_high = 1'b1;
+        else sign_high = 1'b0;
+    end
+
+    // The decision edge of a bit samples the sign seen 20 ns after the trial was applied
+    assign coarse = bit_index >= LAST_COARSE_BIT;
+    assign window_end = coarse ? (count == COARSE_CYCLES - 1) : (count == FINE_CYCLES - 1);
+    assign majority = (samples[0] & samples[1]) | (samples[0] & sign_high) | (samples[1] & sign_high);
+    assign keep = coarse ? sign_high : majority;
+    assign stepped = {1'b0, code} + {1'b0, THRESHOLD_STEP};
+
+    always_ff @(posedge clk or negedge search_rst_n) begin
+        if (!search_rst_n) begin
+            state <= SETTLE;
+            count <= '0;
+            bit_index <= 3'd5;
+            samples <= '0;
+            code <= RESET_CODE;
+            half <= 1'b1;
+            cal_done <= 1'b0;
+        end else begin
+            case (state)
+                SETTLE: begin
+                    if (count == SETTLE_CYCLES - 1) begin
+                        count <= '0;
+                        state <= SEARCH;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                SEARCH: begin
+                    // The first two fine samples are kept, the third is the decision edge itself
+                    if (count == FINE_CYCLES - 3) samples[0] <= sign_high;
+                    if (count == FINE_CYCLES - 2) samples[1] <= sign_high;
+
+                    if (window_end) begin
+                        count <= '0;
+                        samples <= '0;
+                        code[bit_index] <= keep;
+                        if (bit_index == 3'd0) begin
+                            state <= STEP;
+                        end else begin
+                            code[bit_index - 1'b1] <= 1'b1;
+                            bit_index <= bit_index - 1'b1;
+                        end
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                STEP: begin
+                    half <= 1'b0;
+                    code <= stepped[6] ? 6'd63 : stepped[5:0];
+                    state <= FINISH;
+                end
+
+                FINISH: begin
+                    if (count == FINISH_CYCLES - 1) cal_done <= 1'b1;
+                    else count <= count + 1'b1;
+                end
+
+                default: state <= SETTLE;
+            endcase
+        end
+    end
+
+endmodule

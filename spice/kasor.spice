@@ -1,0 +1,55 @@
+* Kasor receiver channel
+
+* Wire loads between blocks are estimates: 10 fF plus 0.2 fF per um of planned route.
+* The leaf cells come from the xschem schematics under cells/.
+
+.subckt kasor in detect sign cal_done code5 code4 code3 code2 code1 code0 half
++ vdd_rgc vdd_gain vdd_lim vdd_aux vss vss_pd
+
+* input stage
+xrgc in out_main out_dummy ib_rgc vdd_rgc vss vss_pd rgc_pair
+
+* transimpedance and offset correction
+xgain out_main out_dummy gain_p gain_n ib_gain vdd_gain vss gain_stage
+xdac code5 code4 code3 code2 code1 code0 half out_main out_dummy ib_dac vdd_aux vss offset_dac
+
+* limiter and output
+xlim gain_p gain_n lim_p lim_n ib_lim vdd_lim vss limiter
+xbuf lim_p lim_n ib_buf cal_done sign detect vdd_aux vss output_buffer
+
+* bias
+xbias ib_rgc ib_gain ib_dac ib_lim ib_buf vdd_aux vss bias
+
+* wire loads: RGC to gain stage and DAC, 50 um
+cw_out_main out_main vss 20f
+cw_out_dummy out_dummy vss 20f
+
+* gain stage to limiter, 30 um
+cw_gain_p gain_p vss 16f
+cw_gain_n gain_n vss 16f
+
+* limiter to buffer, 30 um
+cw_lim_p lim_p vss 16f
+cw_lim_n lim_n vss 16f
+
+* bias lines, 150 um each
+cw_ib_rgc ib_rgc vss 40f
+cw_ib_gain ib_gain vss 40f
+cw_ib_dac ib_dac vss 40f
+cw_ib_lim ib_lim vss 40f
+cw_ib_buf ib_buf vss 40f
+
+* logic lines from the search, 100 um
+cw_code5 code5 vss 30f
+cw_code4 code4 vss 30f
+cw_code3 code3 vss 30f
+cw_code2 code2 vss 30f
+cw_code1 code1 vss 30f
+cw_code0 code0 vss 30f
+cw_half half vss 30f
+cw_cal_done cal_done vss 30f
+
+* outputs to the pads and the logic, 50 um
+cw_detect detect vss 20f
+cw_sign sign vss 20f
+.ends kasor

@@ -1,0 +1,30 @@
+* Static search on an ideal comparator whose offset is known
+
+.param vdd=1.8
+.param offset=OFFSET_UA
+.csparam supply={vdd}
+
+vcode5_src c5 0 0
+vcode4_src c4 0 0
+vcode3_src c3 0 0
+vcode2_src c2 0 0
+vcode1_src c1 0 0
+vcode0_src c0 0 0
+vhalf_src h 0 0
+
+* sign is high while the offset, toward the light, beats the correction (code - 26.5) x 0.5 uA
+* less the half cell's 0.25 uA
+bcode code_value 0 v = (v(c5) * 32 + v(c4) * 16 + v(c3) * 8 + v(c2) * 4 + v(c1) * 2 + v(c0)) / {vdd}
+bsign sign 0 v = ({offset} - (v(code_value) - 26.5) * 0.5 + 0.25 * v(h) / {vdd}) > 0 ? {vdd} : 0
+rcode code_value 0 1k
+rsign sign 0 1k
+
+.control
+.include ROOT/benches/search.ctl
+echo "static_code = $&search_code"
+let first = FIRST
+let second = SECOND
+.include ROOT/benches/worse.ctl
+echo "worse = $&worse"
+.endc
+.end
