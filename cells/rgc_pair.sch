@@ -1,0 +1,126 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -760 -640 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -760 -610 0 0 {name=p2 lab=out_main}
+C {devices/opin.sym} -760 -580 0 0 {name=p3 lab=out_dummy}
+C {devices/ipin.sym} -760 -550 0 0 {name=p4 lab=ib}
+C {devices/iopin.sym} -760 -520 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -760 -490 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} -760 -460 0 0 {name=p7 lab=vss_pd}
+T {main RGC} -460 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -560 0 0 {name=RB_main W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -590 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -400 -530 0 1 {name=l2 lab=boost_main}
+C {devices/lab_pin.sym} -420 -560 0 0 {name=l3 lab=vss}
+T {RB 6.2 k: 51 uA, booster gain 3.8} -290 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 180 -560 0 0 {name=RD_main W=5.73 L=38.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 180 -590 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 180 -530 0 1 {name=l5 lab=out_main}
+C {devices/lab_pin.sym} 160 -560 0 0 {name=l6 lab=vss}
+T {RD 2.2 k, 220 um2 so the two RD match to 0.3%} 290 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -400 0 0 {name=RG_main W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -430 0 1 {name=l7 lab=boost_main}
+C {devices/lab_pin.sym} -400 -370 0 1 {name=l8 lab=gate_main}
+C {devices/lab_pin.sym} -420 -400 0 0 {name=l9 lab=vss}
+T {RG 0.2 k: loop-gain probe point, pole with M1 gate above 30 GHz} -290 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 -300 0 0 {name=M1_main L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 -330 0 1 {name=l10 lab=out_main}
+C {devices/lab_pin.sym} 140 -300 0 0 {name=l11 lab=gate_main}
+C {devices/lab_pin.sym} 180 -270 0 1 {name=l12 lab=in}
+C {devices/lab_pin.sym} 180 -300 0 1 {name=l13 lab=vss}
+T {W 8 L 0.15: gm 2.6 mS at 267 uA} 270 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -180 0 0 {name=MB_main L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -400 -210 0 1 {name=l14 lab=boost_main}
+C {devices/lab_pin.sym} -440 -180 0 0 {name=l15 lab=in}
+C {devices/lab_pin.sym} -400 -150 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} -400 -180 0 1 {name=l17 lab=vss}
+T {W 8 L 0.5: gm 0.6 mS, short L keeps the load on the input small} -310 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -60 0 0 {name=MS_main L=3 W=39 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -90 0 1 {name=l18 lab=in}
+C {devices/lab_pin.sym} 140 -60 0 0 {name=l19 lab=ib}
+C {devices/lab_pin.sym} 180 -30 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 180 -60 0 1 {name=l21 lab=vss}
+T {W 39 L 3: 117 um2 at 0.4 V overdrive for matching} 270 -80 0 0 0.25 0.25 {}
+C {devices/capa.sym} -540 -460 0 0 {name=C_boost_main m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} -540 -490 0 1 {name=l22 lab=boost_main}
+C {devices/lab_pin.sym} -540 -430 0 1 {name=l23 lab=vss}
+T {wire estimate} -670 -465 0 0 0.2 0.2 {}
+C {devices/capa.sym} -540 -300 0 0 {name=C_gate_main m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} -540 -330 0 1 {name=l24 lab=gate_main}
+C {devices/lab_pin.sym} -540 -270 0 1 {name=l25 lab=vss}
+T {wire estimate} -670 -305 0 0 0.2 0.2 {}
+C {devices/capa.sym} 20 -140 0 0 {name=C_in m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l26 lab=in}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l27 lab=vss}
+T {wire estimate} -110 -145 0 0 0.2 0.2 {}
+T {dummy RGC} 840 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -560 0 0 {name=RB_dummy W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -590 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 900 -530 0 1 {name=l29 lab=boost_dummy}
+C {devices/lab_pin.sym} 880 -560 0 0 {name=l30 lab=vss}
+T {RB 6.2 k: 51 uA, booster gain 3.8} 1010 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 -560 0 0 {name=RD_dummy W=5.73 L=38.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 -590 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1480 -530 0 1 {name=l32 lab=out_dummy}
+C {devices/lab_pin.sym} 1460 -560 0 0 {name=l33 lab=vss}
+T {RD 2.2 k, 220 um2 so the two RD match to 0.3%} 1590 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RG_dummy W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -430 0 1 {name=l34 lab=boost_dummy}
+C {devices/lab_pin.sym} 900 -370 0 1 {name=l35 lab=gate_dummy}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=vss}
+T {RG 0.2 k: loop-gain probe point, pole with M1 gate above 30 GHz} 1010 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -300 0 0 {name=M1_dummy L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -330 0 1 {name=l37 lab=out_dummy}
+C {devices/lab_pin.sym} 1440 -300 0 0 {name=l38 lab=gate_dummy}
+C {devices/lab_pin.sym} 1480 -270 0 1 {name=l39 lab=in_dummy}
+C {devices/lab_pin.sym} 1480 -300 0 1 {name=l40 lab=vss}
+T {W 8 L 0.15: gm 2.6 mS at 267 uA} 1570 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -180 0 0 {name=MB_dummy L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 -210 0 1 {name=l41 lab=boost_dummy}
+C {devices/lab_pin.sym} 860 -180 0 0 {name=l42 lab=in_dummy}
+C {devices/lab_pin.sym} 900 -150 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 900 -180 0 1 {name=l44 lab=vss}
+T {W 8 L 0.5: gm 0.6 mS, short L keeps the load on the input small} 990 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=MS_dummy L=3 W=39 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -90 0 1 {name=l45 lab=in_dummy}
+C {devices/lab_pin.sym} 1440 -60 0 0 {name=l46 lab=ib}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1480 -60 0 1 {name=l48 lab=vss}
+T {W 39 L 3: 117 um2 at 0.4 V overdrive for matching} 1570 -80 0 0 0.25 0.25 {}
+C {devices/capa.sym} 760 -460 0 0 {name=C_boost_dummy m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 760 -490 0 1 {name=l49 lab=boost_dummy}
+C {devices/lab_pin.sym} 760 -430 0 1 {name=l50 lab=vss}
+T {wire estimate} 630 -465 0 0 0.2 0.2 {}
+C {devices/capa.sym} 760 -300 0 0 {name=C_gate_dummy m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} 760 -330 0 1 {name=l51 lab=gate_dummy}
+C {devices/lab_pin.sym} 760 -270 0 1 {name=l52 lab=vss}
+T {wire estimate} 630 -305 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 -140 0 0 {name=C_in_dummy m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l53 lab=in_dummy}
+C {devices/lab_pin.sym} 1320 -110 0 1 {name=l54 lab=vss}
+T {wire estimate} 1190 -145 0 0 0.2 0.2 {}
+T {dummy input load} 1340 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 120 0 0 {name=CPD W=15.62 L=15.62 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 90 0 1 {name=l55 lab=in_dummy}
+C {devices/lab_pin.sym} 1460 150 0 1 {name=l56 lab=pd_dummy}
+T {MIM 15.62 x 15.62: 500 fF like the photodiode} 1570 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 280 0 0 {name=RPD W=12 L=0.58 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 250 0 1 {name=l57 lab=pd_dummy}
+C {devices/lab_pin.sym} 1460 310 0 1 {name=l58 lab=vss_pd}
+C {devices/lab_pin.sym} 1440 280 0 0 {name=l59 lab=vss}
+T {RPD 50 Ohm: photodiode series resistance} 1570 260 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1340 200 0 0 {name=C_pd_dummy m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1340 170 0 1 {name=l60 lab=pd_dummy}
+C {devices/lab_pin.sym} 1340 230 0 1 {name=l61 lab=vss}
+T {wire estimate} 1210 195 0 0 0.2 0.2 {}
+T {bias mirror} 340 60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 140 0 0 {name=MREF L=3 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 110 0 1 {name=l62 lab=ib}
+C {devices/lab_pin.sym} 400 140 0 0 {name=l63 lab=ib}
+C {devices/lab_pin.sym} 440 170 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 440 140 0 1 {name=l65 lab=vss}
+T {W 3.15 L 3: 20 uA in, 267 uA in each sink} 530 120 0 0 0.25 0.25 {}
