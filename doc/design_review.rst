@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan of Kasor was reviewed before any circuit was drawn, by working concrete cases through it:
+headroom, range and stability at the worst corner, the search's sequences, and the CPU time of the
+longest run. The findings below are hand estimates made from the plan and the kit's model files. A
+second reading of the plan and the specification later added the cases C1 to C6. Each row gives the
+failing case, how serious it is, what was changed, and the row, test or run that covers it now.
+"Pending" names the part that will cover a finding once it is built.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A DAC unit mirrored from the beta multiplier moves as 1/(mu R) or T/R. At ss_cold the LSB
+       drops to 0.57 to 0.76 of typical, so the 10 LSB step gives 2.9 to 3.8 uA, below the
+       threshold row's 4 uA. The fast and hot crossing goes over 6 uA.
+     - serious
+     - offset_dac takes its unit from a VBE plus the beta multiplier's PTAT term, forced across a
+       wide res_high_po, so only the resistor's spread remains.
+     - threshold and threshold_mismatch rows (trim bench, every corner); crossings run pending.
+   * - R2
+     - With the half cell adding current in the same direction as the code, each trial tests
+       code + LSB/2, and removing it leaves up to 0.75 uA of residual for half of all offsets.
+     - serious
+     - While ``half`` is asserted the DAC moves LSB/2 toward the light.
+     - residual_offset rows (trim); the static search test on an ideal comparator; logic bench
+       cases at 0.2 and 0.8 LSB pending.
+   * - R3
+     - With the dummy's 500 fF returned to on-chip vss, 20 mV between that ground and the
+       photodiode's anode at 100 MHz puts 6.3 uA into the main input alone.
+     - serious
+     - The dummy's MIM, with a 50 Ohm res_high_po matching the photodiode's series resistance,
+       returns to its own pin ``vss_pd``, bonded beside the anode. The supply rejection bench tones
+       vss against the bench ground as well as the vdd pins.
+     - supply_rejection rows (psrr); detect rows with the aggressor.
+   * - R4
+     - With the null of a zero offset at code 31.5, the whole 10 LSB step fits only up to an
+       offset of +10.75 uA. At +13 uA the step saturates after 5 codes and the threshold is 2.5 uA.
+     - serious
+     - A fixed 5 LSB cell against the light moves the null to code 26.5, so codes 0 to 53 cover
+       plus and minus 13.25 uA.
+     - threshold_mismatch row; the static search test at the range ends; logic bench pending.
+   * - R5
+     - The 3 uA offset sigma counted one 300 uA branch only. The load resistors and the gain pair
+       also refer to the input, and three 1% terms give 5.2 uA.
+     - serious
+     - Three terms of 1.7 uA: RD of at least 25 um2, input sinks of at least 30 um2, a gain-pair
+       offset sigma of at most 2.4 mV.
+     - residual_offset_mismatch and offset_untrimmed_sigma rows (trim, 10 seeds).
+   * - R6
+     - Five references through 1:10 mirrors, the bias core, the DAC and a crowbar allowance
+       come to at least 460 uA on vdd_aux, over the 0.4 mA budget.
+     - serious
+     - 1:20 local mirrors, a 20 uA core, each block planned at 85 to 90% of its budget.
+     - current_bias_dac_buffer row (detect).
+   * - R7
+     - The detect run releases reset about 1 us after the ramp while the bias may take 5 us to
+       settle, so the search could run on a settling bias.
+     - minor
+     - The bias is designed to settle within 0.5 us, and the detect bench prints the reference
+       current's error at reset release.
+     - detect bench figure; see also C6.
+   * - R8
+     - Near balance ``sign`` sits between the rails, and a bridge reports an unknown that can be
+       copied into a code bit.
+     - minor
+     - Both bridge thresholds at half the supply; the logic takes anything but a clean 1 as 0.
+     - detect bench; logic bench case with sign unknown pending.
+   * - R9
+     - The detect run holds about 260 transistors with supply loops ringing every 5 ns, and
+       faults rerun their rows at every corner, which the first CI estimate did not count.
+     - minor
+     - One detect run at tt is timed before the CI plan is fixed, and circuit faults aim at short
+       benches.
+     - CI time recorded in the README.
+   * - R10
+     - A 26.5 LSB pre-offset added to steering cells that already give (code - 31.5) x 0.5 uA puts
+       the null at code 58, so the step saturates and offsets above +2.75 uA rail the search.
+     - serious
+     - One transfer function, I_corr = (code - 26.5) x 0.5 uA against the light, with a fixed
+       cell of 5 LSB, not 26.5.
+     - threshold rows; the trim bench prints the searched code.
+   * - R11
+     - The DC-coupled limiter rests near 1.38 V and swings about 0.22 V for 5 uA of overdrive. A
+       plain inverter never switches there, so the search rails and no pulse is detected.
+     - serious
+     - output_buffer has an ``ib`` pin and a differential to single-ended first stage resting
+       near the inverter threshold.
+     - detect_typical and detect rows; current_bias_dac_buffer row.
+   * - R12
+     - A cal_done gate early in the inverter chain has its own switching point, which moves the
+       detect threshold about 1 uA away from the trip the search calibrated.
+     - minor
+     - ``sign`` and ``detect`` come from one full-swing node, and the gate follows it.
+     - threshold rows, measured at that node.
+   * - R13
+     - At 400 nA rms of input noise a single sample decides the last bits by noise.
+     - minor
+     - Bits 2 to 0 take a majority of three samples, and the detect bench adds seeded input noise
+       of 400 nA rms.
+     - calibration_time and detect rows; the trim bench's search runs with the same noise.
+
+Cases from the second reading
+-----------------------------
+
+Of the six cases, C1 and C5 did not hold for the plan: its ``vss_pd`` pin already returns the
+dummy's capacitor beside the photodiode (R3), and its fixed 5 LSB cell already centres the null at
+code 26.5 (R4 and R10). The four that held are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - The residual was to be measured at a code found by a static search without the aggressor,
+       while the logic latches its code from clocked samples taken with the aggressor running. A
+       disturbance that is the same at every sample, or a bit period too short to settle, shifts
+       the latched code and no row sees it.
+     - serious
+     - The trim bench runs the logic in Icarus as a transient, with the aggressor, the supply
+       network and the seeded input noise, and measures the residual and threshold statically at
+       the code it latched. The static search is still printed beside it.
+     - residual_offset and threshold rows and their mismatch rows (trim).
+   * - C3
+     - The aggressor toggles on the 100 MHz bench clock and the pulses come every 40 ns, so all
+       ten pulses meet it at the same phase and ten hits are one case repeated.
+     - serious
+     - After the search the detect bench clocks the aggressor at 102.5 MHz, so the ten pulses meet
+       ten phases a tenth of a period apart.
+     - detect_typical and detect rows.
+   * - C4
+     - A signed residual meets a row with only a maximum when it is negative, whatever its size.
+     - serious
+     - The trim bench prints residual_ua as a magnitude (and the signed value beside it). The
+       half cell's direction, toward the light, is part of the DAC's definition.
+     - residual_offset rows.
+   * - C6
+     - Nothing tells the user how long to hold reset after power-up. Released before the bias
+       settles, the search latches a code that is wrong once the bias has settled.
+     - minor
+     - The datasheet asks for ``rst_n`` to be held low for at least 0.8 us after the supply passes
+       1.71 V, and the detect bench releases it at that minimum. The bias must settle within it.
+     - bias settling figure of the startup bench; the reference error at reset release printed
+       by the detect bench.
