@@ -52,6 +52,13 @@ class NortonInjection(unittest.TestCase):
                 self.assertAlmostEqual(found[f"{name}_fu_hz"] / frequency, 1.0, delta=0.01)
                 self.assertAlmostEqual(found[f"{name}_pm_deg"], margin, delta=0.5)
 
+    def test_loop_below_unity(self):
+        found = measured(1.0, 1e8, 1e10, couple=2e3)
+        for name in ("single", "common", "differential"):
+            with self.subTest(loop=name):
+                self.assertEqual(found[f"{name}_pm_deg"], 180.0)
+                self.assertEqual(found[f"{name}_fu_hz"], 0.0)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -72,7 +72,7 @@ class StaticSearch(unittest.TestCase):
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
         found = trim.values(done.stdout)
         self.assertIn("static_code", found, done.stdout[-2000:])
-        return int(found["static_code"]), found["worse"]
+        return int(found["static_code"]), found["worse"], found["least"]
 
     def test_codes(self):
         # the largest code with (code - 26.5) x 0.5 uA below the offset plus the half cell's 0.25 uA
@@ -80,9 +80,10 @@ class StaticSearch(unittest.TestCase):
             with self.subTest(offset=offset):
                 self.assertEqual(self.run_case(offset)[0], code)
 
-    def test_worse_in_both_orders(self):
-        self.assertEqual(self.run_case(0.0, 1.0, 2.5)[1], 2.5)
-        self.assertEqual(self.run_case(0.0, 2.5, 1.0)[1], 2.5)
+    def test_worse_and_least_in_both_orders(self):
+        self.assertEqual(self.run_case(0.0, 1.0, 2.5)[1:], (2.5, 1.0))
+        self.assertEqual(self.run_case(0.0, 2.5, 1.0)[1:], (2.5, 1.0))
+        self.assertEqual(self.run_case(0.0, -3.0, 2.0)[1:], (2.0, -3.0))
 
 
 if __name__ == "__main__":

@@ -26,5 +26,7 @@ let first = FIRST
 let second = SECOND
 .include ROOT/benches/worse.ctl
 echo "worse = $&worse"
+.include ROOT/benches/least.ctl
+echo "least = $&least"
 .endc
 .end

@@ -1,0 +1,192 @@
+Kasor offset_dac block bench
+
+vsup vdd 0 dc {vdd} pwl(0 {vdd})
+vdac vdd_dac 0 dc {vdd} pwl(0 {vdd})
+
+* ib_dac as the bias block makes it: a PTAT voltage over a res_high_po, 10 uA at 27 C,
+* held low while the supply is below 1.7 V so that the power-up run sees the bias come up with it
+bptat ptat 0 v = 0.1 * (temper + 273.15) / 300.15 * min(v(vdd) / 1.7, 1)
+vsense ptat ptat_r 0
+xrb ptat_r 0 0 sky130_fd_pr__res_high_po w=1 l=29.6
+fib vdd ib vsense 1
+
+* code pins, CMOS levels with 100 ps edges through a buffer-like source resistance
+vc5 c5 0 dc 0 pwl(0 0)
+vc4 c4 0 dc 0 pwl(0 0)
+vc3 c3 0 dc 0 pwl(0 0)
+vc2 c2 0 dc 0 pwl(0 0)
+vc1 c1 0 dc 0 pwl(0 0)
+vc0 c0 0 dc 0 pwl(0 0)
+vch ch 0 dc 0 pwl(0 0)
+rc5 c5 code5 500
+rc4 c4 code4 500
+rc3 c3 code3 500
+rc2 c2 code2 500
+rc1 c1 code1 500
+rc0 c0 code0 500
+rch ch half 500
+
+* outputs held at the gain-stage input level by ammeters, or loaded as the gain-stage inputs
+vop outp loadp dc 0
+von outn loadn dc 0
+vhold hold 0 dc 1.2
+rholdp loadp hold 1m
+rholdn loadn hold 1m
+xrdp vdd loadp 0 sky130_fd_pr__res_high_po w=2 l=12.3
+xrdn vdd loadn 0 sky130_fd_pr__res_high_po w=2 l=12.3
+isp loadp 0 dc 0.27m
+isn loadn 0 dc 0.27m
+clp loadp 0 60f
+cln loadn 0 60f
+
+x1 code5 code4 code3 code2 code1 code0 half outp outn ib vdd_dac 0 offset_dac
+
+.control
+save all
+op
+let vhigh = v(vdd)
+let vout = v(outp)
+let vx = v(x1.x)
+let ve = v(x1.e)
+let vpg = v(x1.pg)
+let vng = v(x1.ng)
+let vib = v(ib)
+let vhelp = v(x1.h)
+let ipass = -i(vdac)
+echo "vout_v = $&vout"
+echo "vx_v = $&vx"
+echo "vbe_v = $&ve"
+echo "vpg_v = $&vpg"
+echo "vng_v = $&vng"
+echo "vib_v = $&vib"
+echo "vhelper_v = $&vhelp"
+set vh = $&vhigh
+
+* current against the light at every code, half off
+setplot const
+let bitv = vector(6)
+let icorr = vector(64)
+let code = 0
+while code < 64
+  let rest = code
+  let k = 5
+  while k >= 0
+    let bitv[k] = floor(rest / 2^k)
+    let rest = rest - bitv[k] * 2^k
+    let k = k - 1
+  end
+  alter vc0 dc = bitv[0] * $vh
+  alter vc1 dc = bitv[1] * $vh
+  alter vc2 dc = bitv[2] * $vh
+  alter vc3 dc = bitv[3] * $vh
+  alter vc4 dc = bitv[4] * $vh
+  alter vc5 dc = bitv[5] * $vh
+  op
+  let icorr[code] = i(vop) - i(von)
+  let code = code + 1
+end
+
+* half cell at code 63, and the supply current there
+alter vch dc = $vh
+op
+let ihalf = i(vop) - i(von)
+let idd = -i(vdac)
+set ihalf = $&ihalf
+set idd = $&idd
+setplot const
+let half_ua = (icorr[63] - $ihalf) * 1e6
+let idd_ua = $idd * 1e6
+
+* transfer figures
+let lsb = (icorr[63] - icorr[0]) / 63
+let lsb_ua = lsb * 1e6
+let icode0_ua = icorr[0] * 1e6
+let icode63_ua = icorr[63] * 1e6
+let dnl_max_lsb = 0
+let null_code = -1
+let code = 1
+while code < 64
+  let dnl = abs((icorr[code] - icorr[code - 1]) / lsb - 1)
+  if dnl > dnl_max_lsb
+    let dnl_max_lsb = dnl
+  end
+  if icorr[code - 1] < 0
+    if icorr[code] >= 0
+      let null_code = code - 1 - icorr[code - 1] / (icorr[code] - icorr[code - 1])
+    end
+  end
+  let code = code + 1
+end
+let msb_step_lsb = (icorr[32] - icorr[31]) / lsb
+echo "lsb_ua = $&lsb_ua"
+echo "null_code = $&null_code"
+echo "half_ua = $&half_ua"
+echo "dnl_max_lsb = $&dnl_max_lsb"
+echo "msb_step_lsb = $&msb_step_lsb"
+echo "icode0_ua = $&icode0_ua"
+echo "icode63_ua = $&icode63_ua"
+echo "idd_ua = $&idd_ua"
+
+* MSB settling into the gain-stage input nets: release the hold, step 31 to 32 at 50 ns and back at 150 ns
+alter rholdp 1e12
+alter rholdn 1e12
+alter vch dc = $vh
+alter @vc0[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
+alter @vc1[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
+alter @vc2[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
+alter @vc3[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
+alter @vc4[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
+alter @vc5[pwl] = [ 0 0 50n 0 50.1n $vh 150n $vh 150.1n 0 ]
+alter @vch[pwl] = [ 0 $vh ]
+tran 20p 250n
+let vd = v(loadp) - v(loadn)
+meas tran vd_hi avg vd from=130n to=150n
+meas tran vd_lo avg vd from=230n to=250n
+let band = 0.1 * lsb * 2200
+let err_up = abs(vd - vd_hi) - band
+let err_dn = abs(vd - vd_lo) - band
+meas tran t_up when err_up=0 fall=last from=50n to=150n
+meas tran t_dn when err_dn=0 fall=last from=150n to=250n
+let settle_up_ns = (t_up - 50n) * 1e9
+let settle_dn_ns = (t_dn - 150n) * 1e9
+let settle_ns = settle_up_ns
+if settle_dn_ns > settle_ns
+  let settle_ns = settle_dn_ns
+end
+let step_mv = (vd_hi - vd_lo) * 1000
+echo "msb_step_mv = $&step_mv"
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_dn_ns = $&settle_dn_ns"
+echo "settle_ns = $&settle_ns"
+
+* power-up: supply from 0 V in 200 ns at code 0, outputs held, time from 1.71 V to within 1 %
+alter rholdp 1m
+alter rholdn 1m
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+alter vch dc = 0
+alter @vc0[pwl] = [ 0 0 ]
+alter @vc1[pwl] = [ 0 0 ]
+alter @vc2[pwl] = [ 0 0 ]
+alter @vc3[pwl] = [ 0 0 ]
+alter @vc4[pwl] = [ 0 0 ]
+alter @vc5[pwl] = [ 0 0 ]
+alter @vch[pwl] = [ 0 0 ]
+alter vsup dc = 0
+alter vdac dc = 0
+alter @vsup[pwl] = [ 0 0 200n $vh ]
+alter @vdac[pwl] = [ 0 0 200n $vh ]
+tran 1n 2.5u
+let isink = -i(vop)
+meas tran i_final avg isink from=2.3u to=2.5u
+let err_up = abs(isink / i_final - 1) - 0.01
+meas tran t_ok when err_up=0 fall=last
+let t_171 = 200n * 1.71 / $vh
+let powerup_ns = (t_ok - t_171) * 1e9
+echo "powerup_ns = $&powerup_ns"
+.endc
+.end

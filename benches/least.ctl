@@ -1,0 +1,2 @@
+* The lesser of the vectors first and second, left in least
+let least = first * (first le second) + second * (second lt first)
