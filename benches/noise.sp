@@ -9,7 +9,7 @@
 .include $ROOT/benches/static.spi
 
 .control
-save v(xdut.gain_p) v(xdut.gain_n) v(sign)
+save all
 
 * null as the search finds it, half dropped
 .include $ROOT/benches/search.ctl
@@ -20,11 +20,12 @@ alter vhalf_src = 0
 ac dec 20 1meg 10g
 let zt = mag(v(xdut.gain_p) - v(xdut.gain_n))
 let zt_low = zt[0]
+set gain_plot = $curplot
 
 noise v(xdut.gain_p, xdut.gain_n) idark dec 20 1meg 10g 0
-setplot previous
-let in_rms_na = 1e9 * onoise_total / zt_low
-echo "onoise_uv = $&onoise_total"
+let in_rms_na = 1e9 * onoise_total / {$gain_plot}.zt_low
+let onoise_uv = 1e6 * onoise_total
+echo "onoise_uv = $&onoise_uv"
 echo "in_rms_na = $&in_rms_na"
 .endc
 

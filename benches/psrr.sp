@@ -22,6 +22,7 @@ echo "code = $&search_code"
 alter @idark[acmag] = 1
 ac dec 20 1meg 100meg
 let gain = mag(v(xdut.lim_p) - v(xdut.lim_n))
+set gain_plot = $curplot
 alter @idark[acmag] = 0
 
 * 10 mV on the four vdd pins together
@@ -31,6 +32,7 @@ alter @vlim_src[acmag] = 0.01
 alter @vaux_src[acmag] = 0.01
 ac dec 20 1meg 100meg
 let from_supply = mag(v(xdut.lim_p) - v(xdut.lim_n))
+set supply_plot = $curplot
 alter @vrgc_src[acmag] = 0
 alter @vgain_src[acmag] = 0
 alter @vlim_src[acmag] = 0
@@ -42,13 +44,13 @@ ac dec 20 1meg 100meg
 let from_ground = mag(v(xdut.lim_p) - v(xdut.lim_n))
 
 * input-referred, peak to peak, worst over 1 to 100 MHz
-let supply_pp = 2e6 * vecmax(ac2.from_supply / ac1.gain)
-let ground_pp = 2e6 * vecmax(ac3.from_ground / ac1.gain)
+let supply_pp = 2e6 * vecmax({$supply_plot}.from_supply / {$gain_plot}.gain)
+let ground_pp = 2e6 * vecmax(from_ground / {$gain_plot}.gain)
 let first = supply_pp
 let second = ground_pp
 .include $ROOT/benches/worse.ctl
 let iin_pp_ua = worse
-let zt_limiter_dbohm = db(ac1.gain[0])
+let zt_limiter_dbohm = db({$gain_plot}.gain[0])
 echo "supply_pp_ua = $&supply_pp"
 echo "ground_pp_ua = $&ground_pp"
 echo "iin_pp_ua = $&iin_pp_ua"

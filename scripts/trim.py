@@ -13,7 +13,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SWEEP = (-20e-6, 20e-6, 0.01e-6)
+# The trip is found on a slow transient ramp of the dark current, 2 uA/us, which settles far
+# better than a dc sweep through the comparator's flip and is still quasi-static.
+RAMP_FROM, RAMP_TO, RAMP_TIME = -20e-6, 20e-6, 20e-6
 RESET_RELEASE = 200e-9
 STOP = 700e-9
 CORRECTION_ZERO = 27
@@ -72,7 +74,7 @@ def transient_deck(header, netlist, vdd):
 
 
 def static_deck(header, netlist, vdd, codes):
-    """The static search, then a sweep of the dark current at each (code, half) of codes."""
+    """The static search, then a slow ramp of the dark current at each (code, half) of codes."""
     lines = [
         "* trim: static search and trip currents",
         f'.include "{header}"',
@@ -82,6 +84,7 @@ def static_deck(header, netlist, vdd, codes):
         ".param supply_tone=0 ground_tone=0 input_tone=0",
         ".csparam supply={vdd}",
         project_text("benches/static.spi"),
+        f"iramp pd_junction 0 dc 0 pwl(0 {RAMP_FROM:g} {RAMP_TIME:g} {RAMP_TO:g})",
         ".control",
         "save v(sign)",
         project_text("benches/search.ctl"),
@@ -93,7 +96,7 @@ def static_deck(header, netlist, vdd, codes):
             project_text("benches/apply_code.ctl"),
             f"let volts = supply * {half}",
             "alter vhalf_src = $&volts",
-            "dc idark {:g} {:g} {:g}".format(*SWEEP),
+            f"tran 1n {RAMP_TIME:g} 0 20n",
             f"wrdata sweep{index}.txt v(sign)",
         ]
     lines += [".endc", ".end", ""]
@@ -132,16 +135,17 @@ def code_from_bits(found, prefix, level):
 
 
 def read_sweep(path):
+    """(dark currents, v(sign)) of a ramp written by wrdata as time and v(sign)."""
     currents, volts = [], []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
         try:
-            current, value = (float(word) for word in words)
+            time, value = (float(word) for word in words)
         except ValueError:
-            raise BadRecord(f"{path}:{number}: expected the current and v(sign)") from None
-        currents.append(current)
+            raise BadRecord(f"{path}:{number}: expected the time and v(sign)") from None
+        currents.append(RAMP_FROM + (RAMP_TO - RAMP_FROM) * time / RAMP_TIME)
         volts.append(value)
     if len(currents) < 2:
         raise BadRecord(f"{path} holds no sweep")

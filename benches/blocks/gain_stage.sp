@@ -1,6 +1,6 @@
 Kasor gain_stage block bench
 
-* supplies, the cell on its own source so that its current can be read
+* supplies, with the cell on a source of its own
 vsup vdd 0 {vdd}
 vgain vdd_gain 0 {vdd}
 iref vdd ib dc 20u
@@ -51,6 +51,9 @@ let gain = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
 meas ac zt_dbohm find zt at=1e6
 meas ac gain_a find gain at=1e6
 meas ac zt_peak max zt
+let vdiff = v(outp) - v(outn)
+let polarity = real(vdiff) / mag(vdiff)
+meas ac zt_polarity find polarity at=1e6
 let zt_3db = zt_dbohm - 3
 meas ac bw when zt=zt_3db fall=last
 let bw_mhz = bw / 1e6
@@ -58,7 +61,10 @@ let peaking_db = zt_peak - zt_dbohm
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 
-* loop gain
+* Loop gain. The feedback loop lies wholly inside the cell, so no series source can be placed in it from here.
+* We inject currents at the input and output pins instead, turn the two impedance runs into the two-port
+* admittances, and take the return ratio of the pair (non-reciprocal part y21 - y12) against the feedback
+* admittance -y12. The DC loop stays closed. A loop that never reaches unity gain prints 180 degrees.
 alter iin acmag=0
 foreach sgn -1 1
   alter ixp acmag=1
@@ -119,8 +125,8 @@ echo "gain_pm_deg = $&gain_pm"
 
 * supply current from a short transient
 tran 0.05n 20n
-meas tran idd avg i(vgain) from=10n to=20n
-let idd_ma = -idd * 1000
+meas tran igain avg i(vgain) from=10n to=20n
+let idd_ma = -igain * 1000
 echo "idd_ma = $&idd_ma"
 .endc
 .end

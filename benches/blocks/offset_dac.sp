@@ -3,8 +3,8 @@ Kasor offset_dac block bench
 vsup vdd 0 dc {vdd} pwl(0 {vdd})
 vdac vdd_dac 0 dc {vdd} pwl(0 {vdd})
 
-* ib_dac as the bias block makes it: a PTAT voltage over a res_high_po, 10 uA at 27 C,
-* held low while the supply is below 1.7 V so that the power-up run sees the bias come up with it
+* ib_dac as the bias block makes it, a PTAT voltage over a res_high_po (10 uA at 27 C).
+* It is scaled down while the supply is below 1.7 V so that the bias comes up with the supply in the power-up run.
 bptat ptat 0 v = 0.1 * (temper + 273.15) / 300.15 * min(v(vdd) / 1.7, 1)
 vsense ptat ptat_r 0
 xrb ptat_r 0 0 sky130_fd_pr__res_high_po w=1 l=29.6
@@ -52,7 +52,6 @@ let vpg = v(x1.pg)
 let vng = v(x1.ng)
 let vib = v(ib)
 let vhelp = v(x1.h)
-let ipass = -i(vdac)
 echo "vout_v = $&vout"
 echo "vx_v = $&vx"
 echo "vbe_v = $&ve"
@@ -66,6 +65,7 @@ set vh = $&vhigh
 setplot const
 let bitv = vector(6)
 let icorr = vector(64)
+let isum = vector(64)
 let code = 0
 while code < 64
   let rest = code
@@ -83,6 +83,7 @@ while code < 64
   alter vc5 dc = bitv[5] * $vh
   op
   let icorr[code] = i(vop) - i(von)
+  let isum[code] = -i(vop) - i(von)
   let code = code + 1
 end
 
@@ -126,10 +127,20 @@ echo "msb_step_lsb = $&msb_step_lsb"
 echo "icode0_ua = $&icode0_ua"
 echo "icode63_ua = $&icode63_ua"
 echo "idd_ua = $&idd_ua"
+let isum_ua = mean(isum) * 1e6
+let isum_spread_na = (maximum(isum) - minimum(isum)) * 1e9
+echo "isum_ua = $&isum_ua"
+echo "isum_spread_na = $&isum_spread_na"
 
 * MSB settling into the gain-stage input nets: release the hold, step 31 to 32 at 50 ns and back at 150 ns
 alter rholdp 1e12
 alter rholdn 1e12
+alter vc0 dc = $vh
+alter vc1 dc = $vh
+alter vc2 dc = $vh
+alter vc3 dc = $vh
+alter vc4 dc = $vh
+alter vc5 dc = 0
 alter vch dc = $vh
 alter @vc0[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
 alter @vc1[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
@@ -183,8 +194,8 @@ alter @vdac[pwl] = [ 0 0 200n $vh ]
 tran 1n 2.5u
 let isink = -i(vop)
 meas tran i_final avg isink from=2.3u to=2.5u
-let err_up = abs(isink / i_final - 1) - 0.01
-meas tran t_ok when err_up=0 fall=last
+let err_on = abs(isink / i_final - 1) - 0.01
+meas tran t_ok when err_on=0 fall=last
 let t_171 = 200n * 1.71 / $vh
 let powerup_ns = (t_ok - t_171) * 1e9
 echo "powerup_ns = $&powerup_ns"
