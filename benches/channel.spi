@@ -77,7 +77,7 @@ xbuf_cal_done cal_done_l vss vss vdd_dig vdd_dig cal_done sky130_fd_sc_hd__buf_1
 * aggressor: the TDC and readout logic, 16 inverters with 50 fF each on their own supply.
 * It runs on the bench clock through the search, then at 102.5 MHz so that the ten
 * pulses meet ten phases of it a tenth of a period apart.
-vagg_search agg_a 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n 160)
+vagg_search agg_a 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n {aggressor_cycles})
 vagg_detect agg_src agg_a pulse(0 {vdd} {aggressor_switch} 0.1n 0.1n 4.778n 9.7561n)
 ragg agg_src agg_clk 50
 xagg0 agg_clk vss vss vdd_dig vdd_dig agg_out0 sky130_fd_sc_hd__inv_4

@@ -9,9 +9,10 @@
 
 .include $ROOT/benches/static.spi
 
-* Injection across RG in each booster loop and across each Rf of the gain stage. The 1 uA DC
-* reads each resistor's value at the operating point, since ngspice reports the kit resistor at
-* its nominal temperature. It is equal on both sides, so it leaves the null where it was.
+* Injection across RG in each booster loop and across each Rf of the gain stage. Each resistor's
+* value at the operating point is its voltage over its own current, since ngspice reports the
+* kit resistor at its nominal temperature. The 1 uA DC makes sure that current is not near zero,
+* and is equal on both sides, so it leaves the null where it was.
 iseries_main xdut.xrgc.gate_main xdut.xrgc.boost_main dc 1u
 ishunt_main 0 xdut.xrgc.gate_main dc 0
 iseries_dummy xdut.xrgc.gate_dummy xdut.xrgc.boost_dummy dc 1u
@@ -32,9 +33,13 @@ alter vhalf_src = 0
 echo "code = $&search_code"
 op
 set operating = $curplot
-let rg_main = (v(xdut.xrgc.boost_main) - v(xdut.xrgc.gate_main)) / 1u
-let rg_dummy = (v(xdut.xrgc.boost_dummy) - v(xdut.xrgc.gate_dummy)) / 1u
-let rf_mean = (v(xdut.gain_p) - v(xdut.out_main) + v(xdut.gain_n) - v(xdut.out_dummy)) / 2u
+let rg_main = abs((v(xdut.xrgc.boost_main) - v(xdut.xrgc.gate_main)) / @r.xdut.xrgc.xrg_main.rbody[i])
+let rg_dummy = abs((v(xdut.xrgc.boost_dummy) - v(xdut.xrgc.gate_dummy)) / @r.xdut.xrgc.xrg_dummy.rbody[i])
+let rf_p = abs((v(xdut.gain_p) - v(xdut.out_main)) / @r.xdut.xgain.xrf1.rbody[i])
+let rf_n = abs((v(xdut.gain_n) - v(xdut.out_dummy)) / @r.xdut.xgain.xrf2.rbody[i])
+let rf_mean = (rf_p + rf_n) / 2
+echo "rg_main_ohm = $&rg_main"
+echo "rf_mean_ohm = $&rf_mean"
 
 * booster loop, main
 setplot $operating

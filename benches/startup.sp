@@ -14,9 +14,9 @@ vmg ib_gain lg 0
 vmd ib_dac ld 0
 vml ib_lim ll 0
 vmb ib_buf lb 0
-xlr lr lr 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlr lr lr 0 0 sky130_fd_pr__nfet_01v8 w=3.15 l=3 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
 xlg lg lg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=41.28 ps=41.28
 xll ll ll 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlb lb lb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

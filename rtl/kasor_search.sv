@@ -3,8 +3,8 @@
 // After reset is released the channel sits dark while we run a successive-approximation
 // search on the offset DAC code, MSB first, reading the limiter's sign through a two-flop
 // synchroniser. Each trial is made with the half-LSB cell on, so the search ends within half
-// an LSB of the null; the last three bits take a majority of three samples because input
-// noise decides them otherwise. Then the half cell goes off, the code steps up by 10 LSB
+// an LSB of the null, and every bit is decided by a majority of nine samples because the
+// input noise is close to an LSB. Then the half cell goes off, the code steps up by 10 LSB
 // (saturating at 63) to set the detect threshold, and cal_done is asserted until the next reset.
 
 `timescale 1ns / 1ps
@@ -19,26 +19,26 @@ module kasor_search (
 );
 
     localparam int SETTLE_CYCLES = 8;
-    localparam int COARSE_CYCLES = 4;
-    localparam int FINE_CYCLES = 6;
     localparam int FINISH_CYCLES = 4;
-    localparam int LAST_COARSE_BIT = 3;
+    localparam int SAMPLES = 9;
     localparam logic [5:0] RESET_CODE = 6'd32;
     localparam logic [5:0] THRESHOLD_STEP = 6'd10;
+
+    // Samples start with the sign taken 20 ns after a trial is applied, which has passed the
+    // two synchroniser flops by the time count reaches 3. They end on the decision edge.
+    localparam int FIRST_SAMPLE = 3;
+    localparam int DECISION = FIRST_SAMPLE + SAMPLES - 1;
 
     typedef enum logic [1:0] {SETTLE, SEARCH, STEP, FINISH} state_t;
 
     state_t state;
-    logic [2:0] count;
+    logic [3:0] count;
     logic [2:0] bit_index;
+    logic [3:0] ones;
     logic [1:0] reset_sync;
     logic [1:0] sign_sync;
-    logic [1:0] samples;
     logic search_rst_n;
     logic sign_high;
-    logic coarse;
-    logic window_end;
-    logic majority;
     logic keep;
     logic [6:0] stepped;
 
@@ -61,11 +61,8 @@ module kasor_search (
         else sign_high = 1'b0;
     end
 
-    // The decision edge of a bit samples the sign seen 20 ns after the trial was applied
-    assign coarse = bit_index >= LAST_COARSE_BIT;
-    assign window_end = coarse ? (count == COARSE_CYCLES - 1) : (count == FINE_CYCLES - 1);
-    assign majority = (samples[0] & samples[1]) | (samples[0] & sign_high) | (samples[1] & sign_high);
-    assign keep = coarse ? sign_high : majority;
+    // The decision edge's own sample is the last of the nine
+    assign keep = (ones + sign_high) > SAMPLES / 2;
     assign stepped = {1'b0, code} + {1'b0, THRESHOLD_STEP};
 
     always_ff @(posedge clk or negedge search_rst_n) begin
@@ -73,7 +70,7 @@ module kasor_search (
             state <= SETTLE;
             count <= '0;
             bit_index <= 3'd5;
-            samples <= '0;
+            ones <= '0;
             code <= RESET_CODE;
             half <= 1'b1;
             cal_done <= 1'b0;
@@ -89,13 +86,9 @@ module kasor_search (
                 end
 
                 SEARCH: begin
-                    // The first two fine samples are kept, the third is the decision edge itself
-                    if (count == FINE_CYCLES - 3) samples[0] <= sign_high;
-                    if (count == FINE_CYCLES - 2) samples[1] <= sign_high;
-
-                    if (window_end) begin
+                    if (count == DECISION) begin
                         count <= '0;
-                        samples <= '0;
+                        ones <= '0;
                         code[bit_index] <= keep;
                         if (bit_index == 3'd0) begin
                             state <= STEP;
@@ -104,6 +97,7 @@ module kasor_search (
                             bit_index <= bit_index - 1'b1;
                         end
                     end else begin
+                        if (count >= FIRST_SAMPLE) ones <= ones + sign_high;
                         count <= count + 1'b1;
                     end
                 end

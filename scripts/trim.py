@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # better than a dc sweep through the comparator's flip and is still quasi-static.
 RAMP_FROM, RAMP_TO, RAMP_TIME = -20e-6, 20e-6, 20e-6
 RESET_RELEASE = 200e-9
-STOP = 700e-9
+STOP = 1.15e-6
 CORRECTION_ZERO = 27
 THRESHOLD_STEP = 10
 TOP_CODE = 63
@@ -55,6 +55,7 @@ def transient_deck(header, netlist, vdd):
         ".param pulse_period=40n",
         ".param pulse_count=1",
         ".param aggressor_switch=10u",
+        ".param aggressor_cycles=1000",
         ".csparam supply={vdd}",
         project_text("benches/channel.spi"),
         ".control",

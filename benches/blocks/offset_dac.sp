@@ -41,6 +41,9 @@ cln loadn 0 60f
 
 x1 code5 code4 code3 code2 code1 code0 half outp outn ib vdd_dac 0 offset_dac
 
+* 0.5 uA kick sunk from the R2 node at 300 ns, to show how the reference loop recovers
+ikick x1.x 0 dc 0 pulse(0 0.5u 300n 1n 1n 150n 1u)
+
 .control
 save all
 op
@@ -132,7 +135,8 @@ let isum_spread_na = (maximum(isum) - minimum(isum)) * 1e9
 echo "isum_ua = $&isum_ua"
 echo "isum_spread_na = $&isum_spread_na"
 
-* MSB settling into the gain-stage input nets: release the hold, step 31 to 32 at 50 ns and back at 150 ns
+* MSB settling into the gain-stage input nets: release the hold, step 31 to 32 at 50 ns and back at 150 ns.
+* The same run carries the reference kick.
 alter rholdp 1e12
 alter rholdn 1e12
 alter vc0 dc = $vh
@@ -149,7 +153,7 @@ alter @vc3[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
 alter @vc4[pwl] = [ 0 $vh 50n $vh 50.1n 0 150n 0 150.1n $vh ]
 alter @vc5[pwl] = [ 0 0 50n 0 50.1n $vh 150n $vh 150.1n 0 ]
 alter @vch[pwl] = [ 0 $vh ]
-tran 20p 250n
+tran 20p 450n
 let vd = v(loadp) - v(loadn)
 meas tran vd_hi avg vd from=130n to=150n
 meas tran vd_lo avg vd from=230n to=250n
@@ -169,6 +173,14 @@ echo "msb_step_mv = $&step_mv"
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_dn_ns = $&settle_dn_ns"
 echo "settle_ns = $&settle_ns"
+meas tran x_rest avg v(x1.x) from=250n to=300n
+meas tran x_dip min v(x1.x) from=300n to=450n
+meas tran x_peak max v(x1.x) from=310n to=450n
+meas tran x_held avg v(x1.x) from=420n to=450n
+let ref_dip_mv = (x_rest - x_dip) * 1000
+let ref_ring_pct = (x_peak - x_held) / (x_held - x_dip) * 100
+echo "ref_dip_mv = $&ref_dip_mv"
+echo "ref_ring_pct = $&ref_ring_pct"
 
 * power-up: supply from 0 V in 200 ns at code 0, outputs held, time from 1.71 V to within 1 %
 alter rholdp 1m
@@ -187,6 +199,7 @@ alter @vc3[pwl] = [ 0 0 ]
 alter @vc4[pwl] = [ 0 0 ]
 alter @vc5[pwl] = [ 0 0 ]
 alter @vch[pwl] = [ 0 0 ]
+alter @ikick[pulse] = [ 0 0 300n 1n 1n 150n 1u ]
 alter vsup dc = 0
 alter vdac dc = 0
 alter @vsup[pwl] = [ 0 0 200n $vh ]

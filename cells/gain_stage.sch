@@ -1,0 +1,65 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -560 -520 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -560 -500 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -560 -480 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -560 -460 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -560 -440 0 0 {name=p5 lab=ib}
+C {devices/iopin.sym} -560 -420 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -560 -400 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=RL1 W=3 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 -270 0 1 {name=l2 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -220 -300 0 0 {name=l3 sig_type=std_logic lab=vss}
+T {1.8 k: outputs at 1.2 V, 46 um2 to match} -80 -306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RL2 W=3 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -330 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -270 0 1 {name=l5 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {1.8 k} 420 -306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -500 0 0 {name=RF1 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -530 0 1 {name=l7 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -200 -470 0 1 {name=l8 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -220 -500 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {6.2 k: Zt 3.8 kOhm with A of 6} -80 -506 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RF2 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -530 0 1 {name=l10 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 300 -470 0 1 {name=l11 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {6.2 k} 420 -506 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M1 L=0.3 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -130 0 1 {name=l13 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -220 -100 0 0 {name=l14 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -180 -70 0 1 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -180 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {gm 5 mS at 330 uA, offset 1.3 mV sigma} -80 -106 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2 L=0.3 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l17 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l18 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {matches M1} 420 -106 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M0 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 70 0 1 {name=l21 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l22 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} -180 130 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {20 uA diode, ib at 0.75 V} -80 94 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M3 L=0.5 W=140 nf=35 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l25 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l26 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {35 x M0: 0.66 mA tail} 420 94 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 -100 0 0 {name=C1 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 750 -130 0 1 {name=l29 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 750 -70 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {wire estimate} 840 -106 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 100 0 0 {name=C2 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 750 70 0 1 {name=l31 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 750 130 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {wire estimate} 840 94 0 0 0.2 0.2 {}
