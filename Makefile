@@ -49,6 +49,8 @@ test: clean
 	$(MAKE) build
 	$(MAKE) unit
 	$(MAKE) signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

@@ -106,9 +106,12 @@ Findings of the first review
    * - R13
      - At 400 nA rms of input noise a single sample decides the last bits by noise.
      - minor
-     - Bits 2 to 0 take a majority of three samples, and the detect bench adds seeded input noise
-       of 400 nA rms.
-     - calibration_time and detect rows; the trim bench's search runs with the same noise.
+     - The detect bench adds seeded input noise of 400 nA rms. The plan's majority of three on
+       bits 2 to 0 was not enough once the trim bench ran the search with that noise (see the
+       note on search decisions), so every bit now takes a majority of nine samples, and
+       calibration takes 87 cycles.
+     - calibration_time and detect rows; residual rows, whose trim search runs with the same
+       noise.
 
 Cases from the second reading
 -----------------------------

@@ -1,0 +1,3 @@
+# Results-table case
+
+values.csv has the form of a signoff run's spec/values.csv, with a detect row missed at ss_hot, a threshold row missed at ff_cold, mismatch samples and a row run at two ramps. limits.toml holds the rows' limits. garbled.csv has a value that is not a number.
