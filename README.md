@@ -57,7 +57,55 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematics (xschem netlists, no layout), simulated by ngspice with the kit's models in the CI run of commit 25e2d82 (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The last run's verdict is SIGNOFF OPEN: every failure is on the pending list.
+
+| Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
+|---|---|---|---|---|---|---|---|---|
+| detect_typical | at least 10, at most 10 | pulses | 10 |  |  |  |  | met |
+| false_edges_typical | at most 0 | edges | 0 |  |  |  |  | met |
+| detect | at least 10, at most 10 | pulses | 10 | 10 | 10 | 10 |  | met |
+| false_edges | at most 0 | edges | 0 | 0 | 2 | 0 |  | missed |
+| early_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
+| calibration_time | at most 1000 | ns | 865.5 | 865.6 | 865.4 | 865.7 |  | met |
+| supply_current | at most 7 | mA | 2.497 |  |  |  |  | met |
+| current_rgc_pair | at most 1.2 | mA | 0.651 |  |  |  |  | met |
+| current_gain_stage | at most 0.8 | mA | 0.6717 |  |  |  |  | met |
+| current_limiter | at most 1.2 | mA | 0.982 |  |  |  |  | met |
+| current_bias_dac_buffer | at most 0.4 | mA | 0.1927 |  |  |  |  | met |
+| transimpedance | at least 66 | dBOhm | 71.68 |  |  |  |  | met |
+| bandwidth | at least 200 | MHz | 1094 | 890.5 | 1320 | 970.2 |  | met |
+| residual_offset | at most 0.5 | uA | 0.2189 | 0.6211 | 0.2189 | 0.2211 |  | missed |
+| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  | 0.0211 to 0.3811 | met |
+| threshold | at least 4, at most 6 | uA | 4.661 | 4.741 | 5.661 | 4.501 |  | met |
+| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  | 4.541 to 5.381 | met |
+| offset_untrimmed | reported | uA | 0.0211 | -0.0189 | 0.0611 | -0.0189 |  | reported |
+| offset_untrimmed_sigma | reported | uA |  |  |  |  | 1.415 | reported |
+| supply_rejection | at most 1 | uA | 0.02073 | 0.546 | 0.6288 | 0.5552 |  | met |
+| supply_rejection_mismatch | at most 1 | uA |  |  |  |  | 0.01697 to 0.1278 | met |
+| rgc_phase_margin | at least 45 | deg | 82.7 | 90.2 | 78.81 | 86.46 |  | met |
+| gain_phase_margin | at least 45 | deg | 113.3 | 112.7 | 114.4 | 112.3 |  | met |
+| bias_startup | at least 1 | uA | 20.05 | 19.42 | 21.71 | 15.18 |  | met |
+| bias_settling | at most 5 | us | 0 to 0.01685 | 0 | 0 to 0.04709 | 0 to 0.1973 |  | met |
+| walk | at most 1 | ns | 0.3677 | 0.4089 | 0.3717 | 0.3647 |  | met (stretch) |
+| input_noise | at most 400 | nA | 945.6 | 907.3 | 958.7 | 790 |  | missed (stretch) |
+| bias_settled_at_reset | at most 0.8 | us | 0 to 0.01685 | 0 | 0 to 0.04709 | 0 to 0.1973 |  | met |
+| reference_at_reset | at most 2 | % | 0.06363 | 0.05946 | 0.1575 | 0.09507 |  | met |
+
+Three rows are missed and listed in signoff/pending with their reasons. The residual at ss_hot is 0.62 uA because the aggressor's supply ringing shifts the latched code by one LSB there. At ff_cold two of the ten pulses chatter on their rising edge and give a false edge each, since the comparator has no hysteresis. The input noise is a stretch row, an estimate from .noise over the channel's 1.1 GHz of bandwidth. The rows of the model, the logic's bench and reset test and its OpenROAD flow have no bench yet and are pending too. The typical rows, and the main function at typical alone, are all met.
+
+The bench behind each row:
+
+| Bench | Rows | What it does |
+|---|---|---|
+| detect | detect, false_edges, early_edges, calibration_time, supply and block currents, reference_at_reset | 2.92 us transient from a 200 ns supply ramp: reset released at 1 us, the search in Icarus through d_cosim, 600 ns of dark, ten 10 uA pulses of 4 ns every 40 ns from 2.5 us, with 400 nA rms of seeded input noise, the package network and the aggressor (16 inverters of 50 fF, at 102.5 MHz after the search) |
+| trim | residual_offset, threshold, offset_untrimmed | the search run by the logic as a transient with the aggressor and the noise, then the trip currents at the latched code (half off), at the stepped code, and at the correction's zero (code 27, half on), each from a slow ramp of the dark current |
+| ac | transimpedance, bandwidth | AC from the photodiode current to the gain stage's outputs, limiter as load, at the searched null |
+| psrr | supply_rejection | 20 mV peak to peak on the four vdd pins, and on vss against the bench ground, referred to the input at the limiter's output, worst over 1 to 100 MHz |
+| loop | rgc_phase_margin, gain_phase_margin | double injection across RG in each booster loop and across the gain stage's Rf, differential and common mode |
+| startup | bias_startup, bias_settling, bias_settled_at_reset | supply ramps from 0 V in 1 and 100 us |
+| walk, noise | walk, input_noise (stretch) | 10 and 100 uA pulses at the operating code; .noise at the gain stage's output over its transimpedance |
+
+A gain-stage loop gain that never reaches 1 is reported with 180 degrees of margin (its common-mode loop peaks at 0.12). The design failures met so far, with their causes and fixes, are in doc/notes, and the review of the plan is in doc/design_review.rst.
 
 ## Using it
 
@@ -68,7 +116,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make` | writes the cells' netlists with xschem, compiles the search logic, and runs the detect bench at typical (`signoff sim signoff/kasor.toml detect --corner tt`), printing its figures |
 | `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run signoff/kasor.toml` whole, and prints the pending list |
 
-CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. CI_TIME
+CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 25e2d82 took 20 minutes on 8 cores.
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run`.
 

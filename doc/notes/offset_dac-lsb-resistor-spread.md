@@ -1,5 +1,5 @@
 # DAC step following the resistor corner
 
-The DAC's unit comes from a low-temperature-coefficient voltage across a wide res_high_po, so it follows 1/R. The kit's res_high_po corners move the sheet resistance from 325 to 277 Ohm/sq (low) and 370 Ohm/sq (high), which is -15% and +14%. At ff_cold the LSB came out 0.59 uA against 0.49 uA at tt, and the threshold after the 10 LSB step was 6.26 uA, over the 6 uA row. At the slow corners it was 0.41 to 0.43 uA, with thresholds of 4.7 to 4.9 uA.
+The DAC's unit comes from a low-temperature-coefficient voltage across a wide res_high_po, so it follows 1/R. The kit's res_high_po corners move the sheet resistance from 325 to 277 Ohm/sq (low) and 370 Ohm/sq (high), which is -15% and +14%. At ff_cold the LSB came out 0.56 to 0.59 uA against 0.49 uA at tt, and at the slow corners 0.41 to 0.43 uA. In the first full run the search at ff_cold latched one code above the null, and the threshold after the 10 LSB step was 6.26 uA, over the 6 uA row. With the search that decides each bit by a majority of nine it latches the null there, and the threshold is 5.66 uA, inside the row with 0.34 uA to spare. The slow corners give 4.5 to 4.7 uA.
 
-The resistor's spread alone is more than the 12% that the plan allows the LSB, so no reference of the form V/R can meet it at every corner. One candidate for the corner work is a unit made partly by a MIM capacitor switched at the 100 MHz clock. Such a current goes as V f C, and the kit's corners move the MIM's capacitance per area by +11.5% and -11% together with the resistors (both high or both low), so it moves against V/R and a weighted sum of the two cancels most of the spread. Until then the threshold row at ff_cold stays on the pending list.
+The resistor's spread alone is more than the 12% that the plan allows the LSB, so no reference of the form V/R can meet it at every corner. One candidate for the corner work is a unit made partly by a MIM capacitor switched at the 100 MHz clock. Such a current goes as V f C, and the kit's corners move the MIM's capacitance per area by +11.5% and -11% together with the resistors (both high or both low), so it moves against V/R and a weighted sum of the two cancels most of the spread. Until then the threshold meets its row at every corner only because the search lands on the null.

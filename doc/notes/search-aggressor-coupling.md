@@ -1,7 +1,7 @@
-# Search shifted by the aggressor at the slow corners
+# Search shifted by the aggressor at ss_hot
 
-The trim bench runs the search logic as a transient with the aggressor, the supply network and the input noise, and measures the residual at the code the logic latched. At ss_hot and ss_cold it latched code 28 where the static search finds 27, and the residual at 28 is 0.62 uA, over the 0.5 uA row. At tt and ff_cold the two searches differ by one code too, but the residual stays inside the row.
+The trim bench runs the search logic as a transient with the aggressor, the supply network and the input noise, and measures the residual at the code the logic latched. With the majority of three, at ss_hot and ss_cold it latched code 28 where the static search finds 27, and the residual at 28 is 0.62 uA, over the 0.5 uA row. With the majority of nine, ss_cold now latches 27, but ss_hot still latches 28.
 
 Runs of the same ss_hot search with parts of the bench taken out show the cause. With neither noise nor aggressor, and with noise alone, the logic latches 27. With the aggressor alone it latches 28. The aggressor switches on the clock edges on which the logic samples `sign`, and the package network (1 nH and 10 pF, with 0.1 Ohm) rings for tens of nanoseconds after each edge, so the disturbance at every sampling instant is the same and acts like an extra offset of a few tenths of a microampere toward the light. More samples can't average it away.
 
-The path by which the ringing reaches the differential signal is not found yet. It is the next item of the corner work, together with a search whose samples avoid the aggressor's edges. Until then the residual rows at the slow corners stay on the pending list.
+The path by which the ringing reaches the differential signal is not found yet. It is the next item of the corner work, together with a search whose samples avoid the aggressor's edges. Until then the residual row at ss_hot stays on the pending list.
