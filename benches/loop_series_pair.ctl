@@ -21,17 +21,4 @@ let loop_branch = (v($loop_drive_p) - v($loop_load_p) + {$loop_base}.loop_sign *
 let loop_current = -loop_branch / (loop_branch + 1)
 alter $loop_shunt_p acmag = 0
 alter $loop_shunt_n acmag = 0
-let loop_gain = ({$loop_first}.loop_voltage * loop_current - 1) / ({$loop_first}.loop_voltage + loop_current + 2)
-let loop_mag = mag(loop_gain)
-let loop_phase = 180 / pi * cph(loop_gain)
-
-* A loop whose gain never reaches 1 can't ring, and is given a margin of 180 degrees
-let loop_peak = vecmax(loop_mag)
-if loop_peak lt 1
-  let loop_fu_hz = 0
-  let loop_pm_deg = 180
-else
-  meas ac loop_fu_hz when loop_mag=1 fall=1
-  meas ac loop_phase_fu find loop_phase when loop_mag=1 fall=1
-  let loop_pm_deg = 180 + loop_phase_fu
-end
+.include loop_margin.ctl
