@@ -57,7 +57,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 
 ## Results
 
-Every figure below comes from the schematics (xschem netlists, no layout), simulated by ngspice with the kit's models in the CI run of commit ac0922b (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The last run's verdict is SIGNOFF OPEN: every failure is on the pending list.
+Every figure below comes from the schematics (xschem netlists, no layout), simulated by ngspice with the kit's models in the CI run of commit 349f8c6 (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The last run's verdict is SIGNOFF OPEN: every failure is on the pending list.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make` | writes the cells' netlists with xschem, compiles the search logic, and runs the detect bench at typical (`signoff sim signoff/kasor.toml detect --corner tt`), printing its figures |
 | `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run signoff/kasor.toml` whole, and prints the pending list |
 
-CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit ac0922b took 13 minutes on 8 cores and ended with SIGNOFF OPEN. Its processes used 97 minutes of CPU time, so on 2 cores the run should take about 50 minutes, well within CI's 120-minute limit.
+CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 349f8c6 took 13 minutes on 8 cores and ended with SIGNOFF OPEN. Its processes used 96 minutes of CPU time, so on 2 cores the run should take about 50 minutes, well within CI's 120-minute limit.
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run`.
 
