@@ -9,25 +9,36 @@ CONFIG := signoff/kasor.toml
 CELLS := rgc_pair gain_stage offset_dac limiter output_buffer bias
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+CORE := rgc_pair gain_stage
+LVS_NETLISTS := $(CORE:%=$(BUILD)/lvs/%.spice)
 SEARCH := $(BUILD)/rtl/kasor_search.vvp
 PYTHON ?= python3
 
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists rtl detect unit signoff test clean
+.PHONY: all build netlists lvs rtl detect unit signoff test clean
 
 all: detect
 
-build: netlists rtl
+build: netlists lvs rtl
 
 netlists: $(NETLISTS)
+
+lvs: $(LVS_NETLISTS)
 
 $(BUILD)/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
+
+# LVS views of the drawn cells: wire estimates (lvs_ignore) left out
+$(BUILD)/lvs/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set lvs_ignore 1; set lvs_netlist 1' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
 
 rtl: $(SEARCH)
 

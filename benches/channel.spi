@@ -37,11 +37,16 @@ rpd pd_junction pd_series 50
 lbond pd_series bond_mid 4.3n
 rbond bond_mid in 1.35
 
+* bond pad of in: its plate over a shield on vss_pd, and the off clamps of its ESD to the rails
+cpad in vss_pd 43f
+xesd_n in vss vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xesd_p in vdd_rgc vdd_rgc vdd_rgc sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
 * vss_pd is bonded beside the photodiode's anode
 lbond_pd vss_pd bond_pd_mid 4.3n
 rbond_pd bond_pd_mid 0 1.35
 
-xdut in detect sign cal_done code5 code4 code3 code2 code1 code0 half
+xdut in detect sign cal_done code5 code4 code3 code2 code1 code0 half quarter
 + vdd_rgc vdd_gain vdd_lim vdd_aux vss vss_pd kasor
 
 * TDC input
@@ -58,10 +63,10 @@ rrst rst_src rst_n 50
 * search logic in Icarus, sign read at half the supply
 abridge_in [clk rst_n sign] [clk_d rst_n_d sign_d] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-asearch [clk_d rst_n_d sign_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d cal_done_d] search
+asearch [clk_d rst_n_d sign_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d quarter_d cal_done_d] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kasor_search.vvp"] delay=10p
-abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d half_d cal_done_d]
-+ [code5_l code4_l code3_l code2_l code1_l code0_l half_l cal_done_l] to_analog
+abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d half_d quarter_d cal_done_d]
++ [code5_l code4_l code3_l code2_l code1_l code0_l half_l quarter_l cal_done_l] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * the logic's output buffers, on the digital supply
@@ -72,6 +77,7 @@ xbuf_code2 code2_l vss vss vdd_dig vdd_dig code2 sky130_fd_sc_hd__buf_1
 xbuf_code1 code1_l vss vss vdd_dig vdd_dig code1 sky130_fd_sc_hd__buf_1
 xbuf_code0 code0_l vss vss vdd_dig vdd_dig code0 sky130_fd_sc_hd__buf_1
 xbuf_half half_l vss vss vdd_dig vdd_dig half sky130_fd_sc_hd__buf_1
+xbuf_quarter quarter_l vss vss vdd_dig vdd_dig quarter sky130_fd_sc_hd__buf_1
 xbuf_cal_done cal_done_l vss vss vdd_dig vdd_dig cal_done sky130_fd_sc_hd__buf_1
 
 * aggressor: the TDC and readout logic, 16 inverters with 50 fF each on their own supply.

@@ -25,12 +25,11 @@ ishunt_n 0 xdut.out_dummy dc 0
 .control
 save all
 
-* operating point at the null, half dropped
+* operating code from the static search (no noise or aggressor), which can differ by one step
+* from the code that the logic latches in the trim bench
 .include $ROOT/benches/search.ctl
-let code_apply = search_code
-.include $ROOT/benches/apply_code.ctl
-alter vhalf_src = 0
 echo "code = $&search_code"
+echo "half = $&search_half"
 op
 set operating = $curplot
 let rg_main = abs((v(xdut.xrgc.boost_main) - v(xdut.xrgc.gate_main)) / @r.xdut.xrgc.xrg_main.rbody[i])

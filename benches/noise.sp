@@ -1,4 +1,5 @@
-* Kasor input noise, an estimate from .noise: output noise at the gain stage over its transimpedance
+* Kasor input noise, an estimate from .noise: output noise at the comparator's input (the limiter
+* output) over the transimpedance to that point, and the same at the gain-stage output
 
 .include $ROOT/spice/kasor.spice
 
@@ -11,22 +12,28 @@
 .control
 save all
 
-* null as the search finds it, half dropped
+* operating code from the static search (no noise or aggressor), which can differ by one step
+* from the code that the logic latches in the trim bench
 .include $ROOT/benches/search.ctl
-let code_apply = search_code
-.include $ROOT/benches/apply_code.ctl
-alter vhalf_src = 0
+echo "code = $&search_code"
+echo "half = $&search_half"
 
 ac dec 20 1meg 10g
-let zt = mag(v(xdut.gain_p) - v(xdut.gain_n))
-let zt_low = zt[0]
+let zt_gain = mag(v(xdut.gain_p) - v(xdut.gain_n))
+let zt_limiter = mag(v(xdut.lim_p) - v(xdut.lim_n))
+let gain_low = zt_gain[0]
+let limiter_low = zt_limiter[0]
 set gain_plot = $curplot
 
-noise v(xdut.gain_p, xdut.gain_n) idark dec 20 1meg 10g 0
-let in_rms_na = 1e9 * onoise_total / {$gain_plot}.zt_low
-let onoise_uv = 1e6 * onoise_total
-echo "onoise_uv = $&onoise_uv"
+* comparator input
+noise v(xdut.lim_p, xdut.lim_n) idark dec 20 1meg 10g 0
+let in_rms_na = 1e9 * onoise_total / {$gain_plot}.limiter_low
 echo "in_rms_na = $&in_rms_na"
+
+* gain-stage output
+noise v(xdut.gain_p, xdut.gain_n) idark dec 20 1meg 10g 0
+let in_gain_rms_na = 1e9 * onoise_total / {$gain_plot}.gain_low
+echo "in_gain_rms_na = $&in_gain_rms_na"
 .endc
 
 .end

@@ -11,12 +11,11 @@
 .control
 save v(xdut.lim_p) v(xdut.lim_n) v(sign)
 
-* find the null as the search does, then drop half
+* operating code from the static search (no noise or aggressor), which can differ by one step
+* from the code that the logic latches in the trim bench
 .include $ROOT/benches/search.ctl
-let code_apply = search_code
-.include $ROOT/benches/apply_code.ctl
-alter vhalf_src = 0
 echo "code = $&search_code"
+echo "half = $&search_half"
 
 * input current to the limiter output
 alter @idark[acmag] = 1

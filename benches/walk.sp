@@ -15,12 +15,11 @@ istrong pd_junction 0 pulse(0 100u 70n 0.5n 0.5n 3.5n 1 1)
 .control
 save v(detect) v(sign)
 
-* null as the search finds it, then the 10 LSB step and cal_done
+* static search (no noise or aggressor), then the 10 LSB step and cal_done
 .include $ROOT/benches/search.ctl
 let code_apply = search_code + 10
 let code_apply = code_apply - (code_apply - 63) * (code_apply gt 63)
 .include $ROOT/benches/apply_code.ctl
-alter vhalf_src = 0
 alter vcal_done_src = $&supply
 echo "code = $&code_apply"
 

@@ -11,22 +11,22 @@ C {devices/opin.sym} -560 -460 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -560 -440 0 0 {name=p5 lab=ib}
 C {devices/iopin.sym} -560 -420 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -560 -400 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=RL1 W=3 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=RL1 W=2.85 L=14.67 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -200 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -200 -270 0 1 {name=l2 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {1.8 k: outputs at 1.2 V, 46 um2 to match} -80 -306 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RL2 W=3 L=15.5 model=res_high_po spiceprefix=X mult=1}
+T {1.8 k: outputs at 1.2 V, 42 um2 to match} -80 -306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RL2 W=2.85 L=14.67 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -330 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -270 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {1.8 k} 420 -306 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -500 0 0 {name=RF1 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -200 -500 0 0 {name=RF1 W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -200 -530 0 1 {name=l7 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -200 -470 0 1 {name=l8 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {6.2 k: Zt 3.8 kOhm with A of 6} -80 -506 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RF2 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {6.2 k: Zt 3.8 kOhm with A of 6, 36 um2} -80 -506 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RF2 W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l10 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l11 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l12 sig_type=std_logic lab=vss}
@@ -63,3 +63,11 @@ C {devices/capa.sym} 750 100 0 0 {name=C2 m=1 value=3f lvs_ignore=open}
 C {devices/lab_pin.sym} 750 70 0 1 {name=l31 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 750 130 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {wire estimate} 840 94 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -500 0 0 {name=CF1 W=5.4 L=5.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 -530 0 1 {name=l33 lab=inp}
+C {devices/lab_pin.sym} -400 -470 0 1 {name=l34 lab=outp}
+T {62 fF across Rf: the 4 ns pulse needs a few hundred MHz, not 1 GHz} -560 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -500 0 0 {name=CF2 W=5.4 L=5.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -530 0 1 {name=l35 lab=inn}
+C {devices/lab_pin.sym} 100 -470 0 1 {name=l36 lab=outn}
+T {as CF1} 140 -506 0 0 0.2 0.2 {}

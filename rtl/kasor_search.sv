@@ -1,11 +1,12 @@
 // Power-up offset search of the Kasor channel.
 //
 // After reset is released the channel sits dark while we run a successive-approximation
-// search on the offset DAC code, MSB first, reading the limiter's sign through a two-flop
-// synchroniser. Each trial is made with the half-LSB cell on, so the search ends within half
-// an LSB of the null, and every bit is decided by a majority of nine samples because the
-// input noise is close to an LSB. Then the half cell goes off, the code steps up by 10 LSB
-// (saturating at 63) to set the detect threshold, and cal_done is asserted until the next reset.
+// search over seven bits: the six DAC code bits, MSB first, and then the half-LSB cell, reading
+// the limiter's sign through a two-flop synchroniser. Every trial is made with the quarter-LSB
+// cell on, so the search ends within a quarter of an LSB of the null, and every bit is decided by
+// a majority of nine samples because the input noise is close to an LSB. Then the quarter cell
+// goes off, the code steps up by 10 LSB (saturating at 63) to set the detect threshold, and
+// cal_done is asserted until the next reset.
 
 `timescale 1ns / 1ps
 
@@ -15,10 +16,11 @@ module kasor_search (
     input  logic       sign,
     output logic [5:0] code,
     output logic       half,
+    output logic       quarter,
     output logic       cal_done
 );
 
-    localparam int SETTLE_CYCLES = 8;
+    localparam int SETTLE_CYCLES = 2;
     localparam int FINISH_CYCLES = 4;
     localparam int SAMPLES = 9;
     localparam logic [5:0] RESET_CODE = 6'd32;
@@ -34,6 +36,7 @@ module kasor_search (
     state_t state;
     logic [3:0] count;
     logic [2:0] bit_index;
+    logic fine;
     logic [3:0] ones;
     logic [1:0] reset_sync;
     logic [1:0] sign_sync;
@@ -65,14 +68,18 @@ module kasor_search (
     assign keep = (ones + sign_high) > SAMPLES / 2;
     assign stepped = {1'b0, code} + {1'b0, THRESHOLD_STEP};
 
+    // The last trial drops the half cell, which moves the correction up by half an LSB. A high
+    // sign keeps it dropped.
     always_ff @(posedge clk or negedge search_rst_n) begin
         if (!search_rst_n) begin
             state <= SETTLE;
             count <= '0;
             bit_index <= 3'd5;
+            fine <= 1'b0;
             ones <= '0;
             code <= RESET_CODE;
             half <= 1'b1;
+            quarter <= 1'b1;
             cal_done <= 1'b0;
         end else begin
             case (state)
@@ -89,12 +96,18 @@ module kasor_search (
                     if (count == DECISION) begin
                         count <= '0;
                         ones <= '0;
-                        code[bit_index] <= keep;
-                        if (bit_index == 3'd0) begin
+                        if (fine) begin
+                            half <= !keep;
                             state <= STEP;
                         end else begin
-                            code[bit_index - 1'b1] <= 1'b1;
-                            bit_index <= bit_index - 1'b1;
+                            code[bit_index] <= keep;
+                            if (bit_index == 3'd0) begin
+                                fine <= 1'b1;
+                                half <= 1'b0;
+                            end else begin
+                                code[bit_index - 1'b1] <= 1'b1;
+                                bit_index <= bit_index - 1'b1;
+                            end
                         end
                     end else begin
                         if (count >= FIRST_SAMPLE) ones <= ones + sign_high;
@@ -103,7 +116,7 @@ module kasor_search (
                 end
 
                 STEP: begin
-                    half <= 1'b0;
+                    quarter <= 1'b0;
                     code <= stepped[6] ? 6'd63 : stepped[5:0];
                     state <= FINISH;
                 end

@@ -3,7 +3,7 @@
 * Wire loads between blocks are estimates: 10 fF plus 0.2 fF per um of planned route.
 * The leaf cells come from the xschem schematics under cells/.
 
-.subckt kasor in detect sign cal_done code5 code4 code3 code2 code1 code0 half
+.subckt kasor in detect sign cal_done code5 code4 code3 code2 code1 code0 half quarter
 + vdd_rgc vdd_gain vdd_lim vdd_aux vss vss_pd
 
 * input stage
@@ -11,7 +11,8 @@ xrgc in out_main out_dummy ib_rgc vdd_rgc vss vss_pd rgc_pair
 
 * transimpedance and offset correction
 xgain out_main out_dummy gain_p gain_n ib_gain vdd_gain vss gain_stage
-xdac code5 code4 code3 code2 code1 code0 half out_main out_dummy ib_dac vdd_aux vss offset_dac
+* the DAC's hysteresis cell follows detect
+xdac code5 code4 code3 code2 code1 code0 half quarter detect out_main out_dummy ib_dac vdd_aux vss offset_dac
 
 * limiter and output
 xlim gain_p gain_n lim_p lim_n ib_lim vdd_lim vss limiter
@@ -47,6 +48,7 @@ cw_code2 code2 vss 30f
 cw_code1 code1 vss 30f
 cw_code0 code0 vss 30f
 cw_half half vss 30f
+cw_quarter quarter vss 30f
 cw_cal_done cal_done vss 30f
 
 * outputs to the pads and the logic, 50 um
