@@ -1,4 +1,4 @@
-* Kasor supply rejection: a supply tone referred to the input, at the searched code
+* Kasor supply rejection: a supply tone referred to the input, at the null and at the decision point
 
 .include $ROOT/spice/kasor.spice
 
@@ -9,7 +9,10 @@
 .include $ROOT/benches/static.spi
 
 .control
-save v(xdut.lim_p) v(xdut.lim_n) v(sign)
+save v(xdut.lim_p) v(xdut.lim_n) v(xdut.gain_p) v(xdut.gain_n) v(sign)
+let null_supply = 0
+let null_ground = 0
+let trip_ua = 0
 
 * operating code from the static search (no noise or aggressor), which can differ by one step
 * from the code that the logic latches in the trim bench
@@ -17,43 +20,40 @@ save v(xdut.lim_p) v(xdut.lim_n) v(sign)
 echo "code = $&search_code"
 echo "half = $&search_half"
 
-* input current to the limiter output
-alter @idark[acmag] = 1
-ac dec 20 1meg 100meg
-let gain = mag(v(xdut.lim_p) - v(xdut.lim_n))
-set gain_plot = $curplot
-alter @idark[acmag] = 0
+* at the null
+.include $ROOT/benches/psrr_tones.ctl
+let null_supply = supply_pp
+let null_ground = ground_pp
+echo "null_supply_pp_ua = $&supply_pp"
+echo "null_ground_pp_ua = $&ground_pp"
+echo "zt_limiter_dbohm = $&zt_limiter_dbohm"
+echo "ground_transfer_na_per_mv = $&ground_transfer"
+echo "ground_transfer_peak_mhz = $&ground_transfer_mhz"
+echo "ground_at_comparator_na_per_mv = $&ground_at_comparator"
 
-* 10 mV on the four vdd pins together
-alter @vrgc_src[acmag] = 0.01
-alter @vgain_src[acmag] = 0.01
-alter @vlim_src[acmag] = 0.01
-alter @vaux_src[acmag] = 0.01
-ac dec 20 1meg 100meg
-let from_supply = mag(v(xdut.lim_p) - v(xdut.lim_n))
-set supply_plot = $curplot
-alter @vrgc_src[acmag] = 0
-alter @vgain_src[acmag] = 0
-alter @vlim_src[acmag] = 0
-alter @vaux_src[acmag] = 0
+* at the decision point: the threshold code, with the input at its trip
+let code_apply = search_code + 10
+let code_apply = code_apply - (code_apply - 63) * (code_apply gt 63)
+.include $ROOT/benches/apply_code.ctl
+.include $ROOT/benches/balance.ctl
+let trip_ua = 1e6 * balance_current
+echo "trip_ua = $&trip_ua"
+.include $ROOT/benches/psrr_tones.ctl
+echo "decision_supply_pp_ua = $&supply_pp"
+echo "decision_ground_pp_ua = $&ground_pp"
+echo "decision_ground_transfer_na_per_mv = $&ground_transfer"
 
-* 10 mV on the on-chip ground against the bench ground
-alter @vgnd_src[acmag] = 0.01
-ac dec 20 1meg 100meg
-let from_ground = mag(v(xdut.lim_p) - v(xdut.lim_n))
-
-* input-referred, peak to peak, worst over 1 to 100 MHz
-let supply_pp = 2e6 * vecmax({$supply_plot}.from_supply / {$gain_plot}.gain)
-let ground_pp = 2e6 * vecmax(from_ground / {$gain_plot}.gain)
-let first = supply_pp
+* the worst of the four
+let first = null_supply
+let second = null_ground
+.include $ROOT/benches/worse.ctl
+let first = worse
+let second = supply_pp
+.include $ROOT/benches/worse.ctl
+let first = worse
 let second = ground_pp
 .include $ROOT/benches/worse.ctl
-let iin_pp_ua = worse
-let zt_limiter_dbohm = db({$gain_plot}.gain[0])
-echo "supply_pp_ua = $&supply_pp"
-echo "ground_pp_ua = $&ground_pp"
-echo "iin_pp_ua = $&iin_pp_ua"
-echo "zt_limiter_dbohm = $&zt_limiter_dbohm"
+echo "iin_pp_ua = $&worse"
 .endc
 
 .end

@@ -12,21 +12,29 @@ C {devices/iopin.sym} -760 -520 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -760 -490 0 0 {name=p6 lab=vss}
 C {devices/iopin.sym} -760 -460 0 0 {name=p7 lab=vss_pd}
 T {main RGC} -460 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -560 0 0 {name=RB_main W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -400 -590 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -400 -530 0 1 {name=l2 lab=boost_main}
-C {devices/lab_pin.sym} -420 -560 0 0 {name=l3 lab=vss}
-T {RB 6.2 k: 51 uA, booster gain 3.8} -290 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 180 -560 0 0 {name=RD_main W=5.73 L=38.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 180 -590 0 1 {name=l4 lab=vdd}
-C {devices/lab_pin.sym} 180 -530 0 1 {name=l5 lab=out_main}
-C {devices/lab_pin.sym} 160 -560 0 0 {name=l6 lab=vss}
-T {RD 2.2 k, 220 um2 so the two RD match to 0.3%} 290 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -400 0 0 {name=RG_main W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -640 0 0 {name=RB_main_a W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -670 0 1 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} -400 -610 0 1 {name=l81 lab=rb_main}
+C {devices/lab_pin.sym} -420 -640 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -400 -560 0 0 {name=RB_main_b W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -590 0 1 {name=l83 lab=rb_main}
+C {devices/lab_pin.sym} -400 -530 0 1 {name=l84 lab=boost_main}
+C {devices/lab_pin.sym} -420 -560 0 0 {name=l85 lab=vss}
+T {RB 6.2 k in two series halves for the common centroid: 51 uA, booster gain 3.8} -290 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 180 -640 0 0 {name=RD_main_a W=2.85 L=38.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 180 -670 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 180 -610 0 1 {name=l87 lab=out_main}
+C {devices/lab_pin.sym} 160 -640 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 240 -640 0 0 {name=RD_main_b W=2.85 L=38.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 -670 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 240 -610 0 1 {name=l90 lab=out_main}
+C {devices/lab_pin.sym} 220 -640 0 0 {name=l91 lab=vss}
+T {RD 2.2 k as two parallel 2.85 um units, 220 um2 so the two RD match to 0.3%} 290 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -400 0 0 {name=RG_main W=2.85 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -430 0 1 {name=l7 lab=boost_main}
 C {devices/lab_pin.sym} -400 -370 0 1 {name=l8 lab=gate_main}
 C {devices/lab_pin.sym} -420 -400 0 0 {name=l9 lab=vss}
-T {RG 0.2 k: loop-gain probe point, pole with M1 gate above 30 GHz} -290 -420 0 0 0.25 0.25 {}
+T {RG 0.2 k: loop-gain probe point, pole with M1 gate above 30 GHz, L 0.51 the shortest that draws clean} -290 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 -300 0 0 {name=M1_main L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -330 0 1 {name=l10 lab=out_main}
 C {devices/lab_pin.sym} 140 -300 0 0 {name=l11 lab=gate_main}
@@ -58,21 +66,29 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l26 lab=in}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l27 lab=vss_pd}
 T {wire estimate} -110 -145 0 0 0.2 0.2 {}
 T {dummy RGC} 840 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -560 0 0 {name=RB_dummy W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 -590 0 1 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 900 -530 0 1 {name=l29 lab=boost_dummy}
-C {devices/lab_pin.sym} 880 -560 0 0 {name=l30 lab=vss}
-T {RB 6.2 k: 51 uA, booster gain 3.8} 1010 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 -560 0 0 {name=RD_dummy W=5.73 L=38.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1480 -590 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 1480 -530 0 1 {name=l32 lab=out_dummy}
-C {devices/lab_pin.sym} 1460 -560 0 0 {name=l33 lab=vss}
-T {RD 2.2 k, 220 um2 so the two RD match to 0.3%} 1590 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RG_dummy W=2.85 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -640 0 0 {name=RB_dummy_a W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -670 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 900 -610 0 1 {name=l93 lab=rb_dummy}
+C {devices/lab_pin.sym} 880 -640 0 0 {name=l94 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 -560 0 0 {name=RB_dummy_b W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -590 0 1 {name=l95 lab=rb_dummy}
+C {devices/lab_pin.sym} 900 -530 0 1 {name=l96 lab=boost_dummy}
+C {devices/lab_pin.sym} 880 -560 0 0 {name=l97 lab=vss}
+T {RB 6.2 k in two series halves for the common centroid: 51 uA, booster gain 3.8} 1010 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 -640 0 0 {name=RD_dummy_a W=2.85 L=38.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 -670 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1480 -610 0 1 {name=l99 lab=out_dummy}
+C {devices/lab_pin.sym} 1460 -640 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1540 -640 0 0 {name=RD_dummy_b W=2.85 L=38.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1540 -670 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1540 -610 0 1 {name=l102 lab=out_dummy}
+C {devices/lab_pin.sym} 1520 -640 0 0 {name=l103 lab=vss}
+T {RD 2.2 k as two parallel 2.85 um units, 220 um2 so the two RD match to 0.3%} 1590 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -400 0 0 {name=RG_dummy W=2.85 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l34 lab=boost_dummy}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l35 lab=gate_dummy}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l36 lab=vss}
-T {RG 0.2 k: loop-gain probe point, pole with M1 gate above 30 GHz} 1010 -420 0 0 0.25 0.25 {}
+T {RG 0.2 k: loop-gain probe point, pole with M1 gate above 30 GHz, L 0.51 the shortest that draws clean} 1010 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -300 0 0 {name=M1_dummy L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -330 0 1 {name=l37 lab=out_dummy}
 C {devices/lab_pin.sym} 1440 -300 0 0 {name=l38 lab=gate_dummy}
@@ -108,12 +124,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 120 0 0 {name=CPD W=15.62 L=15.62 MF=1 mo
 C {devices/lab_pin.sym} 1460 90 0 1 {name=l55 lab=in_dummy}
 C {devices/lab_pin.sym} 1460 150 0 1 {name=l56 lab=pd_dummy}
 T {MIM 15.62 x 15.62: 500 fF like the photodiode} 1570 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 280 0 0 {name=RPD1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1460 280 0 0 {name=RPD1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 250 0 1 {name=l57 lab=pd_dummy}
 C {devices/lab_pin.sym} 1460 310 0 1 {name=l58 lab=vss_pd}
 C {devices/lab_pin.sym} 1440 280 0 0 {name=l59 lab=vss_pd}
 T {RPD1 and RPD2 in parallel, 101 Ohm each: photodiode series resistance} 1570 260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 420 0 0 {name=RPD2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1460 420 0 0 {name=RPD2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l66 lab=pd_dummy}
 C {devices/lab_pin.sym} 1460 450 0 1 {name=l67 lab=vss_pd}
 C {devices/lab_pin.sym} 1440 420 0 0 {name=l68 lab=vss_pd}

@@ -1,52 +1,30 @@
 #!/usr/bin/env python3
-"""Trim bench: the search as the logic runs it, then the trip currents at the codes it latched.
+"""Trim bench: the search as the logic runs it, then the trip currents at the codes it latched."""
 
-Run from the project's root by signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD set. Prints offset_ua, residual_ua, threshold_ua and the codes.
-"""
-
-import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+import spice
+from spice import BadRecord
+
 # The trip is found on a slow transient ramp of the dark current, 2 uA/us, which settles far
 # better than a dc sweep through the comparator's flip and is still quasi-static.
 RAMP_FROM, RAMP_TO, RAMP_TIME = -20e-6, 20e-6, 20e-6
 RESET_RELEASE = 200e-9
-STOP = 1.15e-6
-CORRECTION_ZERO = 27
+STOP = 1.2e-6
+CORRECTION_ZERO = (27, 1)
 THRESHOLD_STEP = 10
 TOP_CODE = 63
 
-
-class BadRecord(Exception):
-    pass
-
-
-def project_text(name):
-    """A project deck fragment with $ROOT filled in and its .include lines read in, as signoff does for decks."""
-    path = ROOT / name
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
-        if match and not match[1].startswith(("/", '"')):
-            lines.append(project_text(str((path.parent / match[1]).relative_to(ROOT))))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
+# The search ends within a quarter of an LSB of the null
+RESIDUAL_WINDOW_LSB = 0.25
 
 
-def transient_deck(header, netlist, vdd):
-    """The search run by the logic in Icarus, with noise and the aggressor, from steady supplies."""
-    return "\n".join([
-        "* trim: search as the logic runs it",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        project_text("spice/kasor.spice"),
+def transient_deck(header, netlist, vdd, noise):
+    """The search run by the logic in Icarus, with the seeded noise and the aggressor, from steady supplies."""
+    return spice.deck(
+        "trim: search as the logic runs it", header, netlist,
+        spice.project_text("spice/kasor.spice"),
         f".param vdd={vdd}",
         f".param supply_start={vdd}",
         ".param ramp=1n",
@@ -56,74 +34,53 @@ def transient_deck(header, netlist, vdd):
         ".param pulse_count=1",
         ".param aggressor_switch=10u",
         ".param aggressor_cycles=1000",
+        f".param noise_rms={noise:.4g}",
         ".csparam supply={vdd}",
-        project_text("benches/channel.spi"),
+        spice.project_text("benches/channel.spi"),
         ".control",
-        "save v(cal_done) v(half) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)",
+        "save v(cal_done) v(half) v(quarter) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)",
         f"tran 50p {STOP} 0 50p",
         "let level = supply / 2",
-        "meas tran t_half when v(half)=$&level fall=1",
+        "meas tran t_quarter when v(quarter)=$&level fall=1",
         "meas tran t_ready when v(cal_done)=$&level rise=1",
-        "let t_code = t_half - 2n",
+        "let t_code = t_quarter - 2n",
         *[f"meas tran searched{bit} find v(code{bit}) at=$&t_code" for bit in range(6)],
+        "meas tran searched_half find v(half) at=$&t_code",
         *[f"meas tran stepped{bit} find v(code{bit}) at={STOP * 0.99:.4g}" for bit in range(6)],
+        f"meas tran stepped_half find v(half) at={STOP * 0.99:.4g}",
         "echo \"supply_level = $&level\"",
         ".endc",
-        ".end",
-        "",
-    ])
+    )
 
 
-def static_deck(header, netlist, vdd, codes):
-    """The static search, then a slow ramp of the dark current at each (code, half) of codes."""
+def static_deck(header, netlist, vdd, settings):
+    """The static search, then a slow ramp of the dark current at each (code, half, cal_done) of settings."""
     lines = [
-        "* trim: static search and trip currents",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        project_text("spice/kasor.spice"),
+        spice.project_text("spice/kasor.spice"),
         f".param vdd={vdd}",
         ".param supply_tone=0 ground_tone=0 input_tone=0",
         ".csparam supply={vdd}",
-        project_text("benches/static.spi"),
+        spice.project_text("benches/static.spi"),
         f"iramp pd_junction 0 dc 0 pwl(0 {RAMP_FROM:g} {RAMP_TIME:g} {RAMP_TO:g})",
         ".control",
         "save v(sign)",
-        project_text("benches/search.ctl"),
+        spice.project_text("benches/search.ctl"),
         "echo \"static_code = $&search_code\"",
+        "echo \"static_half = $&search_half\"",
     ]
-    for index, (code, half) in enumerate(codes):
+    for index, (code, half, cal_done) in enumerate(settings):
         lines += [
             f"let code_apply = {code}",
-            project_text("benches/apply_code.ctl"),
+            spice.project_text("benches/apply_code.ctl"),
             f"let volts = supply * {half}",
             "alter vhalf_src = $&volts",
+            f"let volts = supply * {cal_done}",
+            "alter vcal_done_src = $&volts",
             f"tran 1n {RAMP_TIME:g} 0 20n",
             f"wrdata sweep{index}.txt v(sign)",
         ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def run(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-    if done.returncode or errors:
-        raise BadRecord(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return log
-
-
-def values(log):
-    """name = number lines of a log; a failed measure is missing."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
-        if match:
-            found[match[1].lower()] = float(match[2])
-    return found
+    lines.append(".endc")
+    return spice.deck("trim: static search and trip currents", header, netlist, *lines)
 
 
 def code_from_bits(found, prefix, level):
@@ -133,6 +90,12 @@ def code_from_bits(found, prefix, level):
     except KeyError as missing:
         raise BadRecord(f"the code pin {missing} was not measured") from None
     return sum(1 << bit for bit, volts in enumerate(bits) if volts > level)
+
+
+def level_bit(found, name, level):
+    if name not in found:
+        raise BadRecord(f"{name} was not measured")
+    return int(found[name] > level)
 
 
 def read_sweep(path):
@@ -177,40 +140,59 @@ def stepped(code):
     return min(code + THRESHOLD_STEP, TOP_CODE)
 
 
+def threshold_window(residual, threshold, code, threshold_code):
+    """The LSB, and the threshold at both ends of the residual window the search allows.
+
+    The step from the searched code to the threshold code is the threshold with no residual, and
+    the search leaves a residual anywhere within a quarter of an LSB."""
+    if threshold_code <= code:
+        raise BadRecord(f"the threshold code {threshold_code} is not above the searched code {code}")
+    step = threshold - residual
+    lsb = step / (threshold_code - code)
+    return lsb, step - RESIDUAL_WINDOW_LSB * lsb, step + RESIDUAL_WINDOW_LSB * lsb
+
+
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"trim: run by signoff, which sets SIGNOFF_HEADER and the rest ({error})", file=sys.stderr)
-        return 1
-    try:
-        found = values(run(transient_deck(header, netlist, vdd), folder, "search"))
-        if "t_ready" not in found or "t_half" not in found:
-            raise BadRecord("the search never finished: half did not fall or cal_done did not rise")
+        header, netlist, folder, vdd = spice.corner()
+        noise = spice.input_noise(header, netlist, vdd, folder)
+        injected = spice.injected_noise(noise)
+        found = spice.values(spice.run(transient_deck(header, netlist, vdd, injected), folder, "search"))
+        if "t_ready" not in found or "t_quarter" not in found:
+            raise BadRecord("the search never finished: quarter did not fall or cal_done did not rise")
         level = vdd / 2
         code = code_from_bits(found, "searched", level)
+        half = level_bit(found, "searched_half", level)
         threshold_code = code_from_bits(found, "stepped", level)
-        if threshold_code != stepped(code):
-            raise BadRecord(f"the logic stepped code {code} to {threshold_code}, not {stepped(code)}")
+        if threshold_code != stepped(code) or level_bit(found, "stepped_half", level) != half:
+            raise BadRecord(f"the logic stepped code {code} to {threshold_code}, not {stepped(code)}, or changed half")
 
-        settings = [(code, 0), (threshold_code, 0), (CORRECTION_ZERO, 1)]
-        static = values(run(static_deck(header, netlist, vdd, settings), folder, "static"))
-        if "static_code" not in static:
+        # residual and offset with cal_done low, as during the search; the threshold with it high
+        settings = [(code, half, 0), (threshold_code, half, 1), (*CORRECTION_ZERO, 0)]
+        static = spice.values(spice.run(static_deck(header, netlist, vdd, settings), folder, "static"))
+        if "static_code" not in static or "static_half" not in static:
             raise BadRecord("the static search printed no code")
         residual, threshold, offset = (trip_current(*read_sweep(folder / f"sweep{index}.txt"), level) for index in range(3))
+        lsb, window_low, window_high = threshold_window(residual, threshold, code, threshold_code)
     except (BadRecord, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
+    print(f"noise_na = {noise * 1e9:.4g}")
+    print(f"injected_noise_na = {injected * 1e9:.4g}")
     print(f"code = {code}")
+    print(f"half = {half}")
     print(f"threshold_code = {threshold_code}")
     print(f"static_code = {static['static_code']:.0f}")
+    print(f"static_half = {static['static_half']:.0f}")
     print(f"cal_time_ns = {(found['t_ready'] - RESET_RELEASE) * 1e9:.4g}")
     print(f"offset_ua = {offset * 1e6:.4f}")
     print(f"residual_signed_ua = {residual * 1e6:.4f}")
     print(f"residual_ua = {abs(residual) * 1e6:.4f}")
     print(f"threshold_ua = {threshold * 1e6:.4f}")
+    print(f"lsb_ua = {lsb * 1e6:.4f}")
+    print(f"threshold_low_ua = {window_low * 1e6:.4f}")
+    print(f"threshold_high_ua = {window_high * 1e6:.4f}")
     return 0
 
 

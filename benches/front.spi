@@ -1,0 +1,25 @@
+* Photodiode model, bond wires and pad of in, the channel, and its loads
+
+* photodiode: sources of its current attach to pd_junction
+cpd pd_junction 0 500f
+rpd pd_junction pd_series 50
+lbond pd_series bond_mid 4.3n
+rbond bond_mid in 1.35
+
+* bond pad of in: its plate over a shield on vss_pd, and the off clamps of its ESD to the rails
+cpad in vss_pd 43f
+xesd_n in vss vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xesd_p in vdd_rgc vdd_rgc vdd_rgc sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* vss_pd is bonded beside the photodiode's anode
+lbond_pd vss_pd bond_pd_mid 4.3n
+rbond_pd bond_pd_mid 0 1.35
+
+xdut in detect sign cal_done code5 code4 code3 code2 code1 code0 half quarter
++ vdd_rgc vdd_gain vdd_lim vdd_aux vss vss_pd kasor
+
+* the logic's synchroniser on sign, the TDC on detect
+csign sign vss 10f
+xtdc detect vss vss vdd_dig vdd_dig tdc_in sky130_fd_sc_hd__buf_2
+ctdc detect vss 20f
+ctdc_out tdc_in vss 5f
