@@ -1,26 +1,35 @@
-* Bias start-up from a supply ramp
+* Bias start-up from a supply ramp, with every block of the channel loading its reference
+.include $ROOT/spice/kasor.spice
+
+.param vdd=1.8
 .param ramp_us=1
 .csparam ramp_us={ramp_us}
 .csparam vsupply={vdd}
+.csparam supply={vdd}
 
-* supply from 0 V, so the start-up circuit has to act
+* one supply from 0 V for the whole chip, so the start-up circuit has to act
 vsup vsrc 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsup vsrc vdd 1
-x1 ib_rgc ib_gain ib_dac ib_lim ib_buf vdd 0 bias
+vrgc_src vdd_rgc vdd 0
+vgain_src vdd_gain vdd 0
+vlim_src vdd_lim vdd 0
+vaux_src vdd_aux vdd 0
+vdig_src vdd_dig vdd 0
+vgnd_src vss 0 0
 
-* ib inputs of the blocks, each a diode-connected NMOS sized as in its block
-vmr ib_rgc lr 0
-vmg ib_gain lg 0
-vmd ib_dac ld 0
-vml ib_lim ll 0
-vmb ib_buf lb 0
-xlr lr lr 0 0 sky130_fd_pr__nfet_01v8 w=3.15 l=3 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
-xlg lg lg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=41.28 ps=41.28
-xll ll ll 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlb lb lb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the channel in the dark, its code at the reset value of the logic
+idark pd_junction 0 dc 0
+.include $ROOT/benches/front.spi
+.include $ROOT/benches/codes.spi
 
 .control
+save @m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmo2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xbias.xmo3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmo4.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xbias.xmo5.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.xbias.vp) v(xdut.xbias.vn) v(xdut.ib_rgc) i(vsup)
+let code_apply = 32
+.include $ROOT/benches/apply_code.ctl
+alter vhalf_src = $&supply
+alter vquarter_src = $&supply
 let tstop = (ramp_us + 3) * 1e-6
 let tmax = 2e-9 * (1 + ramp_us / 10)
 tran $&tmax $&tstop 0 $&tmax
@@ -33,11 +42,12 @@ end
 
 * currents at the end
 let n = length(time) - 1
-let i_rgc = i(vmr)
-let i_gain = i(vmg)
-let i_dac = i(vmd)
-let i_lim = i(vml)
-let i_buf = i(vmb)
+* the bias block's output currents into the references of the blocks
+let i_rgc = abs(@m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_gain = abs(@m.xdut.xbias.xmo2.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_dac = abs(@m.xdut.xbias.xmo3.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_lim = abs(@m.xdut.xbias.xmo4.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_buf = abs(@m.xdut.xbias.xmo5.msky130_fd_pr__pfet_01v8_lvt[id])
 let iref_ua = i_rgc[n] * 1e6
 let ib_gain_ua = i_gain[n] * 1e6
 let ib_dac_ua = i_dac[n] * 1e6
@@ -45,10 +55,9 @@ let ib_lim_ua = i_lim[n] * 1e6
 let ib_buf_ua = i_buf[n] * 1e6
 let isup = -i(vsup)
 let idd_ua = isup[n] * 1e6
-let core_ua = idd_ua - iref_ua - ib_gain_ua - ib_dac_ua - ib_lim_ua - ib_buf_ua
-let vgs_start = v(x1.vp) - v(x1.vn)
+let vgs_start = v(xdut.xbias.vp) - v(xdut.xbias.vn)
 let start_vgs = vgs_start[n]
-let vib = v(ib_rgc)
+let vib = v(xdut.ib_rgc)
 let vib_rgc = vib[n]
 echo "iref_ua = $&iref_ua"
 echo "ib_gain_ua = $&ib_gain_ua"
@@ -56,7 +65,6 @@ echo "ib_dac_ua = $&ib_dac_ua"
 echo "ib_lim_ua = $&ib_lim_ua"
 echo "ib_buf_ua = $&ib_buf_ua"
 echo "idd_ua = $&idd_ua"
-echo "core_ua = $&core_ua"
 echo "start_vgs = $&start_vgs"
 echo "vib_rgc = $&vib_rgc"
 

@@ -10,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import spice  # noqa: E402
 import trim  # noqa: E402
 
 CASES = HERE / "cases" / "trim"
@@ -24,19 +25,19 @@ class TripCurrent(unittest.TestCase):
         self.assertAlmostEqual(trim.trip_current(*trim.read_sweep(CASES / "rising.txt"), 0.45) * 1e6, 0.3, places=6)
 
     def test_falling_sign_fails(self):
-        with self.assertRaises(trim.BadRecord):
+        with self.assertRaises(spice.BadRecord):
             trim.trip_current(*trim.read_sweep(CASES / "falling.txt"), 0.9)
 
     def test_sign_that_falls_again_fails(self):
-        with self.assertRaisesRegex(trim.BadRecord, "falls again"):
+        with self.assertRaisesRegex(spice.BadRecord, "falls again"):
             trim.trip_current(*trim.read_sweep(CASES / "bounce.txt"), 0.9)
 
     def test_garbled_sweep_fails(self):
-        with self.assertRaises(trim.BadRecord):
+        with self.assertRaises(spice.BadRecord):
             trim.read_sweep(CASES / "garbled.txt")
 
     def test_sweep_must_rise(self):
-        with self.assertRaises(trim.BadRecord):
+        with self.assertRaises(spice.BadRecord):
             trim.trip_current([0.0, 2e-6, 1e-6], [0.0, 0.0, 1.8], 0.9)
 
 
@@ -46,7 +47,7 @@ class Codes(unittest.TestCase):
         self.assertEqual(trim.code_from_bits(found, "searched", 0.9), 45)
 
     def test_missing_bit_fails(self):
-        with self.assertRaises(trim.BadRecord):
+        with self.assertRaises(spice.BadRecord):
             trim.code_from_bits({"searched5": 1.8}, "searched", 0.9)
 
     def test_step_saturates(self):
@@ -55,8 +56,32 @@ class Codes(unittest.TestCase):
         self.assertEqual(trim.stepped(60), 63)
 
     def test_values_skip_failed_measures(self):
-        log = "t_half              =  4.5e-07\nt_ready = failed\nsupply_level = 0.9\n"
-        self.assertEqual(trim.values(log), {"t_half": 4.5e-07, "supply_level": 0.9})
+        log = "t_quarter           =  4.5e-07\nt_ready = failed\nsupply_level = 0.9\n"
+        self.assertEqual(spice.values(log), {"t_quarter": 4.5e-07, "supply_level": 0.9})
+
+    def test_half_bit(self):
+        self.assertEqual(trim.level_bit({"searched_half": 1.7}, "searched_half", 0.9), 1)
+        self.assertEqual(trim.level_bit({"searched_half": 0.1}, "searched_half", 0.9), 0)
+        with self.assertRaises(spice.BadRecord):
+            trim.level_bit({}, "searched_half", 0.9)
+
+
+class ThresholdWindow(unittest.TestCase):
+    def test_window_about_the_step(self):
+        # a step of 5 uA over 10 codes is an LSB of 0.5 uA, and the window is a quarter LSB each way
+        lsb, low, high = trim.threshold_window(-0.2e-6, 4.8e-6, 26, 36)
+        self.assertAlmostEqual(lsb * 1e6, 0.5)
+        self.assertAlmostEqual(low * 1e6, 4.875)
+        self.assertAlmostEqual(high * 1e6, 5.125)
+
+    def test_saturated_step_counts_its_codes(self):
+        lsb, low, high = trim.threshold_window(0.1e-6, 2.6e-6, 58, 63)
+        self.assertAlmostEqual(lsb * 1e6, 0.5)
+        self.assertAlmostEqual(low * 1e6, 2.375)
+
+    def test_no_step_fails(self):
+        with self.assertRaises(spice.BadRecord):
+            trim.threshold_window(0.0, 1e-6, 63, 63)
 
 
 class StaticSearch(unittest.TestCase):
@@ -70,15 +95,17 @@ class StaticSearch(unittest.TestCase):
             deck = Path(folder) / "comparator.sp"
             deck.write_text(text)
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
-        found = trim.values(done.stdout)
+        found = spice.values(done.stdout)
         self.assertIn("static_code", found, done.stdout[-2000:])
-        return int(found["static_code"]), found["worse"], found["least"]
+        return (int(found["static_code"]), int(found["static_half"])), found["worse"], found["least"]
 
     def test_codes(self):
-        # the largest code with (code - 26.5) x 0.5 uA below the offset plus the half cell's 0.25 uA
-        for offset, code in ((3.3, 33), (0.0, 26), (-0.6, 25), (-13.1, 0), (20.0, 63), (-20.0, 0)):
+        # the correction (code - 26.5 - half / 2) x 0.5 uA nearest the offset, on a 0.25 uA grid
+        cases = ((3.3, (33, 0)), (0.0, (27, 1)), (-0.6, (26, 1)), (0.2, (27, 0)), (-13.1, (1, 1)), (-13.3, (0, 0)),
+                 (20.0, (63, 0)), (-20.0, (0, 1)))
+        for offset, setting in cases:
             with self.subTest(offset=offset):
-                self.assertEqual(self.run_case(offset)[0], code)
+                self.assertEqual(self.run_case(offset)[0], setting)
 
     def test_worse_and_least_in_both_orders(self):
         self.assertEqual(self.run_case(0.0, 1.0, 2.5)[1:], (2.5, 1.0))

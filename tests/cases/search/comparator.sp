@@ -11,17 +11,19 @@ vcode2_src c2 0 0
 vcode1_src c1 0 0
 vcode0_src c0 0 0
 vhalf_src h 0 0
+vquarter_src q 0 0
 
 * sign is high while the offset, toward the light, beats the correction (code - 26.5) x 0.5 uA
-* less the half cell's 0.25 uA
+* less the half cell's 0.25 uA and the quarter cell's 0.125 uA
 bcode code_value 0 v = (v(c5) * 32 + v(c4) * 16 + v(c3) * 8 + v(c2) * 4 + v(c1) * 2 + v(c0)) / {vdd}
-bsign sign 0 v = ({offset} - (v(code_value) - 26.5) * 0.5 + 0.25 * v(h) / {vdd}) > 0 ? {vdd} : 0
+bsign sign 0 v = ({offset} - (v(code_value) - 26.5) * 0.5 + 0.25 * v(h) / {vdd} + 0.125 * v(q) / {vdd}) > 0 ? {vdd} : 0
 rcode code_value 0 1k
 rsign sign 0 1k
 
 .control
 .include ROOT/benches/search.ctl
 echo "static_code = $&search_code"
+echo "static_half = $&search_half"
 let first = FIRST
 let second = SECOND
 .include ROOT/benches/worse.ctl
