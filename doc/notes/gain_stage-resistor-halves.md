@@ -14,7 +14,7 @@ We ran block_gain_stage at tt on the schematic and on the extracted layout:
 | Supply current | 0.663 mA | 0.653 mA |
 | Differential loop phase margin | 113.5 deg | 115.3 deg |
 
-The outputs drop by 39 mV because of the heads. Most of the bandwidth loss comes from wiring instead: 8.4 fF of it lies between inp and outp, about 3 fF of which is Magic's fringe between the plates of the MIM, and it adds to the 62 fF of CF.
+The outputs drop by 39 mV because of the heads, and the higher RF narrows the band by about 4.5%. The rest of the bandwidth loss is wiring: 8.4 fF lies between inp and outp (about 3 fF of it is Magic's fringe between the plates of the MIM), which adds 13% to the 62 fF of CF.
 
 ## Open
 
