@@ -11,25 +11,41 @@ C {devices/opin.sym} -560 -460 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -560 -440 0 0 {name=p5 lab=ib}
 C {devices/iopin.sym} -560 -420 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -560 -400 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=RL1 W=2.85 L=14.67 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -200 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -200 -270 0 1 {name=l2 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -220 -300 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {1.8 k: outputs at 1.2 V, 42 um2 to match} -80 -306 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RL2 W=2.85 L=14.67 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -330 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 -270 0 1 {name=l5 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -200 -380 0 0 {name=RL1a W=2.85 L=6.71 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -410 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 -350 0 1 {name=l41 sig_type=std_logic lab=rl1}
+C {devices/lab_pin.sym} -220 -380 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=RL1b W=2.85 L=6.71 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -330 0 1 {name=l43 sig_type=std_logic lab=rl1}
+C {devices/lab_pin.sym} -200 -270 0 1 {name=l44 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -220 -300 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {1.8 k as two series halves for the common centroid: outputs at 1.2 V, 38 um2 to match} -80 -306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -380 0 0 {name=RL2a W=2.85 L=6.71 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -410 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -350 0 1 {name=l47 sig_type=std_logic lab=rl2}
+C {devices/lab_pin.sym} 280 -380 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=RL2b W=2.85 L=6.71 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -330 0 1 {name=l49 sig_type=std_logic lab=rl2}
+C {devices/lab_pin.sym} 300 -270 0 1 {name=l50 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {1.8 k} 420 -306 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -500 0 0 {name=RF1 W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -200 -530 0 1 {name=l7 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -200 -470 0 1 {name=l8 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -220 -500 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {6.2 k: Zt 3.8 kOhm with A of 6, 36 um2} -80 -506 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RF2 W=1.41 L=25.8 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -530 0 1 {name=l10 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 300 -470 0 1 {name=l11 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 280 -500 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -200 -580 0 0 {name=RF1a W=1.41 L=12.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -610 0 1 {name=l52 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -200 -550 0 1 {name=l53 sig_type=std_logic lab=rf1}
+C {devices/lab_pin.sym} -220 -580 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -200 -500 0 0 {name=RF1b W=1.41 L=12.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -530 0 1 {name=l55 sig_type=std_logic lab=rf1}
+C {devices/lab_pin.sym} -200 -470 0 1 {name=l56 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -220 -500 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {6.2 k as two series halves: Zt 3.8 kOhm with A of 6, 35 um2} -80 -506 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -580 0 0 {name=RF2a W=1.41 L=12.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -610 0 1 {name=l58 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 300 -550 0 1 {name=l59 sig_type=std_logic lab=rf2}
+C {devices/lab_pin.sym} 280 -580 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RF2b W=1.41 L=12.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -530 0 1 {name=l61 sig_type=std_logic lab=rf2}
+C {devices/lab_pin.sym} 300 -470 0 1 {name=l62 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {6.2 k} 420 -506 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M1 L=0.3 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l13 sig_type=std_logic lab=outp}

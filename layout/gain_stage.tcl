@@ -75,8 +75,8 @@ proc draw_gain_stage {} {
     device_cell gain_stage_tail_left sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 19 guard 0}
     device_cell gain_stage_diode sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 3 guard 0}
     device_cell gain_stage_tail_right sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 18 guard 0}
-    device_cell gain_stage_load sky130_fd_pr__res_high_po_2p85 {l 7.335 nx 6 guard 0}
-    device_cell gain_stage_feedback sky130_fd_pr__res_high_po_1p41 {l 12.9 nx 6 guard 0}
+    device_cell gain_stage_load sky130_fd_pr__res_high_po_2p85 {l 6.71 nx 6 guard 0}
+    device_cell gain_stage_feedback sky130_fd_pr__res_high_po_1p41 {l 12.3 nx 6 guard 0}
     device_cell gain_stage_cf sky130_fd_pr__cap_mim_m3_1 {w 5.4 l 5.4}
 
     load gain_stage -silent
