@@ -9,18 +9,19 @@
 
 .include $ROOT/benches/static.spi
 
-* Injection across RG in each booster loop and across each Rf of the gain stage. Each resistor's
-* value at the operating point is its voltage over its own current, since ngspice reports the
-* kit resistor at its nominal temperature. The 1 uA DC makes sure that current is not near zero,
-* and is equal on both sides, so it leaves the null where it was.
+* Injection across RG in each booster loop. RG carries no current but the 1 uA DC of the series
+* source, since the gate of M1 draws none, so its value at the operating point and temperature is
+* its voltage over that 1 uA. The current is equal on both sides and leaves the null in place.
 iseries_main xdut.xrgc.gate_main xdut.xrgc.boost_main dc 1u
 ishunt_main 0 xdut.xrgc.gate_main dc 0
 iseries_dummy xdut.xrgc.gate_dummy xdut.xrgc.boost_dummy dc 1u
 ishunt_dummy 0 xdut.xrgc.gate_dummy dc 0
-iseries_p xdut.out_main xdut.gain_p dc 1u
-ishunt_p 0 xdut.out_main dc 0
-iseries_n xdut.out_dummy xdut.gain_n dc 1u
-ishunt_n 0 xdut.out_dummy dc 0
+
+* Injection at the gain stage's pins, whose feedback (Rf with Cf) closes inside the cell
+ixp 0 xdut.out_main dc 0
+ixn 0 xdut.out_dummy dc 0
+iyp 0 xdut.gain_p dc 0
+iyn 0 xdut.gain_n dc 0
 
 .control
 save all
@@ -32,13 +33,9 @@ echo "code = $&search_code"
 echo "half = $&search_half"
 op
 set operating = $curplot
-let rg_main = abs((v(xdut.xrgc.boost_main) - v(xdut.xrgc.gate_main)) / @r.xdut.xrgc.xrg_main.rbody[i])
-let rg_dummy = abs((v(xdut.xrgc.boost_dummy) - v(xdut.xrgc.gate_dummy)) / @r.xdut.xrgc.xrg_dummy.rbody[i])
-let rf_p = abs((v(xdut.gain_p) - v(xdut.out_main)) / @r.xdut.xgain.xrf1.rbody[i])
-let rf_n = abs((v(xdut.gain_n) - v(xdut.out_dummy)) / @r.xdut.xgain.xrf2.rbody[i])
-let rf_mean = (rf_p + rf_n) / 2
+let rg_main = abs(v(xdut.xrgc.boost_main) - v(xdut.xrgc.gate_main)) / 1u
+let rg_dummy = abs(v(xdut.xrgc.boost_dummy) - v(xdut.xrgc.gate_dummy)) / 1u
 echo "rg_main_ohm = $&rg_main"
-echo "rf_mean_ohm = $&rf_mean"
 
 * booster loop, main
 setplot $operating
@@ -64,30 +61,26 @@ set loop_load = xdut.xrgc.gate_dummy
 set rgc_dummy = "$&loop_pm_deg"
 echo "rgc_pm_dummy_deg = $&loop_pm_deg"
 
-* gain stage feedback through Rf
-set loop_series_p = iseries_p
-set loop_shunt_p = ishunt_p
-set loop_series_n = iseries_n
-set loop_shunt_n = ishunt_n
-set loop_drive_p = xdut.gain_p
-set loop_load_p = xdut.out_main
-set loop_drive_n = xdut.gain_n
-set loop_load_n = xdut.out_dummy
+* gain stage feedback, differential and common mode
+set loop_x_p = ixp
+set loop_x_n = ixn
+set loop_y_p = iyp
+set loop_y_n = iyn
+set loop_in_p = xdut.out_main
+set loop_in_n = xdut.out_dummy
+set loop_out_p = xdut.gain_p
+set loop_out_n = xdut.gain_n
 
 setplot $operating
-let loop_ohm = rf_mean
 let loop_sign = -1
-.include $ROOT/benches/loop_series_pair.ctl
+.include $ROOT/benches/loop_ports.ctl
 set gain_differential = "$&loop_pm_deg"
-let loop_fu_mhz = loop_fu_hz / 1e6
 echo "gain_pm_differential_deg = $&loop_pm_deg"
-echo "gain_fu_differential_mhz = $&loop_fu_mhz"
 echo "gain_loop_peak_differential = $&loop_peak"
 
 setplot $operating
-let loop_ohm = rf_mean
 let loop_sign = 1
-.include $ROOT/benches/loop_series_pair.ctl
+.include $ROOT/benches/loop_ports.ctl
 set gain_common = "$&loop_pm_deg"
 echo "gain_pm_common_deg = $&loop_pm_deg"
 echo "gain_loop_peak_common = $&loop_peak"

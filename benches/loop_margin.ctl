@@ -1,4 +1,4 @@
-* Combines the two injections of loop_series.ctl or loop_series_pair.ctl (loop_voltage in the
+* Combines the two injections of loop_series.ctl (loop_voltage in the
 * plot $loop_first, loop_current in the current one) into loop_gain, loop_pm_deg and loop_fu_hz
 let loop_gain = ({$loop_first}.loop_voltage * loop_current - 1) / ({$loop_first}.loop_voltage + loop_current + 2)
 let loop_mag = mag(loop_gain)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: the search as the logic runs it, then the trip currents at the codes it latched."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -20,10 +21,12 @@ TOP_CODE = 63
 RESIDUAL_WINDOW_LSB = 0.25
 
 
-def transient_deck(header, netlist, vdd, noise):
-    """The search run by the logic in Icarus, with the seeded noise and the aggressor, from steady supplies."""
+def transient_deck(header, netlist, vdd, noise, noise_seed=None):
+    """The search run by the logic in Icarus, with the seeded noise and the aggressor, from steady
+    supplies. A noise seed of its own, where given, replaces the run's seed for the noise."""
     return spice.deck(
         "trim: search as the logic runs it", header, netlist,
+        *([f".option seed={noise_seed}"] if noise_seed is not None else []),
         spice.project_text("spice/kasor.spice"),
         f".param vdd={vdd}",
         f".param supply_start={vdd}",
@@ -157,7 +160,10 @@ def main():
         header, netlist, folder, vdd = spice.corner()
         noise = spice.input_noise(header, netlist, vdd, folder)
         injected = spice.injected_noise(noise)
-        found = spice.values(spice.run(transient_deck(header, netlist, vdd, injected), folder, "search"))
+        noise_seed = os.environ.get("SIGNOFF_NOISE_SEED")
+        if noise_seed is not None and not noise_seed.isdigit():
+            raise BadRecord(f"the noise seed {noise_seed} is not a whole number")
+        found = spice.values(spice.run(transient_deck(header, netlist, vdd, injected, noise_seed), folder, "search"))
         if "t_ready" not in found or "t_quarter" not in found:
             raise BadRecord("the search never finished: quarter did not fall or cal_done did not rise")
         level = vdd / 2
