@@ -160,3 +160,98 @@ code 26.5 (R4 and R10). The four that held are below.
        1.71 V, and the detect bench releases it at that minimum. The bias must settle within it.
      - bias settling figure of the startup bench; the reference error at reset release printed
        by the detect bench.
+
+Findings of the review of the first channel
+-------------------------------------------
+
+The channel as first built at typical was reviewed by reading its netlists, benches and waveforms,
+with short simulations at one corner to confirm the serious cases. D9 (background light after
+calibration, and the reset hold that the logic does not enforce) belongs to the datasheet and is
+pending there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The threshold is 10 LSB plus a residual anywhere within half an LSB. 10 LSB was 4.12 uA at
+       ss_hot and 5.88 uA at ff_cold, so the threshold row held only because each corner's
+       residual fell on the helpful side. With 0.45 uA more offset at ff_cold it was 6.10 uA.
+     - serious
+     - The search gained a seventh step: the quarter-LSB cell is on during every trial and the
+       half cell is decided as the last bit, so the residual lies within a quarter of an LSB. The
+       DAC unit's temperature coefficient was flattened and its value centred on 0.5 uA, so that
+       only the resistor's spread is left. The trim bench prints the LSB at every corner.
+     - threshold_window_low and threshold_window_high rows (trim, every corner and ten seeds);
+       dac_lsb reported; crossings run.
+   * - D2
+     - The RGC held ``in`` a VGS above the on-chip vss, so the ground's ringing drove current
+       through the photodiode's 500 fF and the dummy's MIM, whose corner values differ. A 10 mV
+       vss tone referred to 1.0 uA at 1.1 GHz at ss_hot. It was the path behind the residual at
+       ss_hot and the supply rejection of 0.55 to 0.63 uA at the corners.
+     - serious
+     - The input devices of both RGCs (M1, MB, MS and the reference mirror) have their sources
+       and bodies on ``vss_pd``, in a deep n-well in the layout. The supply rejection bench prints
+       the ground's transfer to the input up to 2 GHz, and a pulse bench measures the threshold
+       that 4 ns pulses meet with the aggressor running.
+     - supply_rejection rows; ground_transfer and ground_at_comparator reported; pulse_threshold
+       row (every corner); residual rows.
+   * - D3
+     - The benches injected 400 nA rms while the channel's own noise was 556 to 946 nA, and the
+       chain's 0.9 to 1.3 GHz of bandwidth also passed the ground ringing near 600 MHz.
+     - serious
+     - CF (62 fF MIM) across each Rf band-limits the gain stage to 250 to 460 MHz over the
+       corners. The noise bench integrates at the comparator's input (the limiter's output) and
+       prints the gain-stage figure beside it. The detect and trim benches run the noise bench
+       first and inject the channel's own noise at that corner, never less than 400 nA.
+     - input_noise (stretch) and input_noise_gain_stage (reported); bandwidth row on the
+       extracted core; residual and false-edge rows with the sized injection; walk (stretch).
+   * - D4
+     - The DAC's reference loop had no stability row, only a one-off probe on an edited netlist.
+     - serious
+     - A probe resistor in the loop, as RG is in the RGC, and its phase margin in the loop bench.
+     - dac_reference_phase_margin (loop, every corner).
+   * - D5
+     - With no hysteresis, two pulses at ff_cold re-crossed the threshold on their rising edge.
+     - minor
+     - A hysteresis cell in the DAC steers 2 uA toward the light while ``detect`` is high. Since
+       ``detect`` is low until cal_done, the search and the rising trip are untouched, and the
+       falling trip is 2 uA lower. The threshold rows are measured with cal_done high.
+     - false_edges rows (detect, every corner); threshold rows.
+   * - D6
+     - Supply rejection was judged at the null, not at the decision point, where the vss tone
+       referred to 0.76 uA at ff_cold against 0.63 printed.
+     - minor
+     - The bench balances the limiter at the threshold code by setting the input to its trip, and
+       prints the worse of the null and the decision point.
+     - supply_rejection rows.
+   * - D7
+     - No pad or ESD load sat on ``in``, while 100 fF of ESD to vdd alone would inject about
+       1.3 uA from a 20 mV supply tone.
+     - minor
+     - The benches carry the bond pad's plate (43 fF over a shield on ``vss_pd``) and off MOS
+       clamps to vss and vdd on ``in``, and rgc_pair mirrors them on the dummy input. The kit's
+       ESD diode models were tried first and are unusable in ngspice (see the note on them).
+     - supply_rejection rows; residual rows.
+   * - D8
+     - ac, psrr, noise and loop took their code from a noiseless static search that can differ from
+       the latched one, without saying so, and the start-up bench loaded each reference with one
+       diode.
+     - minor
+     - Each small-signal bench says that it uses the static search's code. The start-up bench
+       ramps the whole channel, so every reference is loaded by its own block.
+     - the benches themselves; bias_startup and bias_settling rows.
+   * - D10
+     - Magic draws res_high_po only at the kit's widths, and three resistors of the core were
+       sized at other widths.
+     - minor
+     - RPD is two 5.73 um units in parallel, Rf 1.41 um wide and RL 2.85 um wide, each as two
+       series halves of the same value, RB as two series halves and RD as two parallel units,
+       so that every pair can be drawn in common centroid. RG and RPD are at L 0.51, the
+       shortest that passes Magic's rules.
+     - lvs of signoff/core.toml.

@@ -44,23 +44,27 @@ def cell(values):
 
 
 def column(where):
-    """The corner a place belongs to, or 'samples' for a mismatch sample."""
-    corner = where.split()[0]
-    return "samples" if "sample" in where else corner
+    """The corner a place belongs to, or 'samples at CORNER' for a mismatch sample."""
+    corner = where.split(",")[0].split()[0]
+    return f"samples at {corner}" if "sample" in where else corner
 
 
-def markdown(table, units, limits):
-    head = ["Row", "Limit", "Unit", *CORNERS, "10 samples at tt", "Status"]
+def markdown(table, units, limits, corners=CORNERS):
+    by_row = {}
+    for row, places in table.items():
+        for where, values in places.items():
+            by_row.setdefault(row, {}).setdefault(column(where), []).extend(values)
+    samples = sorted({name for columns in by_row.values() for name in columns if name.startswith("samples at ")},
+                     key=lambda name: corners.index(name[11:]) if name[11:] in corners else len(corners))
+    counts = {name: max(len(columns.get(name, [])) for columns in by_row.values()) for name in samples}
+    head = ["Row", "Limit", "Unit", *corners, *(f"{counts[name]} {name}" for name in samples), "Status"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row, places in table.items():
-        by_column = {}
-        for where, values in places.items():
-            by_column.setdefault(column(where), []).extend(values)
         low, high, stretch = limits[row]
         every = [value for values in places.values() for value in values]
         lines.append("| " + " | ".join([row, limit_text(low, high), units[row],
-                                         *(cell(by_column.get(corner, [])) for corner in CORNERS),
-                                         cell(by_column.get("samples", [])), status(every, low, high, stretch)]) + " |")
+                                         *(cell(by_row[row].get(name, [])) for name in (*corners, *samples)),
+                                         status(every, low, high, stretch)]) + " |")
     return "\n".join(lines)
 
 
@@ -89,6 +93,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="?", default="build/signoff/kasor/spec/values.csv")
     parser.add_argument("--config", nargs="+", default=["signoff/kasor.limits.toml", "signoff/kasor.toml"])
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     args = parser.parse_args(argv)
     try:
         table, units = read_values(args.values)
@@ -96,7 +101,7 @@ def main(argv=None):
     except (BadRecord, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
-    print(markdown(table, units, limits))
+    print(markdown(table, units, limits, tuple(args.corners)))
     return 0
 
 

@@ -39,6 +39,17 @@ class Table(unittest.TestCase):
         self.assertEqual(row(out, "threshold_mismatch")[7:], ["4.7 to 5.3", "met"])
         self.assertEqual(row(out, "bias_settling")[3], "0 to 0.0167")
 
+    def test_samples_at_other_corners_and_chosen_corners(self):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            code = results_table.main([str(CASES / "corners.csv"), "--config", str(CASES / "limits.toml"),
+                                       "--corners", "crossing_a", "ss_hot", "ff_cold"])
+        self.assertEqual(code, 0)
+        head = out.getvalue().splitlines()[0]
+        self.assertIn("| crossing_a | ss_hot | ff_cold | 2 samples at ss_hot | 1 samples at ff_cold | Status |", head)
+        self.assertEqual(row(out.getvalue(), "threshold_mismatch")[6:], ["4.2 to 4.4", "5.9", "met"])
+        self.assertEqual(row(out.getvalue(), "threshold")[3:], ["3.9", "", "", "", "", "missed"])
+
     def test_garbled_value_fails(self):
         code, out, err = run("garbled.csv")
         self.assertEqual(code, 1)
