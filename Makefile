@@ -21,7 +21,7 @@ XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
 all: detect
 
-build: netlists lvs rtl
+build: netlists lvs layout rtl
 
 netlists: $(NETLISTS)
 
@@ -60,10 +60,21 @@ unit:
 signoff: build
 	signoff run $(CONFIG)
 
+core: build
+	signoff run signoff/core.toml
+
+# Outside CI: the crossings of the specification's ranges, recorded in doc/crossings.md whatever
+# the verdict
+crossings: build
+	-signoff run crossings/kasor.toml 2>&1 | tee $(BUILD)/crossings.log
+	$(PYTHON) scripts/crossings_doc.py --log $(BUILD)/crossings.log > $(BUILD)/crossings.md
+	mv $(BUILD)/crossings.md doc/crossings.md
+
 test: clean
 	$(MAKE) build
 	$(MAKE) unit
 	$(MAKE) signoff
+	$(MAKE) core
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

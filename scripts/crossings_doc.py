@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Writes doc/crossings.md from a run of crossings/kasor.toml: its verdict, every row at every
+crossing, and the search's failure fraction over noise seeds."""
+
+import argparse
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import results_table
+from results_table import BadRecord
+
+SEEDS_ROW = "residual_noise_seeds"
+
+
+def verdict(log_path):
+    """The run's last line, which must be a signoff verdict."""
+    lines = [line.strip() for line in Path(log_path).read_text().splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise BadRecord(f"{log_path} does not end with a signoff verdict")
+    return lines[-1]
+
+
+def failure_fraction(table, limits):
+    """(failed, total) of the noise-seed row's values against its limit."""
+    if SEEDS_ROW not in table:
+        raise BadRecord(f"the run has no {SEEDS_ROW} row")
+    values = [value for values in table[SEEDS_ROW].values() for value in values]
+    _, high, _ = limits[SEEDS_ROW]
+    return sum(1 for value in values if value > high), len(values)
+
+
+def document(config, table, units, limits, run_verdict, commit):
+    with open(config, "rb") as stream:
+        corners = tuple(corner["name"] for corner in tomllib.load(stream)["corner"])
+    failed, total = failure_fraction(table, limits)
+    missed = [row for row, places in table.items()
+              if results_table.status([v for vs in places.values() for v in vs], *limits[row]).startswith("missed")]
+    lines = [
+        "# Kasor at the crossings",
+        "",
+        f"This file is written by scripts/crossings_doc.py from the run of `make crossings` "
+        f"(`signoff run {config}`) on commit {commit}. Do not edit it by hand.",
+        "",
+        "The run takes each block's shortest bench to the crossings that the specification's ranges allow "
+        "beyond the four corners of the lock, repeats the trim, supply rejection and detect rows over ten "
+        "mismatch seeds at ss_hot and ff_cold, and runs the search over 30 noise seeds at tt. "
+        f"Its verdict was `{run_verdict}`.",
+        "",
+        f"The search left a residual over 0.5 uA in {failed} of {total} noise seeds "
+        f"({100.0 * failed / total:.1f}%).",
+        "",
+        ("Rows missed: " + ", ".join(missed) + ". Each is on the pending list or mended, as the README says.")
+        if missed else "No row was missed.",
+        "",
+        results_table.markdown(table, units, limits, corners),
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", nargs="?", default="build/signoff/kasor-crossings/spec/values.csv")
+    parser.add_argument("--log", default="build/crossings.log")
+    parser.add_argument("--config", default="crossings/kasor.toml")
+    args = parser.parse_args(argv)
+    try:
+        table, units = results_table.read_values(args.values)
+        limits = results_table.read_limits([args.config])
+        run_verdict = verdict(args.log)
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        text = document(args.config, table, units, limits, run_verdict, commit)
+    except (BadRecord, OSError, KeyError, tomllib.TOMLDecodeError, subprocess.CalledProcessError) as error:
+        print(f"crossings_doc: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
