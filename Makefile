@@ -17,7 +17,7 @@ PYTHON ?= python3
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists lvs rtl detect unit signoff test clean
+.PHONY: all build netlists lvs layout rtl detect unit signoff test clean
 
 all: detect
 
@@ -39,6 +39,11 @@ $(BUILD)/lvs/%.spice: cells/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set lvs_ignore 1; set lvs_netlist 1' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
+
+layout: $(BUILD)/layout/rgc_pair.gds
+
+$(BUILD)/layout/rgc_pair.gds: layout/rgc_pair.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $<
 
 rtl: $(SEARCH)
 

@@ -1,0 +1,451 @@
+# RGC input pair of the Kasor receiver, drawn with the sky130A device generators
+
+# Coordinates are in um, snapped to Magic's 5 nm grid
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Straight wire between two points on one axis, ends grown by half the width
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Via with its metal pads. The lower pad of via1 is stretched along dir (v or h)
+# only, because the pads on gate and drain contacts sit 0.145 um from each other.
+proc via {cut x y {dir v}} {
+    switch $cut {
+        via1 { set size 0.26; set lower m1; set upper m2 }
+        via2 { set size 0.28; set lower m2; set upper m3 }
+        via3 { set size 0.32; set lower m3; set upper m4 }
+    }
+    set half [expr {$size / 2.0}]
+    set grow [expr {$half + 0.05}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $upper [expr {$x - $grow}] [expr {$y - $grow}] [expr {$x + $grow}] [expr {$y + $grow}]
+    if {$cut ne "via1"} {
+        rect $lower [expr {$x - $grow}] [expr {$y - $grow}] [expr {$x + $grow}] [expr {$y + $grow}]
+    } elseif {$dir eq "v"} {
+        rect $lower [expr {$x - $half}] [expr {$y - $grow}] [expr {$x + $half}] [expr {$y + $grow}]
+    } else {
+        rect $lower [expr {$x - $grow}] [expr {$y - $half}] [expr {$x + $grow}] [expr {$y + $half}]
+    }
+}
+
+# One generated device in a cell of its own, drawn about the cell's origin
+proc device {cell kind params} {
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
+}
+
+proc place {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+
+# Tap ring on contact centre lines x1 y1 x2 y2, with local interconnect and first
+# metal all round. A psub ring taps the substrate or an isolated p-well, an nwell
+# ring gets an n-well band of the given surround. The contacts stop short of the
+# corners, where the cuts of two sides would crowd each other.
+proc ring {x1 y1 x2 y2 tap {band 0}} {
+    if {$tap eq "nwell"} {
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        wire $diffusion 0.17 $xa $ya $xb $yb
+        wire li 0.17 $xa $ya $xb $yb
+        if {$band > 0} {
+            wire nwell [expr {0.17 + 2 * $band}] $xa $ya $xb $yb
+        }
+    }
+    foreach y [list $y1 $y2] {
+        foreach layer [list $contact mcon] {
+            rect $layer [expr {$x1 + 0.5}] [expr {$y - 0.085}] [expr {$x2 - 0.5}] [expr {$y + 0.085}]
+        }
+    }
+    foreach x [list $x1 $x2] {
+        foreach layer [list $contact mcon] {
+            rect $layer [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+        }
+    }
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        wire m1 0.23 $xa $ya $xb $yb
+    }
+}
+
+proc pin {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# Unit centres of a row, pitch apart about x0
+proc row {count pitch x0} {
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres [expr {$x0 + ($i - ($count - 1) / 2.0) * $pitch}]
+    }
+    return $centres
+}
+
+proc draw_rgc_pair {} {
+    # device units
+    device rgc_pair_m1 sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 1 guard 0}
+    device rgc_pair_mb sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.5 nf 1 guard 0}
+    device rgc_pair_ms sky130_fd_pr__nfet_01v8 {w 9.75 l 3 nf 1 guard 0}
+    device rgc_pair_mref sky130_fd_pr__nfet_01v8 {w 3.15 l 3 nf 1 guard 0}
+    device rgc_pair_esdn sky130_fd_pr__nfet_01v8 {w 5 l 0.5 nf 8 guard 0}
+    device rgc_pair_esdp sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 8 guard 0}
+    device rgc_pair_rd sky130_fd_pr__res_high_po_2p85 {w 2.85 l 38.22 guard 0}
+    device rgc_pair_rb sky130_fd_pr__res_high_po_0p69 {w 0.69 l 5.3 guard 0}
+    device rgc_pair_rg sky130_fd_pr__res_high_po_2p85 {w 2.85 l 0.51 guard 0}
+    device rgc_pair_rpd sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.51 guard 0}
+    device rgc_pair_cpd sky130_fd_pr__cap_mim_m3_1 {w 15.62 l 15.62}
+    device rgc_pair_cpad sky130_fd_pr__cap_mim_m3_1 {w 4.5 l 4.5}
+
+    load rgc_pair -silent
+
+    # A single-finger unit has its source and drain strips l/2 + 0.145 um either
+    # side of its centre and its gate contacts w/2 + 0.275 um above and below.
+
+    # Main nets leave every row to the left and dummy nets to the right, on
+    # vertical metal3 trunks at mirrored x. A main track and its dummy track are
+    # mirror images, so both nets see the same wire.
+    set trunk_in 6.5
+    set trunk_boost 7.5
+    set trunk_gate 8.5
+    set trunk_out 9.5
+    set trunk_vdd 23.0
+
+    # MS row about y 0: D A B B A R A B B A D
+    set ms_x [row 11 4.3 0]
+    set ms_kind {D A B B A R A B B A D}
+    set ms_ring 23.9
+    foreach x $ms_x kind $ms_kind {
+        if {$kind eq "R"} {
+            place rgc_pair_mref $x 0
+        } else {
+            place rgc_pair_ms $x 0
+        }
+    }
+    ring -$ms_ring -5.95 $ms_ring 5.95 psub
+
+    # sources on two vss_pd tracks tied to the ring, drains of in above and of
+    # in_dummy below, gates on ib at the bottom
+    foreach y {1.2 -1.2} {
+        wire m2 0.4 -$ms_ring $y $ms_ring $y
+        via via1 -$ms_ring $y
+        via via1 $ms_ring $y
+    }
+    set span [expr {-[lindex $ms_x 1] + 1.645}]
+    wire m2 0.4 -$span 3.6 $span 3.6
+    wire m2 0.4 -$span -3.6 $span -3.6
+    wire m2 0.4 [lindex $ms_x 1] -5.15 [lindex $ms_x 9] -5.15
+    foreach x $ms_x kind $ms_kind {
+        switch $kind {
+            A { via via1 [expr {$x - 1.645}] 3.6 }
+            B { via via1 [expr {$x - 1.645}] -3.6 }
+            D {
+                set side [expr {$x < 0 ? -$ms_ring : $ms_ring}]
+                rect m1 [expr {$x - 1.76}] -5.265 [expr {$x + 1.76}] 5.265
+                rect m1 $x -0.5 $side 0.5
+            }
+        }
+        if {$kind in {A B R}} {
+            foreach y {1.2 -1.2} { via via1 [expr {$x + 1.645}] $y }
+        }
+        if {$kind in {A B}} {
+            via via1 $x -5.15 h
+        }
+        if {$kind eq "R"} {
+            # diode-connected MREF: drain strip down past its gate to the ib track
+            rect m1 [expr {$x - 1.76}] -5.28 [expr {$x - 1.53}] -1.5
+            rect m1 [expr {$x - 1.76}] -1.965 [expr {$x - 1.4}] -1.735
+            via via1 [expr {$x - 1.645}] -5.15
+        }
+    }
+
+    # MB row: D A B B A D, drains on boost, gates on in
+    set y 10.2
+    set mb_x [row 6 1.6 0]
+    set ring_x 5.15
+    foreach x $mb_x { place rgc_pair_mb $x $y }
+    ring -$ring_x [expr {$y - 3.05}] $ring_x [expr {$y + 3.05}] psub
+    wire m2 0.4 -$ring_x $y $ring_x $y
+    via via1 -$ring_x $y
+    via via1 $ring_x $y
+    wire m2 0.4 -$trunk_boost [expr {$y + 1.2}] 2.795 [expr {$y + 1.2}]
+    wire m2 0.4 -2.795 [expr {$y - 1.2}] $trunk_boost [expr {$y - 1.2}]
+    wire m2 0.4 -$trunk_in [expr {$y + 2.275}] 2.4 [expr {$y + 2.275}]
+    wire m2 0.4 -2.4 [expr {$y - 2.275}] $trunk_in [expr {$y - 2.275}]
+    foreach x $mb_x kind {D A B B A D} {
+        switch $kind {
+            A {
+                via via1 [expr {$x - 0.395}] [expr {$y + 1.2}]
+                via via1 $x [expr {$y + 2.275}] h
+            }
+            B {
+                via via1 [expr {$x - 0.395}] [expr {$y - 1.2}]
+                via via1 $x [expr {$y - 2.275}] h
+            }
+            D {
+                set side [expr {$x < 0 ? -$ring_x : $ring_x}]
+                rect m1 [expr {$x - 0.51}] [expr {$y - 2.39}] [expr {$x + 0.51}] [expr {$y + 2.39}]
+                rect m1 $x [expr {$y - 0.5}] $side [expr {$y + 0.5}]
+            }
+        }
+        if {$kind in {A B}} {
+            via via1 [expr {$x + 0.395}] $y
+        }
+    }
+    via via2 -$trunk_boost [expr {$y + 1.2}]
+    via via2 $trunk_boost [expr {$y - 1.2}]
+    via via2 -$trunk_in [expr {$y + 2.275}]
+    via via2 $trunk_in [expr {$y - 2.275}]
+
+    # M1 row: D A B B A D, drains on out, sources on in, gates on gate
+    set y 17.5
+    set m1_x [row 6 1.4 0]
+    set ring_x 4.5
+    foreach x $m1_x { place rgc_pair_m1 $x $y }
+    ring -$ring_x [expr {$y - 3.05}] $ring_x [expr {$y + 3.05}] psub
+    wire m2 0.4 -$trunk_out [expr {$y + 1.5}] 2.32 [expr {$y + 1.5}]
+    wire m2 0.4 -2.32 [expr {$y - 1.5}] $trunk_out [expr {$y - 1.5}]
+    wire m2 0.4 -$trunk_in [expr {$y + 0.5}] 2.32 [expr {$y + 0.5}]
+    wire m2 0.4 -2.32 [expr {$y - 0.5}] $trunk_in [expr {$y - 0.5}]
+    wire m2 0.4 -$trunk_gate [expr {$y + 2.275}] 2.1 [expr {$y + 2.275}]
+    wire m2 0.4 -2.1 [expr {$y - 2.275}] $trunk_gate [expr {$y - 2.275}]
+    foreach x $m1_x kind {D A B B A D} {
+        switch $kind {
+            A {
+                via via1 [expr {$x - 0.22}] [expr {$y + 1.5}]
+                via via1 [expr {$x + 0.22}] [expr {$y + 0.5}]
+                via via1 $x [expr {$y + 2.275}] h
+                rect m1 [expr {$x - 0.18}] [expr {$y - 2.405}] [expr {$x + 0.18}] [expr {$y - 2.145}]
+            }
+            B {
+                via via1 [expr {$x - 0.22}] [expr {$y - 1.5}]
+                via via1 [expr {$x + 0.22}] [expr {$y - 0.5}]
+                via via1 $x [expr {$y - 2.275}] h
+                rect m1 [expr {$x - 0.18}] [expr {$y + 2.145}] [expr {$x + 0.18}] [expr {$y + 2.405}]
+            }
+            D {
+                set side [expr {$x < 0 ? -$ring_x : $ring_x}]
+                rect m1 [expr {$x - 0.335}] [expr {$y - 2.39}] [expr {$x + 0.335}] [expr {$y + 2.39}]
+                rect m1 $x [expr {$y - 0.5}] $side [expr {$y + 0.5}]
+            }
+        }
+    }
+    via via2 -$trunk_out [expr {$y + 1.5}]
+    via via2 $trunk_out [expr {$y - 1.5}]
+    via via2 -$trunk_in [expr {$y + 0.5}]
+    via via2 $trunk_in [expr {$y - 0.5}]
+    via via2 -$trunk_gate [expr {$y + 2.275}]
+    via via2 $trunk_gate [expr {$y - 2.275}]
+
+    # rows share one isolated p-well
+    wire m1 0.5 0 5.95 0 7.15
+    wire m1 0.5 0 13.25 0 14.45
+
+    # RPD1 and RPD2 in the same p-well, CPD over them
+    set x 17.3
+    set y 10.0
+    foreach unit [row 2 6.33 $x] {
+        place rgc_pair_rpd $unit $y
+        via via1 $unit [expr {$y + 1.25}]
+        rect m1 [expr {$unit - 1.0}] [expr {$y - 2.95}] [expr {$unit + 1.0}] [expr {$y - 2.0}]
+    }
+    ring [expr {$x - 6.63}] [expr {$y - 2.95}] [expr {$x + 6.63}] [expr {$y + 2.95}] psub
+    wire m1 0.5 $x 5.95 $x [expr {$y - 2.95}]
+    place rgc_pair_cpd 19.8 13.3
+    wire m2 0.4 [expr {$x - 3.165}] [expr {$y + 1.25}] 27.4 [expr {$y + 1.25}]
+    via via2 27.4 [expr {$y + 1.25}]
+
+    # deep n-well, its n-well ring on vdd
+    rect dnwell -26.385 -8.435 26.385 23.085
+    ring -26.085 -8.135 26.085 22.785 nwell 1.0
+
+    # trunks of the input pair
+    foreach side {-1 1} {
+        set in [expr {$side * $trunk_in}]
+        wire m3 0.45 $in -3.6 $in 18.0
+        via via2 $in [expr {$side * 3.6}]
+        via via3 $in 2.4
+    }
+    wire m3 0.45 -$trunk_boost 9.0 -$trunk_boost 41.85
+    wire m3 0.45 $trunk_boost 9.0 $trunk_boost 41.85
+    wire m3 0.45 -$trunk_gate 15.225 -$trunk_gate 26.75
+    wire m3 0.45 $trunk_gate 15.225 $trunk_gate 26.75
+    wire m3 0.45 -$trunk_vdd 22.785 -$trunk_vdd 65.9
+    wire m3 0.45 $trunk_vdd 22.785 $trunk_vdd 65.9
+    foreach x [list -$trunk_vdd $trunk_vdd] {
+        via via1 $x 22.785 h
+        via via2 $x 22.785
+    }
+
+    # RG group: D A B D, boost ends above, gate ends below
+    set y 28.0
+    set ring_x 7.125
+    foreach x [row 4 3.4 0] kind {D A B D} {
+        place rgc_pair_rg $x $y
+        if {$kind eq "D"} {
+            set side [expr {$x < 0 ? -$ring_x : $ring_x}]
+            rect m1 [expr {$x - 1.405}] [expr {$y - 2.275}] $side [expr {$y + 2.275}]
+        }
+    }
+    ring -$ring_x [expr {$y - 2.95}] $ring_x [expr {$y + 2.95}] psub
+    foreach side {-1 1} {
+        set x [expr {$side * 1.7}]
+        via via1 $x [expr {$y + 1.25}]
+        via via1 $x [expr {$y - 1.25}]
+        wire m2 0.4 $x [expr {$y + 1.25}] [expr {$side * $trunk_boost}] [expr {$y + 1.25}]
+        wire m2 0.4 $x [expr {$y - 1.25}] [expr {$side * $trunk_gate}] [expr {$y - 1.25}]
+        via via2 [expr {$side * $trunk_boost}] [expr {$y + 1.25}]
+        via via2 [expr {$side * $trunk_gate}] [expr {$y - 1.25}]
+    }
+
+    # RB group: D A B B A D, each side's halves in series through rb
+    set y 37.5
+    set ring_x 3.95
+    foreach x [row 6 1.2 0] kind {D A B B A D} {
+        place rgc_pair_rb $x $y
+        if {$kind eq "D"} {
+            set side [expr {$x < 0 ? -$ring_x : $ring_x}]
+            rect m1 [expr {$x - 0.295}] [expr {$y - 4.7}] $side [expr {$y + 4.7}]
+        }
+    }
+    ring -$ring_x [expr {$y - 5.33}] $ring_x [expr {$y + 5.33}] psub
+    wire m2 0.4 -$trunk_vdd [expr {$y + 2.95}] $trunk_vdd [expr {$y + 2.95}]
+    via via1 -1.8 [expr {$y + 2.95}]
+    via via1 -0.6 [expr {$y + 2.95}]
+    wire m2 0.4 -$trunk_boost [expr {$y + 3.65}] 1.8 [expr {$y + 3.65}]
+    via via1 1.8 [expr {$y + 3.65}]
+    wire m2 0.4 0.6 [expr {$y + 4.35}] $trunk_boost [expr {$y + 4.35}]
+    via via1 0.6 [expr {$y + 4.35}]
+    wire m2 0.4 -1.8 [expr {$y - 4.2}] 1.8 [expr {$y - 4.2}]
+    via via1 -1.8 [expr {$y - 4.2}]
+    via via1 1.8 [expr {$y - 4.2}]
+    wire m2 0.4 -0.6 [expr {$y - 3.3}] 0.6 [expr {$y - 3.3}]
+    via via1 -0.6 [expr {$y - 3.3}]
+    via via1 0.6 [expr {$y - 3.3}]
+    via via2 -$trunk_vdd [expr {$y + 2.95}]
+    via via2 $trunk_vdd [expr {$y + 2.95}]
+    via via2 -$trunk_boost [expr {$y + 3.65}]
+    via via2 $trunk_boost [expr {$y + 4.35}]
+
+    # RD group across the top: D A B B A D from the bottom. Main units have out
+    # at their left end, dummy units at their right end, so out_main and out_dummy
+    # are mirror images. vdd takes the other ends up to a strap above the group.
+    set y 54.6
+    set ring_y 10.525
+    set rows [row 6 3.4 $y]
+    foreach unit $rows kind {D A B B A D} {
+        place rgc_pair_rd 0 $unit 90
+        switch $kind {
+            D {
+                rect m1 -21.79 [expr {$unit - 1.405}] -19.085 [expr {$unit + 1.405}]
+                rect m1 19.085 [expr {$unit - 1.405}] 21.79 [expr {$unit + 1.405}]
+            }
+            A {
+                via via1 -20.6 $unit
+                via via1 19.6 $unit
+            }
+            B {
+                via via1 -19.6 $unit
+                via via1 20.6 $unit
+            }
+        }
+    }
+    ring -21.79 [expr {$y - $ring_y}] 21.79 [expr {$y + $ring_y}] psub
+    set low [lindex $rows 1]
+    set high [lindex $rows 4]
+    foreach side {-1 1} {
+        wire m2 0.4 [expr {$side * 20.6}] $low [expr {$side * 20.6}] $high
+        wire m2 0.4 [expr {$side * 19.6}] $low [expr {$side * 19.6}] 65.9
+        via via2 [expr {$side * 19.6}] 65.9
+        wire m3 0.45 [expr {$side * $trunk_out}] 16.0 [expr {$side * $trunk_out}] $low
+        wire m3 0.45 [expr {$side * $trunk_out}] $low [expr {$side * 20.6}] $low
+        via via2 [expr {$side * 20.6}] $low
+    }
+    wire m3 0.45 -$trunk_vdd 65.9 $trunk_vdd 65.9
+
+    # vss rings of the resistor groups in a chain to the cell's ring
+    wire m1 0.5 0 30.95 0 32.17
+    wire m1 0.5 0 42.83 0 [expr {$y - $ring_y}]
+    wire m1 0.5 0 [expr {$y + $ring_y}] 0 66.9
+
+    # pad side of in_dummy: MESD_N, CPAD, MESD_P
+    set x 36.0
+    set y -4.5
+    place rgc_pair_esdn $x $y
+    ring [expr {$x - 3.9}] [expr {$y - 3.55}] [expr {$x + 3.9}] [expr {$y + 3.55}] psub
+    wire m1 0.5 $x [expr {$y - 3.55}] $x -10.3
+    set y 9.5
+    place rgc_pair_esdp $x $y
+    ring [expr {$x - 4.1}] [expr {$y - 3.65}] [expr {$x + 4.1}] [expr {$y + 3.65}] nwell
+    rect nwell [expr {$x - 4.6}] [expr {$y - 4.15}] [expr {$x + 4.6}] [expr {$y + 4.15}]
+    # drains (odd strips) on in_dummy, sources (even strips) through the gate bar to the ring
+    foreach y {-4.5 9.5} bar {2.775 2.82} ring_x {3.9 4.1} {
+        wire m2 0.4 31.4 $y [expr {$x + 2.37}] $y
+        via via2 31.4 $y
+        rect m1 [expr {$x - $ring_x}] [expr {$y + $bar - 0.115}] [expr {$x + $ring_x}] [expr {$y + $bar + 0.115}]
+        for {set k 0} {$k <= 8} {incr k} {
+            set strip [expr {$x - 3.16 + 0.79 * $k}]
+            if {$k % 2} {
+                via via1 $strip $y
+            } else {
+                rect m1 [expr {$strip - 0.115}] [expr {$y + 2.4}] [expr {$strip + 0.115}] [expr {$y + $bar}]
+            }
+        }
+    }
+    wire m3 0.45 31.4 -4.5 31.4 9.5
+    via via3 31.4 2.4
+    place rgc_pair_cpad $x 2.4
+    wire m2 0.4 $ms_ring 4.0 38.0 4.0
+    via via1 $ms_ring 4.0
+    via via2 38.0 4.0
+    wire m2 0.4 26.085 10.5 31.9 10.5
+    via via1 26.085 10.5
+    via via1 31.9 10.5
+
+    # input buses on metal4, mirrored out to the in pin and the pad-side spine
+    wire m4 0.5 -31.4 2.4 -$trunk_in 2.4
+    wire m4 0.5 $trunk_in 2.4 33.6 2.4
+    wire m4 0.5 12.0 2.4 12.0 6.4
+
+    # the cell's ring, ib down to the bottom edge
+    ring -30.3 -10.3 41.6 66.9 psub
+    wire m2 0.4 0 -5.15 0 -11.0
+
+    pin in m4 -31.2 2.4
+    pin out_main m2 -20.6 $low
+    pin out_dummy m2 20.6 $low
+    pin ib m2 0 -10.8
+    pin vdd m3 0 65.9
+    pin vss m1 -30.3 40.0
+    pin vss_pd m1 -$ms_ring 0
+}
+
+if {[catch {
+    drc off
+    draw_rgc_pair
+    file mkdir build/layout
+    load rgc_pair
+    gds write build/layout/rgc_pair.gds
+} problem]} {
+    puts stderr "rgc_pair: $problem"
+    exit 1
+}
+quit -noprompt
