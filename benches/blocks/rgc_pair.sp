@@ -47,12 +47,13 @@ echo "out_main_v = $&v(out_main)"
 echo "out_dummy_v = $&v(out_dummy)"
 echo "boost_main_v = $&v(x1.boost_main)"
 echo "ib_v = $&v(ib)"
-let m1_margin = @m.x1.xm1_main.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xm1_main.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mb_margin = @m.x1.xmb_main.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xmb_main.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sink_margin = @m.x1.xms_main.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xms_main.msky130_fd_pr__nfet_01v8[vdsat]
-echo "m1_sat_margin_v = $&m1_margin"
-echo "booster_sat_margin_v = $&mb_margin"
-echo "sink_sat_margin_v = $&sink_margin"
+* headroom from node voltages, which the extracted cell keeps (its devices are renumbered)
+let m1_vds = v(out_main) - v(in)
+let sink_vds = v(in) - v(vss_pd)
+let booster_vds = v(x1.boost_main) - v(vss_pd)
+echo "m1_vds_v = $&m1_vds"
+echo "sink_vds_v = $&sink_vds"
+echo "booster_vds_v = $&booster_vds"
 
 * supply current, idle part of a short transient
 tran 20p 45n
