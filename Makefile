@@ -17,7 +17,7 @@ PYTHON ?= python3
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists lvs layout rtl detect unit signoff core crossings test clean
+.PHONY: all build netlists lvs layout figures rtl detect unit signoff core crossings test clean
 
 all: detect
 
@@ -43,6 +43,10 @@ $(BUILD)/lvs/%.spice: cells/%.sch
 # the drawn core, from Magic's device generators
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl
+
+# pictures of the drawn core for the README, committed with the script that renders them
+figures: layout
+	klayout -zz -r scripts/layout_png.py
 
 rtl: $(SEARCH)
 
