@@ -23,10 +23,9 @@ RESIDUAL_WINDOW_LSB = 0.25
 
 def transient_deck(header, netlist, vdd, noise, noise_seed=None):
     """The search run by the logic in Icarus, with the seeded noise and the aggressor, from steady
-    supplies. A noise seed of its own, where given, replaces the run's seed for the noise."""
+    supplies. A noise seed of its own, where given, reseeds the noise before the transient."""
     return spice.deck(
         "trim: search as the logic runs it", header, netlist,
-        *([f".option seed={noise_seed}"] if noise_seed is not None else []),
         spice.project_text("spice/kasor.spice"),
         f".param vdd={vdd}",
         f".param supply_start={vdd}",
@@ -42,6 +41,7 @@ def transient_deck(header, netlist, vdd, noise, noise_seed=None):
         spice.project_text("benches/channel.spi"),
         ".control",
         "save v(cal_done) v(half) v(quarter) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)",
+        *([f"setseed {noise_seed}"] if noise_seed is not None else []),
         f"tran 50p {STOP} 0 50p",
         "let level = supply / 2",
         "meas tran t_quarter when v(quarter)=$&level fall=1",
