@@ -1,5 +1,5 @@
-* Kasor loop stability at the searched code: the RGC booster loops, main and dummy, and the
-* gain stage's shunt feedback, differential and common mode
+* Kasor loop stability at the searched code: the RGC booster loops, main and dummy, the
+* gain stage's shunt feedback, differential and common mode, and the offset DAC's reference loop
 
 .include $ROOT/spice/kasor.spice
 
@@ -9,10 +9,11 @@
 
 .include $ROOT/benches/static.spi
 
-* Injection across RG in each booster loop and across each Rf of the gain stage. Each resistor's
-* value at the operating point is its voltage over its own current, since ngspice reports the
-* kit resistor at its nominal temperature. The 1 uA DC makes sure that current is not near zero,
-* and is equal on both sides, so it leaves the null where it was.
+* Injection across RG in each booster loop, across each Rf of the gain stage and across RS at the
+* input of the DAC's reference OTA. Each resistor's value at the operating point is its voltage over
+* its own current, since ngspice reports the kit resistor at its nominal temperature. The 1 uA DC
+* makes sure that current is not near zero, and is equal on both sides, so it leaves the null where
+* it was.
 iseries_main xdut.xrgc.gate_main xdut.xrgc.boost_main dc 1u
 ishunt_main 0 xdut.xrgc.gate_main dc 0
 iseries_dummy xdut.xrgc.gate_dummy xdut.xrgc.boost_dummy dc 1u
@@ -21,6 +22,8 @@ iseries_p xdut.out_main xdut.gain_p dc 1u
 ishunt_p 0 xdut.out_main dc 0
 iseries_n xdut.out_dummy xdut.gain_n dc 1u
 ishunt_n 0 xdut.out_dummy dc 0
+iseries_dac xdut.xdac.sense xdut.xdac.x dc 1u
+ishunt_dac 0 xdut.xdac.sense dc 0
 
 .control
 save all
@@ -37,8 +40,10 @@ let rg_dummy = abs((v(xdut.xrgc.boost_dummy) - v(xdut.xrgc.gate_dummy)) / @r.xdu
 let rf_p = abs((v(xdut.gain_p) - v(xdut.out_main)) / @r.xdut.xgain.xrf1.rbody[i])
 let rf_n = abs((v(xdut.gain_n) - v(xdut.out_dummy)) / @r.xdut.xgain.xrf2.rbody[i])
 let rf_mean = (rf_p + rf_n) / 2
+let rs_dac = abs((v(xdut.xdac.x) - v(xdut.xdac.sense)) / @r.xdut.xdac.xrs.rbody[i])
 echo "rg_main_ohm = $&rg_main"
 echo "rf_mean_ohm = $&rf_mean"
+echo "rs_dac_ohm = $&rs_dac"
 
 * booster loop, main
 setplot $operating
@@ -91,6 +96,18 @@ let loop_sign = 1
 set gain_common = "$&loop_pm_deg"
 echo "gain_pm_common_deg = $&loop_pm_deg"
 echo "gain_loop_peak_common = $&loop_peak"
+
+* offset DAC reference loop, across RS at the OTA input
+setplot $operating
+let loop_ohm = rs_dac
+set loop_series = iseries_dac
+set loop_shunt = ishunt_dac
+set loop_drive = xdut.xdac.x
+set loop_load = xdut.xdac.sense
+.include $ROOT/benches/loop_series.ctl
+let loop_fu_mhz = loop_fu_hz / 1e6
+echo "dac_pm_deg = $&loop_pm_deg"
+echo "dac_fu_mhz = $&loop_fu_mhz"
 
 * the worse of each pair
 let first = $rgc_main

@@ -3,12 +3,16 @@ Kasor offset_dac block bench
 vsup vdd 0 dc {vdd} pwl(0 {vdd})
 vdac vdd_dac 0 dc {vdd} pwl(0 {vdd})
 
-* ib_dac as the bias block makes it, a PTAT voltage over a res_high_po (10 uA at 27 C).
-* It is scaled down while the supply is below 1.7 V so that the bias comes up with the supply in the power-up run.
-bptat ptat 0 v = 0.1 * (temper + 273.15) / 300.15 * min(v(vdd) / 1.7, 1)
-vsense ptat ptat_r 0
-xrb ptat_r 0 0 sky130_fd_pr__res_high_po w=1 l=29.6
-fib vdd ib vsense 1
+* ib_dac from the bias block itself. An ideal PTAT source over a res_high_po would hide the bias's
+* own spread, which is steeper than 1/R over the resistor corners and flatter than PTAT in temperature.
+xbias ib_rgc ib_gain ib_bias ib_lim ib_buf vdd 0 bias
+vib ib_bias ib dc 0
+
+* the bias's other outputs, held near the diode level of their loads
+vib_rgc ib_rgc 0 dc 0.6
+vib_gain ib_gain 0 dc 0.6
+vib_lim ib_lim 0 dc 0.6
+vib_buf ib_buf 0 dc 0.6
 
 * code pins, CMOS levels with 100 ps edges through a buffer-like source resistance
 vc5 c5 0 dc 0 pwl(0 0)
@@ -18,6 +22,8 @@ vc2 c2 0 dc 0 pwl(0 0)
 vc1 c1 0 dc 0 pwl(0 0)
 vc0 c0 0 dc 0 pwl(0 0)
 vch ch 0 dc 0 pwl(0 0)
+vcq cq 0 dc 0 pwl(0 0)
+vcy cy 0 dc 0 pwl(0 0)
 rc5 c5 code5 500
 rc4 c4 code4 500
 rc3 c3 code3 500
@@ -25,6 +31,8 @@ rc2 c2 code2 500
 rc1 c1 code1 500
 rc0 c0 code0 500
 rch ch half 500
+rcq cq quarter 500
+rcy cy hyst 500
 
 * outputs held at the gain-stage input level by ammeters, or loaded as the gain-stage inputs
 vop outp loadp dc 0
@@ -39,7 +47,7 @@ isn loadn 0 dc 0.27m
 clp loadp 0 60f
 cln loadn 0 60f
 
-x1 code5 code4 code3 code2 code1 code0 half outp outn ib vdd_dac 0 offset_dac
+x1 code5 code4 code3 code2 code1 code0 half quarter hyst outp outn ib vdd_dac 0 offset_dac
 
 * 0.5 uA kick sunk from the R2 node at 300 ns, to show how the reference loop recovers
 ikick x1.x 0 dc 0 pulse(0 0.5u 300n 1n 1n 150n 1u)
@@ -90,16 +98,42 @@ while code < 64
   let code = code + 1
 end
 
-* half cell at code 63, and the supply current there
+* half cell at code 63
 alter vch dc = $vh
 op
 let ihalf = i(vop) - i(von)
-let idd = -i(vdac)
 set ihalf = $&ihalf
+alter vch dc = 0
+
+* quarter and hysteresis cells, each alone, at code 37 (the stepped code of a zero offset), and
+* the supply current there in the dark with every small cell off
+alter vc0 dc = $vh
+alter vc1 dc = 0
+alter vc2 dc = $vh
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = $vh
+op
+let ibase = i(vop) - i(von)
+let idd = -i(vdac)
+let iib = i(vib)
+set ibase = $&ibase
 set idd = $&idd
+set iib = $&iib
+alter vcq dc = $vh
+op
+let iquarter = i(vop) - i(von)
+set iquarter = $&iquarter
+alter vcq dc = 0
+alter vcy dc = $vh
+op
+let ihyst = i(vop) - i(von)
+set ihyst = $&ihyst
+alter vcy dc = 0
 setplot const
 let half_ua = (icorr[63] - $ihalf) * 1e6
 let idd_ua = $idd * 1e6
+let ib_ua = $iib * 1e6
 
 * transfer figures
 let lsb = (icorr[63] - icorr[0]) / 63
@@ -122,7 +156,13 @@ while code < 64
   let code = code + 1
 end
 let msb_step_lsb = (icorr[32] - icorr[31]) / lsb
+let quarter_lsb = ($ibase - $iquarter) / lsb
+let hyst_ua = ($ibase - $ihyst) * 1e6
+let hyst_lsb = hyst_ua / lsb_ua
 echo "lsb_ua = $&lsb_ua"
+echo "quarter_lsb = $&quarter_lsb"
+echo "hyst_ua = $&hyst_ua"
+echo "hyst_lsb = $&hyst_lsb"
 echo "null_code = $&null_code"
 echo "half_ua = $&half_ua"
 echo "dnl_max_lsb = $&dnl_max_lsb"
@@ -130,6 +170,7 @@ echo "msb_step_lsb = $&msb_step_lsb"
 echo "icode0_ua = $&icode0_ua"
 echo "icode63_ua = $&icode63_ua"
 echo "idd_ua = $&idd_ua"
+echo "ib_ua = $&ib_ua"
 let isum_ua = mean(isum) * 1e6
 let isum_spread_na = (maximum(isum) - minimum(isum)) * 1e9
 echo "isum_ua = $&isum_ua"
@@ -182,6 +223,68 @@ let ref_ring_pct = (x_peak - x_held) / (x_held - x_dip) * 100
 echo "ref_dip_mv = $&ref_dip_mv"
 echo "ref_ring_pct = $&ref_ring_pct"
 
+* quarter and hysteresis switching into the gain-stage input nets at code 37, half off: quarter
+* on at 50 ns and off at 150 ns, hysteresis on at 250 ns and off at 350 ns, no kick
+alter @ikick[pulse] = [ 0 0 300n 1n 1n 150n 1u ]
+alter vch dc = 0
+alter vc0 dc = $vh
+alter vc1 dc = 0
+alter vc2 dc = $vh
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = $vh
+alter @vc0[pwl] = [ 0 $vh ]
+alter @vc1[pwl] = [ 0 0 ]
+alter @vc2[pwl] = [ 0 $vh ]
+alter @vc3[pwl] = [ 0 0 ]
+alter @vc4[pwl] = [ 0 0 ]
+alter @vc5[pwl] = [ 0 $vh ]
+alter @vch[pwl] = [ 0 0 ]
+alter @vcq[pwl] = [ 0 0 50n 0 50.1n $vh 150n $vh 150.1n 0 ]
+alter @vcy[pwl] = [ 0 0 250n 0 250.1n $vh 350n $vh 350.1n 0 ]
+tran 10p 450n
+let vd = v(loadp) - v(loadn)
+meas tran vd_off avg vd from=30n to=50n
+meas tran vd_quarter avg vd from=130n to=150n
+meas tran vd_rest avg vd from=230n to=250n
+meas tran vd_hyst avg vd from=330n to=350n
+meas tran vd_end avg vd from=430n to=450n
+let quarter_step_mv = (vd_quarter - vd_off) * 1000
+let hyst_step_mv = (vd_hyst - vd_rest) * 1000
+let band_quarter = 0.1 * abs(vd_quarter - vd_off)
+let band_hyst = 0.1 * abs(vd_hyst - vd_rest)
+let err_q_on = abs(vd - vd_quarter) - band_quarter
+let err_q_off = abs(vd - vd_rest) - band_quarter
+let err_y_on = abs(vd - vd_hyst) - band_hyst
+let err_y_off = abs(vd - vd_end) - band_hyst
+meas tran t_q_on when err_q_on=0 fall=last from=50n to=150n
+meas tran t_q_off when err_q_off=0 fall=last from=150n to=250n
+meas tran t_y_on when err_y_on=0 fall=last from=250n to=350n
+meas tran t_y_off when err_y_off=0 fall=last from=350n to=450n
+let quarter_settle_ns = (t_q_on - 50n) * 1e9
+if (t_q_off - 150n) * 1e9 > quarter_settle_ns
+  let quarter_settle_ns = (t_q_off - 150n) * 1e9
+end
+let hyst_settle_ns = (t_y_on - 250n) * 1e9
+if (t_y_off - 350n) * 1e9 > hyst_settle_ns
+  let hyst_settle_ns = (t_y_off - 350n) * 1e9
+end
+echo "quarter_step_mv = $&quarter_step_mv"
+echo "hyst_step_mv = $&hyst_step_mv"
+echo "quarter_settle_ns = $&quarter_settle_ns"
+echo "hyst_settle_ns = $&hyst_settle_ns"
+
+* Each edge's glitch as the charge that reaches the load against the step, in the first 5 ns:
+* the area of vd beyond its level before the edge, over the 2.2 k load.
+let against_q_on = (vd - vd_off) * (vd gt vd_off)
+let against_y_on = (vd - vd_rest) * (vd gt vd_rest)
+meas tran area_q_on integ against_q_on from=50n to=55n
+meas tran area_y_on integ against_y_on from=250n to=255n
+let quarter_glitch_fc = area_q_on / 2200 * 1e15
+let hyst_glitch_fc = area_y_on / 2200 * 1e15
+echo "quarter_glitch_fc = $&quarter_glitch_fc"
+echo "hyst_glitch_fc = $&hyst_glitch_fc"
+
 * power-up: supply from 0 V in 200 ns at code 0, outputs held, time from 1.71 V to within 1 %
 alter rholdp 1m
 alter rholdn 1m
@@ -199,7 +302,8 @@ alter @vc3[pwl] = [ 0 0 ]
 alter @vc4[pwl] = [ 0 0 ]
 alter @vc5[pwl] = [ 0 0 ]
 alter @vch[pwl] = [ 0 0 ]
-alter @ikick[pulse] = [ 0 0 300n 1n 1n 150n 1u ]
+alter @vcq[pwl] = [ 0 0 ]
+alter @vcy[pwl] = [ 0 0 ]
 alter vsup dc = 0
 alter vdac dc = 0
 alter @vsup[pwl] = [ 0 0 200n $vh ]
