@@ -1,5 +1,5 @@
-* Kasor loop stability at the searched code: the RGC booster loops, main and dummy, and the
-* gain stage's shunt feedback, differential and common mode
+* Kasor loop stability at the searched code: the RGC booster loops, main and dummy, the gain
+* stage's shunt feedback, differential and common mode, and the offset DAC's reference loop
 
 .include $ROOT/spice/kasor.spice
 
@@ -9,13 +9,16 @@
 
 .include $ROOT/benches/static.spi
 
-* Injection across RG in each booster loop. RG carries no current but the 1 uA DC of the series
-* source, since the gate of M1 draws none, so its value at the operating point and temperature is
-* its voltage over that 1 uA. The current is equal on both sides and leaves the null in place.
+* Injection across RG in each booster loop and across RS at the input of the DAC's reference OTA.
+* Each carries no current but the 1 uA DC of its series source, since the gate behind it draws none,
+* so its value at the operating point and temperature is its voltage over that 1 uA. The current is
+* equal on both sides of the RGC and leaves the null in place.
 iseries_main xdut.xrgc.gate_main xdut.xrgc.boost_main dc 1u
 ishunt_main 0 xdut.xrgc.gate_main dc 0
 iseries_dummy xdut.xrgc.gate_dummy xdut.xrgc.boost_dummy dc 1u
 ishunt_dummy 0 xdut.xrgc.gate_dummy dc 0
+iseries_dac xdut.xdac.sense xdut.xdac.x dc 1u
+ishunt_dac 0 xdut.xdac.sense dc 0
 
 * Injection at the gain stage's pins, whose feedback (Rf with Cf) closes inside the cell
 ixp 0 xdut.out_main dc 0
@@ -35,7 +38,9 @@ op
 set operating = $curplot
 let rg_main = abs(v(xdut.xrgc.boost_main) - v(xdut.xrgc.gate_main)) / 1u
 let rg_dummy = abs(v(xdut.xrgc.boost_dummy) - v(xdut.xrgc.gate_dummy)) / 1u
+let rs_dac = abs(v(xdut.xdac.x) - v(xdut.xdac.sense)) / 1u
 echo "rg_main_ohm = $&rg_main"
+echo "rs_dac_ohm = $&rs_dac"
 
 * booster loop, main
 setplot $operating
@@ -84,6 +89,18 @@ let loop_sign = 1
 set gain_common = "$&loop_pm_deg"
 echo "gain_pm_common_deg = $&loop_pm_deg"
 echo "gain_loop_peak_common = $&loop_peak"
+
+* offset DAC reference loop, across RS at the OTA input
+setplot $operating
+let loop_ohm = rs_dac
+set loop_series = iseries_dac
+set loop_shunt = ishunt_dac
+set loop_drive = xdut.xdac.x
+set loop_load = xdut.xdac.sense
+.include $ROOT/benches/loop_series.ctl
+let loop_fu_mhz = loop_fu_hz / 1e6
+echo "dac_pm_deg = $&loop_pm_deg"
+echo "dac_fu_mhz = $&loop_fu_mhz"
 
 * the worse of each pair
 let first = $rgc_main
