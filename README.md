@@ -7,22 +7,24 @@ Kasor is the photodiode receiver channel of a direct time-of-flight sensor, on S
  500 fF, 50 R -- 4.3 nH --> in   main RGC --out_main--> inp    outp --> inp   outp --> inp        detect --> TDC
                                  dummy RGC -out_dummy-> inn    outn --> inn   outn --> inn        sign ----+
                                  (500 fF MIM to vss_pd)   ^      ^                            cal_done     |
-                                                  offset_dac (code5..0, half)                     ^        |
+                                     offset_dac (code5..0, half, quarter, hyst = detect)          ^        |
  bias (beta multiplier) --> ib of every block         ^                                           |        |
- clk 100 MHz, rst_n ------> kasor_search (SystemVerilog) -- code5..0, half, cal_done -------------+<-------+
+ clk 100 MHz, rst_n ------> kasor_search (SystemVerilog) -- code5..0, half, quarter, cal_done ----+<-------+
 ```
 
-The channel is analog IP: six leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. Everything here is judged on transistors by the sign-off command `signoff`, from the schematics. Nothing is drawn yet.
+The channel is analog IP: six leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. The core, the RGC pair and the gain stage, is drawn in Magic by layout/core.tcl, and every bench simulates it from its extracted layout. The other four cells are simulated from their schematics. Everything here is judged on transistors by the sign-off command `signoff`.
 
 ## How it works
 
-The input stage is a regulated cascode (RGC). A common-gate NMOS takes the photodiode current at its source, and a local booster amplifier drives its gate, so the input resistance is 1/(gm1 (1 + RB gmB)), about 120 Ohm at typical. That keeps the input pole of the photodiode's 500 fF far above the signal band. A matched dummy RGC, whose input is loaded by a 500 fF MIM capacitor and 50 Ohm like the photodiode, makes the chain pseudo-differential from the first node, so supply and ground disturbances arrive as common mode. The dummy's capacitor returns to its own pin `vss_pd`, which is bonded beside the photodiode's anode.
+The input stage is a regulated cascode (RGC). A common-gate NMOS takes the photodiode current at its source, and a local booster amplifier drives its gate, so the input resistance is 1/(gm1 (1 + RB gmB)), about 120 Ohm at typical. That keeps the input pole of the photodiode's 500 fF far above the signal band. A matched dummy RGC, whose input is loaded by a 500 fF MIM capacitor and 50 Ohm like the photodiode, makes the chain pseudo-differential from the first node, so supply and ground disturbances arrive as common mode.
 
-Light pulls current out of `in`, so `out_main` falls. A resistive-feedback differential stage sets the transimpedance (about 71 dBOhm to its outputs), a two-stage resistor-loaded limiter adds about 30 dB, and the output buffer's differential to single-ended stage and inverters give a full-swing edge. `sign` and `detect` come from the same full-swing node, and `detect` is gated low until `cal_done`, so the edge the search calibrates is the edge the TDC sees. Every block is DC coupled, because the search reads the limiter's sign at DC.
+The front end has a quiet ground of its own, `vss_pd`, bonded beside the photodiode's anode. The input devices of both RGCs (the common-gate device, the booster and the input sink, and the sinks' reference mirror) have their sources and bodies on it, in a deep n-well, and the dummy's capacitor returns to it. The RGC holds `in` a VGS above this ground, so the on-chip ground's ringing from the TDC logic no longer drives current through the photodiode's capacitance. The input pad's plate sits over a shield on `vss_pd`, and its ESD clamps (off MOS devices to vss and vdd) are mirrored on the dummy input.
 
-The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5) x 0.5 uA, so a zero offset nulls at code 26.5 and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. While `half` is asserted the DAC moves half an LSB toward the light, so each trial compares the offset with the code less half an LSB and the search ends within a quarter of a microampere of the null. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it nearly flat in temperature and leaves the resistor's process spread.
+Light pulls current out of `in`, so `out_main` falls. A resistive-feedback differential stage sets the transimpedance (about 71 dBOhm to its outputs). A 62 fF MIM across each feedback resistor limits its band to what a 4 ns pulse needs (about 320 MHz at typical), which keeps the noise and the ground ringing near 600 MHz out of the comparator. A two-stage resistor-loaded limiter adds about 30 dB, and the output buffer's differential to single-ended stage and inverters give a full-swing edge. `sign` and `detect` come from the same full-swing node, and `detect` is gated low until `cal_done`, so the edge the search calibrates is the edge the TDC sees. Every block is DC coupled, because the search reads the limiter's sign at DC.
 
-After `rst_n` rises, `kasor_search` waits 8 cycles, then decides the six bits MSB first. Each bit takes a majority of nine synchronised samples of `sign`, 20 to 100 ns after the trial is applied, because the input noise is close to an LSB. The search then drops `half`, adds 10 to the code (saturating at 63) and asserts `cal_done` 87 cycles after reset release.
+The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers 2 uA toward the light while `detect` is high. Since `detect` stays low until calibration ends, the search and the rising trip that it calibrates are untouched, and a pulse that crosses the threshold slowly cannot chatter.
+
+After `rst_n` rises, `kasor_search` waits 2 cycles and runs a successive-approximation search over seven bits, with the quarter-LSB cell on during every trial: the six code bits MSB first with `half` asserted, then `half` itself as the last bit. The search thus ends within a quarter of an LSB (0.125 uA) of the null. Each bit takes a majority of nine synchronised samples of `sign`, 20 to 100 ns after the trial is applied, because the input noise is close to an LSB. The search then drops `quarter`, adds 10 to the code (saturating at 63) and asserts `cal_done` 93 cycles after reset release. The threshold is 10 LSB plus the residual, so it lies within a quarter of an LSB of 10 LSB whatever the offset.
 
 The bias block is a beta multiplier with a start-up branch that draws nothing once the core runs. Each block takes its reference as a current into its own `ib` pin and mirrors it locally, so a later array of channels can share one bias.
 
@@ -35,12 +37,13 @@ The bias block is a beta multiplier with a start-up branch that draws nothing on
 | sign | output | full-swing comparator output, read by the search logic |
 | cal_done | input | from the search logic; enables detect |
 | code5 .. code0 | input | offset DAC code from the search logic |
-| half | input | half-LSB cell, asserted during the search |
+| half | input | half-LSB cell, toward the light while asserted; the search's last bit |
+| quarter | input | quarter-LSB cell, toward the light while asserted; asserted during the search |
 | vdd_rgc, vdd_gain, vdd_lim, vdd_aux | supply | 1.8 V; RGC pair, gain stage, limiter, and bias with DAC and buffer |
 | vss | ground | on-chip ground |
-| vss_pd | ground | return of the dummy's capacitor, bonded beside the photodiode's anode |
+| vss_pd | ground | the front end's quiet ground: the RGCs' input devices and the dummy's capacitor; bonded beside the photodiode's anode |
 
-The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, active low), `sign`, and the outputs `code[5:0]`, `half` and `cal_done`. Hold `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled when the search starts.
+The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, active low), `sign`, and the outputs `code[5:0]`, `half`, `quarter` and `cal_done`. Hold `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled when the search starts.
 
 ## Key parameters
 
@@ -51,7 +54,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 | Photodiode model | 500 fF with 50 Ohm in series, 4.3 nH bond wire (Q of 20 at 1 GHz) |
 | Detect threshold | 10 LSB above the searched null, 5 uA nominal (4 to 6 uA) |
 | DAC LSB, input referred | 0.485 uA at typical |
-| Calibration | 87 clock cycles, 870 ns at 100 MHz |
+| Calibration | 93 clock cycles, 930 ns at 100 MHz |
 | Minimum reset hold | 0.8 us after the supply passes 1.71 V |
 | Current budgets at typical | RGC pair 1.2 mA, gain stage 0.8 mA, limiter 1.2 mA, bias with DAC and buffer 0.4 mA |
 
