@@ -185,8 +185,11 @@ pending there.
      - serious
      - The search gained a seventh step: the quarter-LSB cell is on during every trial and the
        half cell is decided as the last bit, so the residual lies within a quarter of an LSB. The
-       DAC unit's temperature coefficient was flattened and its value centred on 0.5 uA, so that
-       only the resistor's spread is left. The trim bench prints the LSB at every corner.
+       DAC unit's temperature coefficient was flattened (0.4827 to 0.4815 uA from -20 to 85 C at
+       tt). The unit follows the resistor corner a little more steeply than 1/R, through the bias
+       current, so the LSB spreads by 1.38 over corners and crossings against the 1.43 that the
+       threshold row allows; it is set at 0.483 uA at tt, in the middle of that window (0.41 to
+       0.585 uA). The trim bench prints the LSB at every corner.
      - threshold_window_low and threshold_window_high rows (trim, every corner and ten seeds);
        dac_lsb reported; crossings run.
    * - D2

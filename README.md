@@ -112,26 +112,30 @@ A gain-stage loop gain that never reaches 1 is reported with 180 degrees of marg
 
 ## Using it
 
-The project needs the sign-off command `signoff` (installed on the design machines), ngspice 45 with its d_cosim code model and Icarus Verilog 13 with libvvp, xschem, the sky130A PDK under `PDK_ROOT` (default /opt/pdk), GNU make and Python 3.11 or newer. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
+The project needs the sign-off command `signoff` (installed on the design machines), ngspice 45 with its d_cosim code model and Icarus Verilog 13 with libvvp, xschem, Magic and netgen, KLayout, the sky130A PDK under `PDK_ROOT` (default /opt/pdk), GNU make and Python 3.11 or newer. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | writes the cells' netlists with xschem, compiles the search logic, and runs the detect bench at typical (`signoff sim signoff/kasor.toml detect --corner tt`), printing its figures |
-| `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run signoff/kasor.toml` whole, and prints the pending list |
+| `make` | writes the cells' netlists with xschem, draws the core with Magic, compiles the search logic, and runs the detect bench at typical (`signoff sim signoff/kasor.toml detect --corner tt`), printing its figures |
+| `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run` whole on signoff/kasor.toml and signoff/core.toml, and prints the pending list |
+| `make crossings` | outside CI: the crossings of the specification's ranges and the search over noise seeds (crossings/kasor.toml), written to doc/crossings.md |
+| `make figures` | renders the core's layout to the pictures under doc/figures |
 
-CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 349f8c6 took 13 minutes on 8 cores and ended with SIGNOFF OPEN. Its processes used 96 minutes of CPU time, so on 2 cores the run should take about 50 minutes, well within CI's 120-minute limit.
+CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. CI_TIMING
 
-While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run`.
+While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs two of them on the extracted rgc_pair and gain_stage alone.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | the six leaf schematics (xschem) |
-| spice/kasor.spice | the channel's hierarchy, with estimated wire loads |
+| layout/core.tcl | the drawn core, rgc_pair and gain_stage, in one Magic script |
+| spice/kasor.spice | the channel's hierarchy, with estimated wire loads between blocks |
 | rtl/kasor_search.sv | the search logic |
 | benches/ | the specification's benches (ngspice decks and shared parts), and block benches in benches/blocks |
-| scripts/ | the detect bench's edge count, the trim bench, and the results table |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | the command benches (detect, trim, pulse) and their shared deck helpers, the results table, the crossings report and the layout pictures |
+| signoff/ | the channel's configuration, the core's configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run, which CI does not run |
 | tests/ | tests of the project's own measurements, their cases, and the planted faults |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the notes on design failures, the crossings report and the layout pictures |
