@@ -1,4 +1,9 @@
-* Photodiode model, bond wires and pad of in, the channel, and its loads
+* The channel, the photodiode model, bond wires and pad of in, and the channel's loads
+
+* The channel comes first in every deck, so that a mismatch sample draws the same values for its
+* devices whatever else the deck holds: ngspice hands out the draws in the order of the instances.
+xdut in detect sign cal_done code5 code4 code3 code2 code1 code0 half quarter
++ vdd_rgc vdd_gain vdd_lim vdd_aux vss vss_pd kasor
 
 * photodiode: sources of its current attach to pd_junction
 cpd pd_junction 0 500f
@@ -14,9 +19,6 @@ xesd_p in vdd_rgc vdd_rgc vdd_rgc sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8
 * vss_pd is bonded beside the photodiode's anode
 lbond_pd vss_pd bond_pd_mid 4.3n
 rbond_pd bond_pd_mid 0 1.35
-
-xdut in detect sign cal_done code5 code4 code3 code2 code1 code0 half quarter
-+ vdd_rgc vdd_gain vdd_lim vdd_aux vss vss_pd kasor
 
 * the logic's synchroniser on sign, the TDC on detect
 csign sign vss 10f
