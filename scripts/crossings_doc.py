@@ -62,7 +62,7 @@ def document(config, table, units, limits, run_verdict, commit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", nargs="?", default="build/signoff/kasor-crossings/spec/values.csv")
+    parser.add_argument("values", nargs="?", default="build/signoff/crossings/spec/values.csv")
     parser.add_argument("--log", default="build/crossings.log")
     parser.add_argument("--config", default="crossings/kasor.toml")
     args = parser.parse_args(argv)
