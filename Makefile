@@ -70,7 +70,7 @@ core: build
 # Outside CI: the crossings of the specification's ranges, recorded in doc/crossings.md whatever
 # the verdict
 crossings: build
-	-signoff run crossings/kasor.toml 2>&1 | tee $(BUILD)/crossings.log
+	-signoff run crossings/crossings.toml 2>&1 | tee $(BUILD)/crossings.log
 	$(PYTHON) scripts/crossings_doc.py --log $(BUILD)/crossings.log > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.md from a run of crossings/kasor.toml: its verdict, every row at every
+"""Writes doc/crossings.md from a run of crossings/crossings.toml: its verdict, every row at every
 crossing, and the search's failure fraction over noise seeds."""
 
 import argparse
@@ -64,7 +64,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="?", default="build/signoff/crossings/spec/values.csv")
     parser.add_argument("--log", default="build/crossings.log")
-    parser.add_argument("--config", default="crossings/kasor.toml")
+    parser.add_argument("--config", default="crossings/crossings.toml")
     args = parser.parse_args(argv)
     try:
         table, units = results_table.read_values(args.values)

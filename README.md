@@ -118,7 +118,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
 |---|---|
 | `make` | writes the cells' netlists with xschem, draws the core with Magic, compiles the search logic, and runs the detect bench at typical (`signoff sim signoff/kasor.toml detect --corner tt`), printing its figures |
 | `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run` whole on signoff/kasor.toml and signoff/core.toml, and prints the pending list |
-| `make crossings` | outside CI: the crossings of the specification's ranges and the search over noise seeds (crossings/kasor.toml), written to doc/crossings.md |
+| `make crossings` | outside CI: the crossings of the specification's ranges and the search over noise seeds (crossings/crossings.toml), written to doc/crossings.md |
 | `make figures` | renders the core's layout to the pictures under doc/figures |
 
 CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. CI_TIMING
