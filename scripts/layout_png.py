@@ -11,7 +11,7 @@ import pya
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYERS = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH = 800
+WIDTH = 480
 
 
 
@@ -36,8 +36,8 @@ for cell in ("rgc_pair", "gain_stage"):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
     height = int(WIDTH * box.height() / box.width())
     target = os.path.join("doc", "figures", f"layout_{cell}.png")
     view.save_image(target, WIDTH, height)

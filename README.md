@@ -28,6 +28,18 @@ After `rst_n` rises, `kasor_search` waits 2 cycles and runs a successive-approxi
 
 The bias block is a beta multiplier with a start-up branch that draws nothing once the core runs. Each block takes its reference as a current into its own `ib` pin and mirrors it locally, so a later array of channels can share one bias.
 
+## The drawn core
+
+The RGC pair and the gain stage are drawn by layout/core.tcl, one Magic script that places the kit's generated devices and draws every wire itself. `make layout` writes build/layout/rgc_pair.gds and gain_stage.gds, and signoff/core.toml checks both with Magic's and KLayout's DRC, netgen's LVS and a capacitance-only extraction, and runs one row on each block alone. signoff/kasor.toml then simulates every bench with these two cells extracted, while the wire loads between blocks stay in spice/kasor.spice.
+
+| rgc_pair (73.5 x 78.4 um) | gain_stage (40.4 x 65.6 um) |
+|---|---|
+| ![rgc_pair](doc/figures/layout_rgc_pair.png) | ![gain_stage](doc/figures/layout_gain_stage.png) |
+
+In rgc_pair the input devices sit in one deep n-well whose p-well is `vss_pd`, with the well's n-well ring on vdd. The sinks MS run D A B B A R A B B A D with their reference mirror R in the middle, the boosters MB and the common-gate devices M1 run D A B B A D, and each row has its own tap ring. The dummy's 50 Ohm lies in the same p-well under its 500 fF MIM. The load, booster and probe resistors (RD, RB, RG) sit above the well in their own rings, RD and RB in common centroid from their units and RG side by side between dummies. The dummy's pad plate and ESD clamps sit at the right edge, and `in` and the dummy input run on mirrored tracks of equal length.
+
+In gain_stage the input pair is one strip of 26 fingers in units of two, ABBA ABBA ABBA, with a dummy finger at each end. The loads and the feedback resistors each run dummy, A, B, B, A, dummy from their series halves, the tail and its diode share a row below, and the two 62 fF MIMs sit side by side at the top. Every group has its own substrate ring inside the cell's ring. The pictures are rendered by scripts/layout_png.py (`make figures`) from the GDS that layout/core.tcl writes.
+
 ## Signal interface
 
 | Pin | Direction | Description |
