@@ -508,8 +508,10 @@ namespace eval gain {
         device_cell gain_stage_tail_left sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 19 guard 0}
         device_cell gain_stage_diode sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 3 guard 0}
         device_cell gain_stage_tail_right sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 18 guard 0}
-        device_cell gain_stage_load sky130_fd_pr__res_high_po_2p85 {l 6.71 nx 6 guard 0}
-        device_cell gain_stage_feedback sky130_fd_pr__res_high_po_1p41 {l 12.3 nx 6 guard 0}
+        set load_length 6.71
+        set feedback_length 12.3
+        device_cell gain_stage_load sky130_fd_pr__res_high_po_2p85 [list l $load_length nx 6 guard 0]
+        device_cell gain_stage_feedback sky130_fd_pr__res_high_po_1p41 [list l $feedback_length nx 6 guard 0]
         device_cell gain_stage_cf sky130_fd_pr__cap_mim_m3_1 {w 5.4 l 5.4}
 
         load gain_stage -silent
@@ -648,8 +650,9 @@ namespace eval gain {
         for {set i 0} {$i <= 5} {incr i} {
             lappend segments [expr {($i - 2.5) * $pitch}]
         }
-        set top [expr {$load_y + 4.6675}]
-        set bottom [expr {$load_y - 4.6675}]
+        # the generator centres the end contacts about 1 um beyond the body
+        set top [expr {$load_y + $load_length / 2.0 + 1.0}]
+        set bottom [expr {$load_y - $load_length / 2.0 - 1.0}]
         rect m1 [lindex $segments 2] [expr {$top - 0.9}] [lindex $segments 3] [expr {$top + 0.9}]
         via 1 2 [lindex $segments 1] $top
         via 1 2 [lindex $segments 4] $top
@@ -679,8 +682,8 @@ namespace eval gain {
         for {set i 0} {$i <= 5} {incr i} {
             lappend segments [expr {($i - 2.5) * $pitch}]
         }
-        set top [expr {$feedback_y + 7.4475}]
-        set bottom [expr {$feedback_y - 7.4475}]
+        set top [expr {$feedback_y + $feedback_length / 2.0 + 0.9975}]
+        set bottom [expr {$feedback_y - $feedback_length / 2.0 - 0.9975}]
         rect m1 [lindex $segments 2] [expr {$bottom - 0.9}] [lindex $segments 3] [expr {$bottom + 0.9}]
         via 1 2 [lindex $segments 1] $bottom
         via 1 2 [lindex $segments 4] $bottom

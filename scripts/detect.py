@@ -2,7 +2,6 @@
 """Detect bench: the channel's own input noise at this corner, then the detect run with that much
 seeded noise on the input, and its edges counted."""
 
-import math
 import sys
 
 import detect_edges
@@ -31,9 +30,7 @@ def main():
             print(f"detect: the run printed no {name}", file=sys.stderr)
             return 1
         print(f"{name} = {found[name]:.6g}")
-    for name, value in figures.items():
-        if not math.isnan(value):
-            print(f"{name} = {value:.6g}")
+    detect_edges.report(figures)
     return 0
 
 

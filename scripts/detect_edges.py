@@ -93,6 +93,13 @@ def count(times, detect, cal_done, settings):
     }
 
 
+def report(figures):
+    """Prints the figures as name = value; a delay with no hit to measure is left out."""
+    for name, value in figures.items():
+        if not math.isnan(value):
+            print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -104,9 +111,7 @@ def main(argv=None):
     except (BadRecord, OSError) as error:
         print(f"detect_edges: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isnan(value):
-            print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
