@@ -208,10 +208,11 @@ pending there.
      - The benches injected 400 nA rms while the channel's own noise was 556 to 946 nA, and the
        chain's 0.9 to 1.3 GHz of bandwidth also passed the ground ringing near 600 MHz.
      - serious
-     - CF (62 fF MIM) across each Rf band-limits the gain stage to 250 to 460 MHz over the
-       corners. The noise bench integrates at the comparator's input (the limiter's output) and
-       prints the gain-stage figure beside it. The detect and trim benches run the noise bench
-       first and inject the channel's own noise at that corner, never less than 400 nA.
+     - CF (62 fF MIM) across each Rf band-limits the gain stage to 256 to 428 MHz over the
+       corners, extracted. The noise bench integrates at the comparator's input (the limiter's
+       output) and prints the gain-stage figure beside it. The detect and trim benches run the
+       noise bench first and inject the channel's own noise at that corner, never less than
+       400 nA (it is 269 to 366 nA, so the floor applies).
      - input_noise (stretch) and input_noise_gain_stage (reported); bandwidth row on the
        extracted core; residual and false-edge rows with the sized injection; walk (stretch).
    * - D4
