@@ -70,8 +70,9 @@ core: build
 # Outside CI: the crossings of the specification's ranges, recorded in doc/crossings.md whatever
 # the verdict
 crossings: build
+	git rev-parse --short HEAD > $(BUILD)/crossings.commit
 	-signoff run crossings/crossings.toml 2>&1 | tee $(BUILD)/crossings.log
-	$(PYTHON) scripts/crossings_doc.py --log $(BUILD)/crossings.log > $(BUILD)/crossings.md
+	$(PYTHON) scripts/crossings_doc.py --log $(BUILD)/crossings.log --commit $(BUILD)/crossings.commit > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
 
 test: clean

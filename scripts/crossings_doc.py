@@ -3,7 +3,6 @@
 crossing, and the search's failure fraction over noise seeds."""
 
 import argparse
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -31,12 +30,21 @@ def failure_fraction(table, limits):
     return sum(1 for value in values if value > high), len(values)
 
 
+def run_commit(path):
+    """The commit that the run started from, as the make target wrote it."""
+    words = Path(path).read_text().split()
+    if len(words) != 1:
+        raise BadRecord(f"{path} does not hold one commit")
+    return words[0]
+
+
 def document(config, table, units, limits, run_verdict, commit):
     with open(config, "rb") as stream:
         corners = tuple(corner["name"] for corner in tomllib.load(stream)["corner"])
     failed, total = failure_fraction(table, limits)
     missed = [row for row, places in table.items()
               if results_table.status([v for vs in places.values() for v in vs], *limits[row]).startswith("missed")]
+    unmeasured = [row for row in limits if row not in table]
     lines = [
         "# Kasor at the crossings",
         "",
@@ -54,6 +62,8 @@ def document(config, table, units, limits, run_verdict, commit):
         ("Rows missed: " + ", ".join(missed) + ". Each is on the pending list or mended, as the README says.")
         if missed else "No row was missed.",
         "",
+        *([("Rows that gave no value in this run, and so are not in the table: " + ", ".join(unmeasured) + "."), ""]
+          if unmeasured else []),
         results_table.markdown(table, units, limits, corners),
         "",
     ]
@@ -65,15 +75,15 @@ def main(argv=None):
     parser.add_argument("values", nargs="?", default="build/signoff/crossings/spec/values.csv")
     parser.add_argument("--log", default="build/crossings.log")
     parser.add_argument("--config", default="crossings/crossings.toml")
+    parser.add_argument("--commit", default="build/crossings.commit")
     args = parser.parse_args(argv)
     try:
         table, units = results_table.read_values(args.values)
         limits = results_table.read_limits([args.config])
         run_verdict = verdict(args.log)
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
+        commit = run_commit(args.commit)
         text = document(args.config, table, units, limits, run_verdict, commit)
-    except (BadRecord, OSError, KeyError, tomllib.TOMLDecodeError, subprocess.CalledProcessError) as error:
+    except (BadRecord, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings_doc: {error}", file=sys.stderr)
         return 1
     print(text, end="")
