@@ -191,7 +191,8 @@ pending there.
        threshold row allows; it is set at 0.483 uA at tt, in the middle of that window (0.41 to
        0.585 uA). The trim bench prints the LSB at every corner.
      - threshold_window_low and threshold_window_high rows (trim, every corner and ten seeds);
-       dac_lsb reported; crossings run.
+       dac_lsb reported; crossings run, where one of ten mismatch seeds at ff_cold still reaches
+       6.03 uA (pending).
    * - D2
      - The RGC held ``in`` a VGS above the on-chip vss, so the ground's ringing drove current
        through the photodiode's 500 fF and the dummy's MIM, whose corner values differ. A 10 mV
@@ -223,9 +224,9 @@ pending there.
    * - D5
      - With no hysteresis, two pulses at ff_cold re-crossed the threshold on their rising edge.
      - minor
-     - A hysteresis cell in the DAC steers 2 uA toward the light while ``detect`` is high. Since
-       ``detect`` is low until cal_done, the search and the rising trip are untouched, and the
-       falling trip is 2 uA lower. The threshold rows are measured with cal_done high.
+     - A hysteresis cell in the DAC steers four LSB (2 uA at tt) toward the light while
+       ``detect`` is high. Since ``detect`` is low until cal_done, the search and the rising trip
+       are untouched, and the falling trip is four LSB lower. The threshold rows are measured with cal_done high.
      - false_edges rows (detect, every corner); threshold rows.
    * - D6
      - Supply rejection was judged at the null, not at the decision point, where the vss tone
