@@ -22,7 +22,7 @@ The front end has a quiet ground of its own, `vss_pd`, bonded beside the photodi
 
 Light pulls current out of `in`, so `out_main` falls. A resistive-feedback differential stage sets the transimpedance (about 71 dBOhm to its outputs). A 62 fF MIM across each feedback resistor limits its band to what a 4 ns pulse needs (about 320 MHz at typical), which keeps the noise and the ground ringing near 600 MHz out of the comparator. A two-stage resistor-loaded limiter adds about 30 dB, and the output buffer's differential to single-ended stage and inverters give a full-swing edge. `sign` and `detect` come from the same full-swing node, and `detect` is gated low until `cal_done`, so the edge the search calibrates is the edge the TDC sees. Every block is DC coupled, because the search reads the limiter's sign at DC.
 
-The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers 2 uA toward the light while `detect` is high. Since `detect` stays low until calibration ends, the search and the rising trip that it calibrates are untouched, and a pulse that crosses the threshold slowly cannot chatter.
+The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers four LSB (2 uA) toward the light while `detect` is high. Since `detect` stays low until calibration ends, the search and the rising trip that it calibrates are untouched, and a pulse that crosses the threshold slowly cannot chatter.
 
 After `rst_n` rises, `kasor_search` waits 2 cycles and runs a successive-approximation search over seven bits, with the quarter-LSB cell on during every trial: the six code bits MSB first with `half` asserted, then `half` itself as the last bit. The search thus ends within a quarter of an LSB (0.125 uA) of the null. Each bit takes a majority of nine synchronised samples of `sign`, 20 to 100 ns after the trial is applied, because the input noise is close to an LSB. The search then drops `quarter`, adds 10 to the code (saturating at 63) and asserts `cal_done` 93 cycles after reset release. The threshold is 10 LSB plus the residual, so it lies within a quarter of an LSB of 10 LSB whatever the offset.
 
@@ -65,62 +65,69 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 | Temperature | -20 to 85 C |
 | Photodiode model | 500 fF with 50 Ohm in series, 4.3 nH bond wire (Q of 20 at 1 GHz) |
 | Detect threshold | 10 LSB above the searched null, 5 uA nominal (4 to 6 uA) |
-| DAC LSB, input referred | 0.485 uA at typical |
+| DAC LSB, input referred | 0.484 uA at typical, 0.416 to 0.577 uA over the corners |
 | Calibration | 93 clock cycles, 930 ns at 100 MHz |
 | Minimum reset hold | 0.8 us after the supply passes 1.71 V |
 | Current budgets at typical | RGC pair 1.2 mA, gain stage 0.8 mA, limiter 1.2 mA, bias with DAC and buffer 0.4 mA |
 
 ## Results
 
-Every figure below comes from the schematics (xschem netlists, no layout), simulated by ngspice with the kit's models in the CI run of commit 349f8c6 (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The last run's verdict is SIGNOFF OPEN: every failure is on the pending list.
+Every figure below comes from the CI run of commit 640fad5 (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF OPEN: every row that has a bench is met, and the open items are the rows whose part is not built yet (the model, the logic's bench and reset test, and its flow), which stand on the pending list and have no figure here. signoff/core.toml passed (SIGNOFF PASS) in the same CI run.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
 |---|---|---|---|---|---|---|---|---|
 | detect_typical | at least 10, at most 10 | pulses | 10 |  |  |  |  | met |
 | false_edges_typical | at most 0 | edges | 0 |  |  |  |  | met |
 | detect | at least 10, at most 10 | pulses | 10 | 10 | 10 | 10 |  | met |
-| false_edges | at most 0 | edges | 0 | 0 | 2 | 0 |  | missed |
+| false_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
 | early_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
-| calibration_time | at most 1000 | ns | 865.5 | 865.6 | 865.4 | 865.7 |  | met |
-| supply_current | at most 7 | mA | 2.497 |  |  |  |  | met |
-| current_rgc_pair | at most 1.2 | mA | 0.651 |  |  |  |  | met |
-| current_gain_stage | at most 0.8 | mA | 0.6717 |  |  |  |  | met |
-| current_limiter | at most 1.2 | mA | 0.982 |  |  |  |  | met |
-| current_bias_dac_buffer | at most 0.4 | mA | 0.1927 |  |  |  |  | met |
-| transimpedance | at least 66 | dBOhm | 71.68 |  |  |  |  | met |
-| bandwidth | at least 200 | MHz | 1094 | 890.5 | 1320 | 970.2 |  | met |
-| residual_offset | at most 0.5 | uA | 0.2189 | 0.6211 | 0.2189 | 0.2211 |  | missed |
-| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  | 0.0211 to 0.3811 | met |
-| threshold | at least 4, at most 6 | uA | 4.661 | 4.741 | 5.661 | 4.501 |  | met |
-| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  | 4.541 to 5.381 | met |
+| calibration_time | at most 1000 | ns | 925.5 | 925.6 | 925.4 | 925.6 |  | met |
+| supply_current | at most 7 | mA | 2.501 |  |  |  |  | met |
+| current_rgc_pair | at most 1.2 | mA | 0.6538 |  |  |  |  | met |
+| current_gain_stage | at most 0.8 | mA | 0.6719 |  |  |  |  | met |
+| current_limiter | at most 1.2 | mA | 0.9824 |  |  |  |  | met |
+| current_bias_dac_buffer | at most 0.4 | mA | 0.1933 |  |  |  |  | met |
+| transimpedance | at least 66 | dBOhm | 71.7 |  |  |  |  | met |
+| bandwidth | at least 200 | MHz | 328.4 | 256.4 | 428.4 | 270 |  | met |
+| residual_offset | at most 0.5 | uA | 0.0211 | 0.0189 | 0.0611 | 0.0189 |  | met |
+| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  | 0.0189 to 0.1389 | met |
+| threshold | at least 4, at most 6 | uA | 4.861 | 4.145 | 5.832 | 4.181 |  | met |
+| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  | 4.625 to 4.933 | met |
 | offset_untrimmed | reported | uA | 0.0211 | -0.0189 | 0.0611 | -0.0189 |  | reported |
-| offset_untrimmed_sigma | reported | uA |  |  |  |  | 1.415 | reported |
-| supply_rejection | at most 1 | uA | 0.02073 | 0.546 | 0.6288 | 0.5552 |  | met |
-| supply_rejection_mismatch | at most 1 | uA |  |  |  |  | 0.01697 to 0.1278 | met |
-| rgc_phase_margin | at least 45 | deg | 82.7 | 90.2 | 78.81 | 86.46 |  | met |
-| gain_phase_margin | at least 45 | deg | 113.3 | 112.7 | 114.4 | 112.3 |  | met |
-| bias_startup | at least 1 | uA | 20.05 | 19.42 | 21.71 | 15.18 |  | met |
-| bias_settling | at most 5 | us | 0 to 0.01685 | 0 | 0 to 0.04709 | 0 to 0.1973 |  | met |
-| walk | at most 1 | ns | 0.3677 | 0.4089 | 0.3717 | 0.3647 |  | met (stretch) |
-| input_noise | at most 400 | nA | 945.6 | 907.3 | 958.7 | 790 |  | missed (stretch) |
-| bias_settled_at_reset | at most 0.8 | us | 0 to 0.01685 | 0 | 0 to 0.04709 | 0 to 0.1973 |  | met |
-| reference_at_reset | at most 2 | % | 0.06363 | 0.05946 | 0.1575 | 0.09507 |  | met |
+| offset_untrimmed_sigma | reported | uA |  |  |  |  | 1.843 | reported |
+| supply_rejection | at most 1 | uA | 0.2428 | 0.4437 | 0.2199 | 0.4265 |  | met |
+| supply_rejection_mismatch | at most 1 | uA |  |  |  |  | 0.1354 to 0.3522 | met |
+| rgc_phase_margin | at least 45 | deg | 72.15 | 85.17 | 63.82 | 81.2 |  | met |
+| gain_phase_margin | at least 45 | deg | 124.1 | 125.4 | 124.5 | 124.2 |  | met |
+| dac_reference_phase_margin | at least 45 | deg | 65.52 | 68.41 | 62.48 | 71.9 |  | met |
+| bias_startup | at least 1 | uA | 20.05 | 19.41 | 21.7 | 15.18 |  | met |
+| bias_settling | at most 5 | us | 0 to 0.01709 | 0 | 0 to 0.04716 | 0 to 0.1985 |  | met |
+| walk | at most 1 | ns | 0.5652 | 0.6175 | 0.554 | 0.5345 |  | met (stretch) |
+| input_noise | at most 400 | nA | 333.4 | 308.6 | 365.8 | 268.6 |  | met (stretch) |
+| bias_settled_at_reset | at most 0.8 | us | 0 to 0.01709 | 0 | 0 to 0.04716 | 0 to 0.1985 |  | met |
+| reference_at_reset | at most 2 | % | 0.06418 | 0.06839 | 0.1608 | 0.09566 |  | met |
+| threshold_window_low | at least 4 | uA | 4.719 | 4.06 | 5.626 | 4.095 |  | met |
+| threshold_window_high | at most 6 | uA | 4.961 | 4.268 | 5.915 | 4.305 |  | met |
+| threshold_window_low_mismatch | at least 4 | uA |  |  |  |  | 4.64 to 4.789 | met |
+| threshold_window_high_mismatch | at most 6 | uA |  |  |  |  | 4.878 to 5.035 | met |
+| dac_lsb | reported | uA | 0.484 | 0.4164 | 0.577 | 0.42 |  | reported |
+| pulse_threshold | at most 0.5 | uA | 0 | 0 | 0.08 | 0 |  | met |
+| ground_transfer | reported | nA/mV | 455.2 | 529.8 | 318.2 | 556 |  | reported |
+| ground_at_comparator | reported | nA/mV | 12.22 | 10.5 | 21.34 | 12.44 |  | reported |
+| input_noise_gain_stage | reported | nA | 456.8 | 414.8 | 497.8 | 362.2 |  | reported |
 
-Three rows are missed and listed in signoff/pending with their reasons. The residual at ss_hot is 0.62 uA because the aggressor's supply ringing shifts the latched code by one LSB there. At ff_cold two of the ten pulses chatter on their rising edge and give a false edge each, since the comparator has no hysteresis. The input noise is a stretch row, an estimate from .noise over the channel's 1.1 GHz of bandwidth. The rows of the model, the logic's bench and reset test and its OpenROAD flow have no bench yet and are pending too. The typical rows, and the main function at typical alone, are all met.
+Transimpedance and bandwidth from the schematics, beside the extracted figures above, come from `signoff sim signoff/kasor.toml ac --schematic` at each corner on commit 7641cbf, whose cells are those of the run above:
 
-The bench behind each row:
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| transimpedance, schematic (dBOhm) | 71.70 | 73.01 | 70.19 | 72.60 |
+| transimpedance, extracted (dBOhm) | 71.70 | | | |
+| bandwidth, schematic (MHz) | 348.3 | 269.5 | 457.5 | 285.0 |
+| bandwidth, extracted (MHz) | 328.4 | 256.4 | 428.4 | 270.0 |
 
-| Bench | Rows | What it does |
-|---|---|---|
-| detect | detect, false_edges, early_edges, calibration_time, supply and block currents, reference_at_reset | 2.92 us transient from a 200 ns supply ramp: reset released at 1 us, the search in Icarus through d_cosim, 600 ns of dark, ten 10 uA pulses of 4 ns every 40 ns from 2.5 us, with 400 nA rms of seeded input noise, the package network and the aggressor (16 inverters of 50 fF, at 102.5 MHz after the search) |
-| trim | residual_offset, threshold, offset_untrimmed | the search run by the logic as a transient with the aggressor and the noise, then the trip currents at the latched code (half off), at the stepped code, and at the correction's zero (code 27, half on), each from a slow ramp of the dark current |
-| ac | transimpedance, bandwidth | AC from the photodiode current to the gain stage's outputs, limiter as load, at the searched null |
-| psrr | supply_rejection | 20 mV peak to peak on the four vdd pins, and on vss against the bench ground, referred to the input at the limiter's output, worst over 1 to 100 MHz |
-| loop | rgc_phase_margin, gain_phase_margin | double injection across RG in each booster loop and across the gain stage's Rf, differential and common mode |
-| startup | bias_startup, bias_settling, bias_settled_at_reset | supply ramps from 0 V in 1 and 100 us |
-| walk, noise | walk, input_noise (stretch) | 10 and 100 uA pulses at the operating code; .noise at the gain stage's output over its transimpedance |
+The threshold is 10 LSB plus the residual, and the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB at every corner. The LSB spreads from 0.416 uA (ss_hot) to 0.577 uA (ff_cold), which leaves 1.5% to 1.4% to the row's ends. The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 10.5 to 21 nA per mV. The input noise (a stretch row, an estimate from .noise) is taken at the comparator's input, the limiter's output, and the gain stage's figure is printed beside it. The detect and trim benches inject the channel's own noise at each corner, at the 400 nA floor since the channel's is lower.
 
-A gain-stage loop gain that never reaches 1 is reported with 180 degrees of margin (its common-mode loop peaks at 0.12). The design failures met so far, with their causes and fixes, are in doc/notes, and the review of the plan is in doc/design_review.rst.
+The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit 86b3347, whose schematics are those of the run above, while the gain stage's layout has since moved the metal over its resistors' end contacts). Every block works at every crossing, and the search over 30 noise seeds at tt never left a residual over 0.5 uA. Two rows missed there and are on the pending list: the threshold of one of ten mismatch seeds at ff_cold (6.03 uA), and the references' settling at ff, 1.89 V and 85 C with the passives high on the 100 us ramp (7.9 us). The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan and of the first channel are in doc/design_review.rst.
 
 ## Using it
 
@@ -133,7 +140,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make crossings` | outside CI: the crossings of the specification's ranges and the search over noise seeds (crossings/crossings.toml), written to doc/crossings.md |
 | `make figures` | renders the core's layout to the pictures under doc/figures |
 
-CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. CI_TIMING
+CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 640fad5 took 23 minutes on 8 cores and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Its processes used 179 minutes of CPU time, so on 2 cores the run should take about 95 minutes, within CI's 120-minute limit.
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs two of them on the extracted rgc_pair and gain_stage alone.
 
