@@ -27,6 +27,9 @@ let peak_db = db(vecmax(zt) / zt[0])
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peak_db"
+
+* the curve, for the datasheet
+wrdata zt.txt zt
 .endc
 
 .end

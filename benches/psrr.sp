@@ -20,7 +20,9 @@ let trip_ua = 0
 echo "code = $&search_code"
 echo "half = $&search_half"
 
-* at the null
+* at the null, with its curves kept for the datasheet
+set supply_curve = supply_null.txt
+set ground_curve = ground_null.txt
 .include $ROOT/benches/psrr_tones.ctl
 let null_supply = supply_pp
 let null_ground = ground_pp
@@ -38,6 +40,8 @@ let code_apply = code_apply - (code_apply - 63) * (code_apply gt 63)
 .include $ROOT/benches/balance.ctl
 let trip_ua = 1e6 * balance_current
 echo "trip_ua = $&trip_ua"
+set supply_curve = supply_decision.txt
+set ground_curve = ground_decision.txt
 .include $ROOT/benches/psrr_tones.ctl
 echo "decision_supply_pp_ua = $&supply_pp"
 echo "decision_ground_pp_ua = $&ground_pp"

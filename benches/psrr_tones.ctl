@@ -3,6 +3,8 @@
 * zt_limiter_dbohm, and the ground's transfer to the input up to 2 GHz in nA per mV: its peak
 * (ground_transfer, at ground_transfer_mhz), its values at 0.1, 0.6, 1 and 2 GHz, and its peak as
 * the comparator sees it, referred by the transimpedance at low frequency (ground_at_comparator).
+* Writes the supply and ground curves to the files named by the variables supply_curve and
+* ground_curve.
 
 setplot const
 let supply_pp = 0
@@ -27,6 +29,7 @@ alter @vaux_src[acmag] = 0.01
 ac dec 20 1meg 100meg
 let tone_input = 2e6 * mag(v(xdut.lim_p) - v(xdut.lim_n)) / {$tone_gain_plot}.tone_gain[0,40]
 let supply_pp = vecmax(tone_input)
+wrdata $supply_curve tone_input
 alter @vrgc_src[acmag] = 0
 alter @vgain_src[acmag] = 0
 alter @vlim_src[acmag] = 0
@@ -41,6 +44,7 @@ let ground_transfer = 1e3 * vecmax(tone_input) / 20
 meas ac ground_transfer_hz max_at tone_input
 let ground_transfer_mhz = ground_transfer_hz / 1e6
 let tone_transfer = 1e3 * tone_input / 20
+wrdata $ground_curve tone_transfer
 meas ac ground_transfer_100meg find tone_transfer at=100meg
 meas ac ground_transfer_600meg find tone_transfer at=600meg
 meas ac ground_transfer_1g find tone_transfer at=1g

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's electrical table and curves from the run folders of one signoff run."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import detect_edges  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
+TABLE_START = "<!-- electrical table -->"
+TABLE_END = "<!-- end of electrical table -->"
+
+# label, condition, bench, figure printed by it, unit, scale to the unit
+ELECTRICAL = [
+    ("Transimpedance", "gain-stage output, low frequency", "ac", "zt_dbohm", "dBOhm", 1),
+    ("Bandwidth, -3 dB", "photodiode model", "ac", "bw_mhz", "MHz", 1),
+    ("Detect threshold", "10 LSB above the searched null", "trim", "threshold_ua", "uA", 1),
+    ("Residual offset after search", "before the threshold step", "trim", "residual_ua", "uA", 1),
+    ("Offset before trim", "at the DAC's zero correction", "trim", "offset_ua", "uA", 1),
+    ("DAC LSB", "input referred", "trim", "lsb_ua", "uA", 1),
+    ("Calibration time", "reset release to cal_done, 100 MHz clock", "trim", "cal_time_ns", "ns", 1),
+    ("Detect delay", "10 uA, 4 ns pulse, from its start", "detect", "delay_ns", "ns", 1),
+    ("Walk", "10 uA against 100 uA pulses", "walk", "walk_ns", "ns", 1),
+    ("Supply rejection", "20 mV pp tone, 1 to 100 MHz, input referred", "psrr", "iin_pp_ua", "uA pp", 1),
+    ("Input noise at the comparator", "estimate from .noise", "noise", "in_rms_na", "nA rms", 1),
+    ("Supply current", "dark, after calibration", "detect", "idd_ma", "mA", 1),
+    ("RGC phase margin", "main and dummy", "loop", "rgc_pm_deg", "deg", 1),
+    ("Gain-stage phase margin", "differential and common mode", "loop", "gain_pm_deg", "deg", 1),
+    ("DAC reference phase margin", "", "loop", "dac_pm_deg", "deg", 1),
+    ("Model against transistors", "detect delay of the 10 uA pulse", "model", "delay_error_ns", "ns", 1),
+]
+
+
+class BadRecord(Exception):
+    pass
+
+
+def figures(path):
+    """name = number lines of a run's log."""
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def collect(run, bench):
+    """{place: figures} of every run folder of a bench: tt, ss_hot, tt_sample_3 and so on."""
+    folder = Path(run) / "spec" / bench
+    if not folder.is_dir():
+        raise BadRecord(f"{folder} is missing: the run has no {bench} bench")
+    places = {}
+    for place in sorted(folder.iterdir()):
+        logs = [place / name for name in ("command.log", "run.log") if (place / name).is_file()]
+        if logs:
+            places[place.name] = figures(logs[0])
+    if not places:
+        raise BadRecord(f"{folder} holds no run logs")
+    return places
+
+
+def spread(places, name):
+    """(minimum, typical, maximum): typical at tt, the others over every corner and sample."""
+    values = [found[name] for found in places.values() if name in found]
+    if "tt" not in places or name not in places["tt"]:
+        raise BadRecord(f"{name} was not printed at tt")
+    if any(not math.isfinite(value) for value in values):
+        raise BadRecord(f"{name} is not finite in every run")
+    return min(values), places["tt"][name], max(values)
+
+
+def places_text(places):
+    corners = [place for place in places if place in CORNERS]
+    samples = [place for place in places if "_sample_" in place]
+    text = f"{len(corners)} corners"
+    return text + (f" and {len(samples)} seed{'s' * (len(samples) != 1)}" if samples else "")
+
+
+def electrical_table(run):
+    lines = ["| Parameter | Condition | Min | Typ | Max | Unit | Runs |", "|---|---|---|---|---|---|---|"]
+    cache = {}
+    for label, condition, bench, name, unit, scale in ELECTRICAL:
+        places = cache.setdefault(bench, collect(run, bench))
+        low, typical, high = (value * scale for value in spread(places, name))
+        lines.append(f"| {label} | {condition} | {low:.4g} | {typical:.4g} | {high:.4g} | {unit} | {places_text(places)} |")
+    return "\n".join(lines)
+
+
+def replace_table(text, table, note):
+    if text.count(TABLE_START) != 1 or text.count(TABLE_END) != 1:
+        raise BadRecord("the datasheet must hold the table's start and end markers once each")
+    head, rest = text.split(TABLE_START)
+    _, tail = rest.split(TABLE_END)
+    return f"{head}{TABLE_START}\n{note}\n\n{table}\n{TABLE_END}{tail}"
+
+
+def read_columns(path, count=2):
+    """Rows of numbers from an ngspice wrdata file."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise BadRecord(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != count:
+            raise BadRecord(f"{path}:{number}: expected {count} columns")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BadRecord(f"{path} holds no curve")
+    return [list(column) for column in zip(*rows)]
+
+
+def plots(run, out, caption):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out.mkdir(parents=True, exist_ok=True)
+    metadata = {"Software": "scripts/datasheet.py", "Description": caption}
+
+    def save(figure, name):
+        figure.text(0.01, 0.005, caption, fontsize=6, color="0.4")
+        figure.tight_layout(rect=(0, 0.03, 1, 1))
+        figure.savefig(out / f"{name}.png", dpi=90, metadata=metadata)
+        plt.close(figure)
+
+    # transimpedance
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        frequency, zt = read_columns(Path(run) / "spec/ac" / corner / "zt.txt")
+        axes.semilogx(frequency, [20 * math.log10(value) for value in zt], label=corner)
+    axes.set(xlabel="Frequency (Hz)", ylabel="Transimpedance (dBOhm)", ylim=(40, 80))
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "transimpedance")
+
+    # detect waveform at tt
+    folder = Path(run) / "spec/detect/tt"
+    times, detect, cal_done = detect_edges.read_waves(folder / "detect.txt")
+    settings = detect_edges.read_settings(folder / "pulses.txt")
+    ready = detect_edges.rising_edges(times, cal_done, settings["supply"] / 2)
+    if not ready:
+        raise BadRecord("cal_done never rose in the detect run at tt")
+    start = ready[0] - 50e-9
+    stop = settings["pulse_first"] + settings["pulse_count"] * settings["pulse_period"]
+    window = [index for index, time in enumerate(times) if start <= time <= stop]
+    figure, (light, edge) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True)
+    pulse_times, pulse_current = [start * 1e9], [0]
+    for pulse in range(int(settings["pulse_count"])):
+        begin = settings["pulse_first"] + pulse * settings["pulse_period"]
+        for time, current in ((begin, 0), (begin + 0.5e-9, 10), (begin + 4e-9, 10), (begin + 4.5e-9, 0)):
+            pulse_times.append(time * 1e9)
+            pulse_current.append(current)
+    pulse_times.append(stop * 1e9)
+    pulse_current.append(0)
+    light.plot(pulse_times, pulse_current)
+    light.set(ylabel="Photodiode (uA)")
+    edge.plot([times[index] * 1e9 for index in window], [detect[index] for index in window], label="detect")
+    edge.plot([times[index] * 1e9 for index in window], [cal_done[index] for index in window], label="cal_done")
+    edge.set(xlabel="Time (ns)", ylabel="Volts")
+    edge.legend(loc="center right")
+    for axes in (light, edge):
+        axes.grid(True, alpha=0.3)
+    save(figure, "detect_waveform")
+
+    # threshold and residual over corners and seeds
+    trim = collect(run, "trim")
+    samples = sorted((place for place in trim if "_sample_" in place), key=lambda place: int(place.rsplit("_", 1)[1]))
+    order = [place for place in CORNERS if place in trim] + samples
+    figure, (threshold, residual) = plt.subplots(1, 2, figsize=(7, 3.4))
+    positions = range(len(order))
+    threshold.vlines(positions, [trim[place]["threshold_low_ua"] for place in order],
+                     [trim[place]["threshold_high_ua"] for place in order], color="0.6", label="residual window")
+    threshold.plot(positions, [trim[place]["threshold_ua"] for place in order], "o", label="threshold")
+    threshold.legend(fontsize=7)
+    threshold.axhline(4.0, color="red", linewidth=0.8)
+    threshold.axhline(6.0, color="red", linewidth=0.8)
+    threshold.set(ylabel="Threshold (uA)", ylim=(3.5, 6.5))
+    residual.plot(positions, [trim[place]["residual_ua"] for place in order], "o")
+    residual.axhline(0.5, color="red", linewidth=0.8)
+    residual.set(ylabel="Residual offset (uA)", ylim=(0, 0.6))
+    labels = [place.replace("_sample_", " seed ") for place in order]
+    for axes in (threshold, residual):
+        axes.set_xticks(list(positions), labels, rotation=90, fontsize=7)
+        axes.grid(True, alpha=0.3)
+    save(figure, "threshold_residual")
+
+    # supply and ground tones at the decision point, 20 mV peak to peak
+    figure, (supply, ground) = plt.subplots(1, 2, figsize=(7.5, 3.4), sharey=True)
+    for corner in CORNERS:
+        frequency, pickup = read_columns(Path(run) / "spec/psrr" / corner / "supply_decision.txt")
+        supply.loglog(frequency, pickup, label=corner)
+        frequency, transfer = read_columns(Path(run) / "spec/psrr" / corner / "ground_decision.txt")
+        ground.loglog(frequency, [value * 20 / 1000 for value in transfer], label=corner)
+    supply.set(xlabel="Tone on the vdd pins (Hz)", ylabel="Input referred (uA pp)")
+    ground.set(xlabel="Tone on the on-chip vss (Hz)")
+    for axes in (supply, ground):
+        axes.axhline(1.0, color="red", linewidth=0.8)
+        axes.axvspan(1e6, 1e8, color="0.9")
+        axes.grid(True, which="both", alpha=0.3)
+    supply.legend(fontsize=7)
+    save(figure, "supply_rejection")
+
+    # walk
+    walk = collect(run, "walk")
+    amplitudes = (7, 10, 20, 50, 100)
+    names = ("delay_7ua_ns", "delay_weak_ns", "delay_20ua_ns", "delay_50ua_ns", "delay_strong_ns")
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        if any(name not in walk.get(corner, {}) for name in names):
+            raise BadRecord(f"the walk run at {corner} lacks a delay")
+        axes.semilogx(amplitudes, [walk[corner][name] for name in names], "o-", label=corner)
+    axes.set(xlabel="Pulse amplitude (uA)", ylabel="Detect delay (ns)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "walk")
+
+    # model against transistors
+    model = collect(run, "model")
+    corners = [corner for corner in CORNERS if corner in model]
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    positions = range(len(corners))
+    axes.plot(positions, [model[corner]["transistor_delay_ns"] for corner in corners], "o", label="transistors")
+    axes.plot(positions, [model[corner]["model_delay_ns"] for corner in corners], "x", markersize=9, label="model")
+    axes.set_xticks(list(positions), corners)
+    axes.set(ylabel="Detect delay, 10 uA pulse (ns)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    save(figure, "model_delay")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/kasor", help="a signoff run's folder")
+    parser.add_argument("--commit", required=True, help="the commit that the run built")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--figures", default="doc/figures/datasheet")
+    parser.add_argument("--table-only", action="store_true")
+    args = parser.parse_args(argv)
+    note = (f"Written by scripts/datasheet.py from the CI run of commit {args.commit} "
+            "(signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.")
+    try:
+        table = electrical_table(args.run)
+        path = Path(args.datasheet)
+        path.write_text(replace_table(path.read_text(), table, note))
+        if not args.table_only:
+            plots(args.run, Path(args.figures), f"scripts/datasheet.py, CI run of commit {args.commit}")
+    except (BadRecord, OSError, KeyError, detect_edges.BadRecord) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
