@@ -227,6 +227,12 @@ module logic_bench;
         check(!changed, $sformatf("outputs moved within %0d cycles after cal_done", HOLD_CYCLES));
     endtask
 
+    // Dark after calibration: detect is high only where the step could not lift the trip above zero
+    task automatic check_dark(input logic detect, input real threshold);
+        check(detect === (threshold < 0.0),
+              $sformatf("detect %b in the dark with the trip at %.3f uA", detect, threshold * 1.0e6));
+    endtask
+
     task automatic check_clean_run(input int unknown_before, input int early_before);
         check(unknown_outputs == unknown_before,
               $sformatf("%0d cycles with an unknown output", unknown_outputs - unknown_before));
@@ -236,7 +242,8 @@ module logic_bench;
 
     // Search against the reference. The residual and threshold windows apply where the null lies
     // inside the DAC's range and the step does not saturate.
-    task automatic check_search(input real null_at, input real band, input bit in_range);
+    task automatic check_search(input real null_at, input real band, input bit in_range,
+                                output real expected_threshold);
         int expected_code;
         bit expected_half;
         int stepped;
@@ -245,6 +252,7 @@ module logic_bench;
 
         ideal_search(null_at, band, expected_code, expected_half);
         stepped = expected_code + THRESHOLD_STEP > TOP_CODE ? TOP_CODE : expected_code + THRESHOLD_STEP;
+        expected_threshold = residual_a(stepped, expected_half, null_at);
 
         check(searched_code === expected_code[5:0],
               $sformatf("searched code %0d, expected %0d", searched_code, expected_code));
@@ -268,6 +276,7 @@ module logic_bench;
     // One whole calibration from reset with a given sign source
     task automatic run_case(input string name, input real null_at, input source_t from,
                             input real band, input bit in_range);
+        real threshold;
         int cycles;
         bit timed_out;
         int unknown_before;
@@ -281,8 +290,9 @@ module logic_bench;
         early_before = early_detects;
         calibrate(cycles, timed_out);
         check_timing(cycles, timed_out);
-        check_search(null_at, band, in_range);
+        check_search(null_at, band, in_range, threshold);
         check_held();
+        check_dark(detect_clean, threshold);
         check_clean_run(unknown_before, early_before);
         end_case();
     endtask
@@ -295,6 +305,8 @@ module logic_bench;
         int early_before;
         int stepped;
         real residual;
+        int ideal_code;
+        bit ideal_half;
 
         begin_case(name);
         assert_reset();
@@ -305,12 +317,16 @@ module logic_bench;
         calibrate(cycles, timed_out);
         check_timing(cycles, timed_out);
         residual = residual_a(searched_code, searched_half, null_at);
+        ideal_search(null_at, 0.0, ideal_code, ideal_half);
+        $display("%s: searched code %0d half %b, residual %.3f uA (noiseless: code %0d half %b)", case_name,
+                 searched_code, searched_half, residual * 1.0e6, ideal_code, ideal_half);
         check(abs_real(residual) <= RESIDUAL_LIMIT_A,
               $sformatf("residual %.3f uA at code %0d half %b, over 0.5 uA", residual * 1.0e6,
                         searched_code, searched_half));
         stepped = searched_code + THRESHOLD_STEP > TOP_CODE ? TOP_CODE : searched_code + THRESHOLD_STEP;
         check(code === stepped[5:0], $sformatf("code %0d after the step, expected %0d", code, stepped));
         check_held();
+        check_dark(detect_noisy, residual_a(stepped, searched_half, null_at));
         check_clean_run(unknown_before, early_before);
         end_case();
     endtask
@@ -318,6 +334,7 @@ module logic_bench;
     // Reset asserted partway, then a full search on another offset
     task automatic run_reset_case(input string name, input real first_null, input int reset_after,
                                   input real second_null, input bit in_range);
+        real threshold;
         int cycles;
         bit timed_out;
         int unknown_before;
@@ -339,14 +356,16 @@ module logic_bench;
         set_null(second_null);
         calibrate(cycles, timed_out);
         check_timing(cycles, timed_out);
-        check_search(second_null, 0.0, in_range);
+        check_search(second_null, 0.0, in_range, threshold);
         check_held();
+        check_dark(detect_clean, threshold);
         check_clean_run(unknown_before, early_before);
         end_case();
     endtask
 
     // Light on through reset and search: detect must wait for cal_done
     task automatic run_light_case(input string name, input real light);
+        real threshold;
         int cycles;
         bit timed_out;
         int early_before;
@@ -363,7 +382,7 @@ module logic_bench;
         edges_before = detect_edges;
         calibrate(cycles, timed_out);
         check_timing(cycles, timed_out);
-        check_search(null_at, 0.0, 1'b0);
+        check_search(null_at, 0.0, 1'b0, threshold);
         repeat (3) @(posedge clk);
         #1;
         check(early_detects == early_before,
