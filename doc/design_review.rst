@@ -34,7 +34,7 @@ Findings of the first review
      - serious
      - While ``half`` is asserted the DAC moves LSB/2 toward the light.
      - residual_offset rows (trim); the static search test on an ideal comparator; logic bench
-       cases at 0.2 and 0.8 LSB pending.
+       cases at 0.2 and 0.8 LSB above a code.
    * - R3
      - With the dummy's 500 fF returned to on-chip vss, 20 mV between that ground and the
        photodiode's anode at 100 MHz puts 6.3 uA into the main input alone.
@@ -49,7 +49,8 @@ Findings of the first review
      - serious
      - A fixed 5 LSB cell against the light moves the null to code 26.5, so codes 0 to 53 cover
        plus and minus 13.25 uA.
-     - threshold_mismatch row; the static search test at the range ends; logic bench pending.
+     - threshold_mismatch row; the static search test at the range ends; logic bench cases at
+       the range ends and with the step saturated.
    * - R5
      - The 3 uA offset sigma counted one 300 uA branch only. The load resistors and the gain pair
        also refer to the input, and three 1% terms give 5.2 uA.
@@ -75,7 +76,7 @@ Findings of the first review
        copied into a code bit.
      - minor
      - Both bridge thresholds at half the supply; the logic takes anything but a clean 1 as 0.
-     - detect bench; logic bench case with sign unknown pending.
+     - detect bench; logic bench cases with sign unknown and floating; reset test.
    * - R9
      - The detect run holds about 260 transistors with supply loops ringing every 5 ns, and
        faults rerun their rows at every corner, which the first CI estimate did not count.
@@ -111,7 +112,7 @@ Findings of the first review
        note on search decisions), so every bit now takes a majority of nine samples, and
        calibration takes 87 cycles.
      - calibration_time and detect rows; residual rows, whose trim search runs with the same
-       noise.
+       noise; logic bench cases with 400 nA rms of noise in the model.
 
 Cases from the second reading
 -----------------------------

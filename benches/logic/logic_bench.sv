@@ -19,6 +19,9 @@ module logic_bench;
     localparam int HOLD_CYCLES = 20;
     localparam real RESIDUAL_LIMIT_A = 0.5e-6;
 
+    // A band this wide leaves the reference comparator low at every trial
+    localparam real NEVER_HIGH = 1.0e6;
+
     typedef enum {CLEAN, NOISY, FORCED_X, FORCED_Z, BALANCE_X} source_t;
 
     logic clk = 1'b0;
@@ -134,7 +137,6 @@ module logic_bench;
     int failures = 0;
     int case_checks;
     int case_misses;
-    int failed_cases = 0;
     string case_name;
     string failed_list[$];
 
@@ -230,7 +232,8 @@ module logic_bench;
     // Dark after calibration: detect is high only where the step could not lift the trip above zero
     task automatic check_dark(input logic detect, input real threshold);
         check(detect === (threshold < 0.0),
-              $sformatf("detect %b in the dark with the trip at %.3f uA", detect, threshold * 1.0e6));
+              $sformatf("detect %b in the dark, expected %b with the trip at %.3f uA", detect,
+                        threshold < 0.0, threshold * 1.0e6));
     endtask
 
     task automatic check_clean_run(input int unknown_before, input int early_before);
@@ -432,8 +435,8 @@ module logic_bench;
         foreach (sweep[i])
             run_case($sformatf("null_at_%.1f", sweep[i]), sweep[i], CLEAN, 0.0, inside_range(sweep[i]));
 
-        run_case("sign_x", 20.3, FORCED_X, 1.0e6, 1'b0);
-        run_case("sign_z", 44.4, FORCED_Z, 1.0e6, 1'b0);
+        run_case("sign_x", 20.3, FORCED_X, NEVER_HIGH, 1'b0);
+        run_case("sign_z", 44.4, FORCED_Z, NEVER_HIGH, 1'b0);
         run_case("sign_x_near_balance_20.3", 20.3, BALANCE_X, 0.5, 1'b0);
         run_case("sign_x_near_balance_44.6", 44.6, BALANCE_X, 0.5, 1'b0);
 
