@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detect_edges  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
+THRESHOLD_MIN_UA, THRESHOLD_MAX_UA = 4.0, 6.0
 TABLE_START = "<!-- electrical table -->"
 TABLE_END = "<!-- end of electrical table -->"
 
@@ -82,6 +83,19 @@ def places_text(places):
     return text + (f" and {len(samples)} seed{'s' * (len(samples) != 1)}" if samples else "")
 
 
+def background_steps(places):
+    """The largest rise and fall of background light after calibration that keep the threshold
+    within its row, worst over the runs and at tt, from both ends of the residual window."""
+    try:
+        rise = [found["threshold_low_ua"] - THRESHOLD_MIN_UA for found in places.values()]
+        fall = [THRESHOLD_MAX_UA - found["threshold_high_ua"] for found in places.values()]
+        typical = places["tt"]
+        return ((min(rise), typical["threshold_low_ua"] - THRESHOLD_MIN_UA),
+                (min(fall), THRESHOLD_MAX_UA - typical["threshold_high_ua"]))
+    except KeyError as missing:
+        raise BadRecord(f"a trim run lacks {missing}") from None
+
+
 def electrical_table(run):
     lines = ["| Parameter | Condition | Min | Typ | Max | Unit | Runs |", "|---|---|---|---|---|---|---|"]
     cache = {}
@@ -89,6 +103,11 @@ def electrical_table(run):
         places = cache.setdefault(bench, collect(run, bench))
         low, typical, high = (value * scale for value in spread(places, name))
         lines.append(f"| {label} | {condition} | {low:.4g} | {typical:.4g} | {high:.4g} | {unit} | {places_text(places)} |")
+    trim = cache.setdefault("trim", collect(run, "trim"))
+    (rise, rise_typical), (fall, fall_typical) = background_steps(trim)
+    condition = "after calibration, threshold kept within 4 to 6 uA"
+    lines.append(f"| Background light rise | {condition} | {rise:.3g} | {rise_typical:.3g} |  | uA | {places_text(trim)} |")
+    lines.append(f"| Background light fall | {condition} | {fall:.3g} | {fall_typical:.3g} |  | uA | {places_text(trim)} |")
     return "\n".join(lines)
 
 

@@ -37,6 +37,24 @@ class Spread(unittest.TestCase):
         self.assertEqual(datasheet.places_text(self.places), "2 corners and 1 seed")
 
 
+class Background(unittest.TestCase):
+    def test_worst_run_and_typical(self):
+        places = {
+            "tt": {"threshold_low_ua": 4.7, "threshold_high_ua": 5.0},
+            "ss_hot": {"threshold_low_ua": 4.1, "threshold_high_ua": 4.3},
+            "ff_cold": {"threshold_low_ua": 5.6, "threshold_high_ua": 5.9},
+        }
+        (rise, rise_typical), (fall, fall_typical) = datasheet.background_steps(places)
+        self.assertAlmostEqual(rise, 0.1)
+        self.assertAlmostEqual(rise_typical, 0.7)
+        self.assertAlmostEqual(fall, 0.1)
+        self.assertAlmostEqual(fall_typical, 1.0)
+
+    def test_missing_window_fails(self):
+        with self.assertRaises(datasheet.BadRecord):
+            datasheet.background_steps({"tt": {"threshold_low_ua": 4.7}})
+
+
 class Table(unittest.TestCase):
     def test_table_goes_between_the_markers(self):
         text = f"head\n{datasheet.TABLE_START}\nold\n{datasheet.TABLE_END}\ntail\n"
