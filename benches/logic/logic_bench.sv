@@ -22,7 +22,7 @@ module logic_bench;
     // A band this wide leaves the reference comparator low at every trial
     localparam real NEVER_HIGH = 1.0e6;
 
-    typedef enum {CLEAN, NOISY, FORCED_X, FORCED_Z, BALANCE_X} source_t;
+    typedef enum {CLEAN, NOISY, FORCED_X, FORCED_Z, BALANCE_X, VOTES} source_t;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -88,6 +88,38 @@ module logic_bench;
         return (^value) === 1'bx;
     endfunction
 
+    // Votes: sign driven sample by sample. A trial is applied on the 4th rising edge after
+    // rst_n is released and every 12th after it, and its nine samples are the sign at the 2nd to
+    // 10th edges after that. Outside those edges sign reads the opposite of the trial's wanted
+    // bit, so that a sample taken early or late shows.
+    localparam int FIRST_TRIAL_EDGE = 4;
+    localparam int TRIAL_CYCLES = 12;
+    localparam int TRIALS = 7;
+
+    logic vote_sign = 1'b0;
+    int released_edges = 0;
+    bit [TRIALS-1:0] vote_bits;
+    bit [9:1] high_votes;
+    bit [9:1] low_votes;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) released_edges <= 0;
+        else released_edges <= released_edges + 1;
+    end
+
+    always @(negedge clk) begin
+        int next_edge;
+        int trial;
+        int position;
+        next_edge = released_edges + 1 - FIRST_TRIAL_EDGE;
+        trial = next_edge < 0 ? -1 : next_edge / TRIAL_CYCLES;
+        position = next_edge < 0 ? -1 : next_edge % TRIAL_CYCLES - 1;
+        if (rst_n !== 1'b1 || trial < 0 || trial >= TRIALS) vote_sign = 1'b0;
+        else if (position >= 1 && position <= 9)
+            vote_sign = vote_bits[TRIALS-1-trial] ? high_votes[position] : low_votes[position];
+        else vote_sign = !vote_bits[TRIALS-1-trial];
+    end
+
     // Sign into the search
     always @* begin
         case (source)
@@ -100,6 +132,7 @@ module logic_bench;
                 else if ((dac_level(code, half, quarter) - null_code) ** 2 < 0.25) sign = 1'bx;
                 else sign = sign_clean;
             end
+            VOTES: sign = vote_sign;
             default: sign = 1'bx;
         endcase
     end
@@ -417,6 +450,37 @@ module logic_bench;
         end_case();
     endtask
 
+    // Majority of nine: the wanted bit of each trial has five of the nine samples, or four
+    task automatic run_vote_case(input string name, input bit [TRIALS-1:0] bits, input bit [9:1] highs,
+                                 input bit [9:1] lows);
+        int cycles;
+        bit timed_out;
+        int unknown_before;
+        int expected_code;
+        int stepped;
+
+        begin_case(name);
+        assert_reset();
+        set_null(CODE_ZERO);
+        vote_bits = bits;
+        high_votes = highs;
+        low_votes = lows;
+        source = VOTES;
+        unknown_before = unknown_outputs;
+        calibrate(cycles, timed_out);
+        check_timing(cycles, timed_out);
+        expected_code = bits[TRIALS-1:1];
+        stepped = expected_code + THRESHOLD_STEP > TOP_CODE ? TOP_CODE : expected_code + THRESHOLD_STEP;
+        check(searched_code === expected_code[5:0],
+              $sformatf("searched code %0d, expected %0d", searched_code, expected_code));
+        check(searched_half === !bits[0], $sformatf("searched half %b, expected %b", searched_half, !bits[0]));
+        check(code === stepped[5:0], $sformatf("code %0d after the step, expected %0d", code, stepped));
+        check(unknown_outputs == unknown_before,
+              $sformatf("%0d cycles with an unknown output", unknown_outputs - unknown_before));
+        source = CLEAN;
+        end_case();
+    endtask
+
     // Cases
     real sweep[$] = '{-6.0, -0.9, -0.5, 0.2, 0.8, 3.4, 7.2, 7.8, 12.6, 15.2, 15.8, 20.3, 24.4, 26.5,
                       29.2, 29.8, 31.5, 33.6, 38.2, 38.8, 44.4, 47.6, 52.2, 53.2, 53.8, 55.3,
@@ -439,6 +503,13 @@ module logic_bench;
         run_case("sign_z", 44.4, FORCED_Z, NEVER_HIGH, 1'b0);
         run_case("sign_x_near_balance_20.3", 20.3, BALANCE_X, 0.5, 1'b0);
         run_case("sign_x_near_balance_44.6", 44.6, BALANCE_X, 0.5, 1'b0);
+
+        // five highs with the first and the decision edge's own sample among them, four without
+        run_vote_case("votes_first_and_last", 7'b1011001, 9'b100001111, 9'b011110000);
+        run_vote_case("votes_first_and_last_inverted", 7'b0100110, 9'b100001111, 9'b011110000);
+        run_vote_case("votes_middle", 7'b1101010, 9'b111110000, 9'b000001111);
+        run_vote_case("votes_all_high", 7'b1111111, 9'b111111111, 9'b000000000);
+        run_vote_case("votes_all_low", 7'b0000000, 9'b111111111, 9'b000000000);
 
         foreach (noisy_nulls[i])
             run_noisy_case($sformatf("noisy_null_at_%.1f", noisy_nulls[i]), noisy_nulls[i]);

@@ -28,6 +28,7 @@ Every wait is bounded at 200 cycles and a time-out counts as a miss. A watchdog 
 | null_at_N | 63.6, 70.0 | clean model | above the range, the search ends at code 63 and detect is high in the dark |
 | sign_x, sign_z | 20.3, 44.4 | X, Z throughout | an unknown sign reads as 0: code 0, half asserted, code 10 after the step, no unknown output |
 | sign_x_near_balance_N | 20.3, 44.6 | clean model, X wherever the trial lies within half an LSB of the null | the reference reads high only below the null less half an LSB |
+| votes_first_and_last, votes_first_and_last_inverted, votes_middle, votes_all_high, votes_all_low | 26.5 | driven by the bench, sample by sample | each bit is the majority of exactly its nine samples: a wanted 1 gets five highs and a wanted 0 four, and every edge outside the nine reads the opposite |
 | noisy_null_at_N | 3.7, 11.3, 18.9, 26.5, 33.2, 40.6, 47.4, 52.9 | model with 400 nA rms input noise, seed 13 | residual within the specification's 0.5 uA, and the step from the latched code |
 | reset_mid_search | 20.3, then 44.4 | clean model | reset 40 cycles after release |
 | reset_in_half_decision | 7.8, then 33.6 | clean model | reset 84 cycles after release, while half is decided |
@@ -61,11 +62,13 @@ These figures come from `signoff sim signoff/kasor.toml logic` and `signoff sim 
 | Figure | Value | Limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
-| logic.checks | 675 | at least 64 |
+| logic.checks | 715 | at least 64 |
 | reset.unknown_outputs | 0 | at most 0 |
 
 The planted fault tests/faults/threshold_step_wraps.patch drops the step's saturation. In a patched copy the logic bench missed 16 checks in 10 cases, every one with a searched code of 54 or more.
 
-## Limits of the bench
+## Majority cases
 
-Without noise every sample of a trial agrees, so the bench cannot tell a majority of nine from one taken a sample short. On a copy with the decision edge's own sample left out, every case passed, the noisy ones included. Icarus 13 misreads `$isunknown` of a concatenation, so the benches test the XOR of the bits instead.
+Without noise every sample of a trial agrees, so the model's cases cannot tell a majority of nine from one taken a sample short. The vote cases drive `sign` themselves. A trial is applied on the 4th rising clock edge after `rst_n` is released and on every 12th after it, and its nine samples are `sign` at the 2nd to 10th edges after the trial's own. For a wanted 1 the bench puts five highs among those nine (the first four and the decision edge's own, or the first five), and for a wanted 0 four. Every other edge reads the opposite of the wanted bit. On a copy that leaves the decision edge's own sample out of the vote, three vote cases missed seven checks, and on a copy whose samples start one edge late, every case missed its timing.
+
+Icarus 13 misreads `$isunknown` of a concatenation, so the benches test the XOR of the bits instead.
