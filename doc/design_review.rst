@@ -27,7 +27,7 @@ Findings of the first review
      - serious
      - offset_dac takes its unit from a VBE plus the beta multiplier's PTAT term, forced across a
        wide res_high_po, so only the resistor's spread remains.
-     - threshold and threshold_mismatch rows (trim bench, every corner); crossings run pending.
+     - threshold and threshold_mismatch rows (trim bench, every corner); the crossings run.
    * - R2
      - With the half cell adding current in the same direction as the code, each trial tests
        code + LSB/2, and removing it leaves up to 0.75 uA of residual for half of all offsets.
@@ -167,8 +167,9 @@ Findings of the review of the first channel
 
 The channel as first built at typical was reviewed by reading its netlists, benches and waveforms,
 with short simulations at one corner to confirm the serious cases. D9 (background light after
-calibration, and the reset hold that the logic does not enforce) belongs to the datasheet and is
-pending there.
+calibration, and the reset hold that the logic does not enforce) is answered in the datasheet's
+application notes, whose table gives the largest change of background light that keeps the
+threshold within its row, from the trim runs at every corner and seed.
 
 .. list-table::
    :header-rows: 1
