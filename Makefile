@@ -17,7 +17,7 @@ PYTHON ?= python3
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists lvs layout figures rtl detect unit signoff core crossings test clean
+.PHONY: all build netlists lvs layout figures rtl flow detect unit signoff core crossings test clean
 
 all: detect
 
@@ -53,6 +53,11 @@ rtl: $(SEARCH)
 $(SEARCH): rtl/kasor_search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The search logic through the stock OpenROAD flow, with the figures of the flow bench
+flow:
+	bash flow/run.sh $(BUILD)/flow
+	$(PYTHON) scripts/flow_figures.py $(BUILD)/flow
 
 # The main job: the whole channel at typical, with the search acting
 detect: build
