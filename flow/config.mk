@@ -13,16 +13,18 @@ export SDC_FILE = $(KASOR_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Timing corners
-# The specification allows 1.71 to 1.89 V and -20 to 85 C. The kit has no ss Liberty between
-# 1.60 V and 1.76 V, so we time the slow corner at 1.60 V, 100 C, which is below and beyond the
-# range and slower than ss_n40C_1v60 at the light loads of this block. The fast corner is
-# ff_n40C_1v95, the kit's fastest view, which lies above and below the range.
+# The specification's range is 1.71 to 1.89 V and -20 to 85 C. The kit's ss views nearest below it
+# are at 1.60 V, and we take ss_100C_1v60 because it is slower than ss_n40C_1v60 at the light loads
+# of this block. ff_n40C_1v95 is the kit's fastest view, above the supply range and below the
+# temperature range.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# The final report's metrics get the worst slack of each corner beside the worst of both
+$(foreach liberty,$(SLOW_LIB_FILES) $(FAST_LIB_FILES),$(if $(wildcard $(liberty)),,$(error $(liberty) is missing)))
+
+# Adds the worst slack of each corner to the final report's metrics
 export POST_FINAL_REPORT_TCL = $(KASOR_FLOW)/corner_slack.tcl
 
 # Floorplan

@@ -5,14 +5,12 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:?usage: flow/run.sh WORK_FOLDER}
 
-: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
-: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
+# Tools and kit
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[[ -f $FLOW_HOME/Makefile ]] || { echo "flow/run.sh: no OpenROAD-flow-scripts in $FLOW_HOME" >&2; exit 1; }
 for tool in yosys openroad klayout make; do
     command -v "$tool" >/dev/null || { echo "flow/run.sh: $tool is not on PATH" >&2; exit 1; }
-done
-for corner in ss_100C_1v60 ff_n40C_1v95; do
-    liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib
-    [[ -f $liberty ]] || { echo "flow/run.sh: $liberty is missing" >&2; exit 1; }
 done
 
 # A fresh run every time
