@@ -1,0 +1,72 @@
+# Flow of the search logic
+
+The search logic `kasor_search` goes through the stock OpenROAD-flow-scripts (ORFS) on the sky130hd platform, from rtl/kasor_search.sv to a routed and filled layout with its GDS. Yosys reads the SystemVerilog with its built-in slang frontend. We change nothing in the flow itself. This folder holds only the design's configuration, its constraints and a small hook that records the slack of each corner.
+
+`make flow` runs the flow into build/flow and prints the three figures of the flow bench. The bench `flow` in signoff/kasor.toml runs the same two commands in its own folder, and signoff judges the figures against the specification's rows flow_violations, flow_setup_slack and flow_hold_slack. By hand:
+
+    bash flow/run.sh build/flow
+    python3 scripts/flow_figures.py build/flow
+
+flow/run.sh empties the ORFS folders (logs, objects, reports, results) in the work folder first, so every run starts from the RTL. It takes FLOW_HOME and PDK_ROOT from the environment, or /opt/orfs/flow and /opt/pdk where they are unset, and sets NUM_CORES to what `nproc` gives. The flow's output goes to flow.log in the work folder, and the tail of that log is printed if the flow fails.
+
+## Constraints
+
+flow/constraint.sdc holds the following.
+
+| Item | Value |
+|---|---|
+| Clock `clk` | 10 ns (100 MHz), uncertainty 0.2 ns for setup and hold |
+| Input delay of `rst_n` and `sign` | 0.2 ns min, 2.0 ns max |
+| Output delay of `code[5:0]`, `half`, `quarter`, `cal_done` | 0.0 ns min, 2.0 ns max |
+| Input transition, every input | 0.2 ns |
+| Output load | 10 fF |
+| Derate | 0.95 early, 1.05 late, on cell and net delays |
+
+`sign` and `rst_n` are asynchronous to the clock. Each enters a two-flop synchroniser, so their delays only bound the path into it. The derate is set in the SDC, and ORFS writes it into the SDC of every stage, so the final report (6_1_fill.sdc) times with it.
+
+## Corners
+
+ORFS repairs and reports both corners in one session (CORNERS = slow fast).
+
+| Corner | Liberty | Why |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | below the specification's 1.71 V and above its 85 C; slower than ss_n40C_1v60 at this block's light loads |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | above 1.89 V and below -20 C; the kit's fastest view |
+
+The kit has no ss view between 1.60 V and 1.76 V, so the slow corner is somewhat pessimistic. HOLD_SLACK_MARGIN is 0.1 ns, so hold repair aims 0.1 ns above zero at the fast corner.
+
+## Floorplan
+
+The die is 70 x 70 um and the core is 58.88 x 59.84 um, about 5 um inside the die. After synthesis the logic takes 1,660 um2, and the placed design fills 56% of the core with taps, clock buffers and repair buffers.
+
+## Figures
+
+scripts/flow_figures.py reads the work folder and prints:
+
+| Figure | Source |
+|---|---|
+| route_violations | the detailed router's count after its last iteration (detailedroute__route__drc_errors in logs/.../5_2_route.json) |
+| setup_slack_ns | the worse of the two corners' worst setup slack in the final report (logs/.../6_report.json) |
+| hold_slack_ns | the same for hold |
+
+The per-corner slacks come from flow/corner_slack.tcl, which ORFS sources after the final report (POST_FINAL_REPORT_TCL), on the routed design with its extracted parasitics. The script fails unless both corners are there, unless their worst agrees with the flow's own worst over all corners (finish__timing__setup__ws and __hold__ws), and unless the final SDC derates by 0.95 and 1.05. A missing or garbled file and an infinite slack (nothing timed) fail too. Hold slack includes removal checks on the asynchronous resets, and setup slack includes recovery checks.
+
+## Results
+
+These figures come from `make flow` in a clean clone of commit 6d56844, with an empty HOME, on 2 cores. The bench run `signoff sim signoff/kasor.toml flow` of the same commit, on one core, gave the same figures, and so did a run on 8 cores.
+
+| Result | Value |
+|---|---|
+| Cells (without fill), of which registers | 225, 29 |
+| Taps, clock buffers and inverters, repair buffers | 48, 8, 21 |
+| Cell area | 1,959 um2 (56% of the core) |
+| Worst setup slack, slow / fast | 5.356 / 7.007 ns |
+| Worst hold slack, slow / fast | 0.745 / 0.099 ns |
+| Routing violations | 0 |
+| Wall time, CPU time | 78 s, 101 s (2 cores) |
+
+On 8 cores the same run took 113 s of wall time and 368 s of CPU time, most of it in global placement, whose threads gain nothing on a block of this size. Under `signoff sim` it took 110 s.
+
+## Not checked here
+
+The flow's own `make lvs` fails on sky130hd as installed, because its deck can't read a resistor of the cells' CDL, so it is not run. Neither is the flow's KLayout DRC. The layout is judged only by the detailed router's violation count.
