@@ -13,11 +13,12 @@ CORE := rgc_pair gain_stage
 LVS_NETLISTS := $(CORE:%=$(BUILD)/lvs/%.spice)
 SEARCH := $(BUILD)/rtl/kasor_search.vvp
 PYTHON ?= python3
+MODEL_CORNERS := tt ss_hot ff_cold ss_cold
 
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists lvs layout figures rtl detect unit signoff core crossings test clean
+.PHONY: all build netlists lvs layout figures rtl detect unit signoff core crossings model-runs test clean
 
 all: detect
 
@@ -74,6 +75,19 @@ crossings: build
 	-signoff run crossings/crossings.toml 2>&1 | tee $(BUILD)/crossings.log
 	$(PYTHON) scripts/crossings_doc.py --log $(BUILD)/crossings.log --commit $(BUILD)/crossings.commit > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
+
+# Outside CI: the model bench at each corner, then the search logic around the model over offsets
+# and noise seeds, recorded in doc/model-runs.md and model/kasor_model_corners.svh. A bench that
+# misses its row still leaves its parameters, and the record keeps the miss.
+model-runs: build
+	rm -rf $(BUILD)/model
+	mkdir -p $(BUILD)/model
+	git rev-parse --short HEAD > $(BUILD)/model/commit
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(BUILD)/model/$$corner \
+	    || echo "model bench at $$corner: row missed or run failed"; \
+	done
+	$(PYTHON) scripts/model_runs.py --runs $(BUILD)/model --commit $(BUILD)/model/commit --corners $(MODEL_CORNERS)
 
 test: clean
 	$(MAKE) build

@@ -4,19 +4,20 @@
 // passes through the transimpedance and its two poles to the comparator, whose sign reaches the
 // pins after the fixed delay of the limiter and buffer. detect is sign gated by cal_done, and
 // while detect is high the hysteresis cell lowers the trip. Currents are in amperes, times in ns.
+// The defaults are the model bench's figures at tt.
 
 `timescale 1ns / 1ps
 
 module kasor_model #(
     parameter real ZT_OHM = 3846.0,        // transimpedance at the gain-stage output
-    parameter real POLE1_HZ = 450.0e6,
-    parameter real POLE2_HZ = 700.0e6,
+    parameter real POLE1_HZ = 328.0e6,     // -3 dB frequency of the chain
+    parameter real POLE2_HZ = 726.0e6,     // higher poles, lumped by their group delay
     parameter real OFFSET_A = 0.0,         // input current at which sign rises with no correction
     parameter real LSB_A = 0.484e-6,       // DAC step, input referred
     parameter real CODE_ZERO = 26.5,       // code of no correction with half and quarter off
-    parameter real HYSTERESIS_A = 1.94e-6, // trip lowered while detect is high
+    parameter real HYSTERESIS_A = 1.93e-6, // trip lowered while detect is high
     parameter real TRIP_V = 0.0,           // comparator trip at the gain-stage output
-    parameter real DELAY_NS = 0.5,         // limiter and buffer, gain-stage crossing to pin
+    parameter real DELAY_NS = 0.99,        // limiter and buffer, gain-stage crossing to pin
     parameter real NOISE_A = 0.0,          // input noise, rms, redrawn every NOISE_STEP_NS
     parameter real NOISE_STEP_NS = 1.0,
     parameter int SEED = 1,

@@ -1,0 +1,9 @@
+// Written by scripts/model.py from the block runs at corner tt
+`define KASOR_MODEL_PARAMETERS \
+    .ZT_OHM(4000), \
+    .POLE1_HZ(3e+08), \
+    .POLE2_HZ(7e+08), \
+    .OFFSET_A(1e-06), \
+    .HYSTERESIS_A(2e-06), \
+    .DELAY_NS(1)
+`define KASOR_MODEL_NOISE_A 4e-07
