@@ -16,6 +16,7 @@ from spice import BadRecord
 ROOT = spice.ROOT
 CODE_ZERO = 26.5
 RESIDUAL_LIMIT = 0.5e-6
+THRESHOLD_LOW, THRESHOLD_HIGH = 4e-6, 6e-6
 
 # Offsets across the DAC's range in 127 steps of 50/127 LSB, which do not repeat their place
 # between codes
@@ -93,6 +94,8 @@ def summary(parameters, rows):
         "threshold_mean": statistics.fmean(thresholds),
         "threshold_high": max(thresholds),
         "threshold_sigma": statistics.stdev(thresholds),
+        "threshold_under": sum(value < THRESHOLD_LOW for value in thresholds) / len(finished),
+        "threshold_over": sum(value > THRESHOLD_HIGH for value in thresholds) / len(finished),
         "time_low": min(row["time_ns"] for row in finished),
         "time_high": max(row["time_ns"] for row in finished),
     }
@@ -178,7 +181,8 @@ def document(commit, corners, figures, results):
         f"{OFFSET_SPAN_LSB:g} LSB of that corner, in steps of {2 * OFFSET_SPAN_LSB / (OFFSET_COUNT - 1):.3f} LSB. "
         "The input noise is the channel's own from .noise, at least 400 nA rms, redrawn every 1 ns, and the "
         f"model stepped its filters every {STEP_NS:g} ns. The residual is the input-referred offset at the searched "
-        "code with the quarter cell off, before the threshold step. The threshold is the trip at the final code.",
+        "code with the quarter cell off, before the threshold step. The threshold is the trip at the final code, "
+        "and 4 to 6 uA are the ends of the specification's threshold row.",
         "",
         heading,
         row("calibrations", [f"{results[c]['count']}" for c in names]),
@@ -194,6 +198,8 @@ def document(commit, corners, figures, results):
         row("threshold, mean (uA)", [f"{results[c]['threshold_mean'] * 1e6:.3f}" for c in names]),
         row("threshold, greatest (uA)", [f"{results[c]['threshold_high'] * 1e6:.3f}" for c in names]),
         row("threshold, sigma (uA)", [f"{results[c]['threshold_sigma'] * 1e6:.4f}" for c in names]),
+        row("threshold under 4 uA (%)", [percent(results[c]["threshold_under"]) for c in names]),
+        row("threshold over 6 uA (%)", [percent(results[c]["threshold_over"]) for c in names]),
         row("calibration time (ns)", [f"{results[c]['time_low']:.0f} to {results[c]['time_high']:.0f}" for c in names]),
         "",
     ]

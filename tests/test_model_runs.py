@@ -66,6 +66,17 @@ class Calibrations(unittest.TestCase):
         self.assertAlmostEqual(result["threshold_high"] * 1e6, 5.25, places=9)
         self.assertEqual((result["within_eighth"], result["within_limit"], result["over_limit"]), (0, 1, 0))
         self.assertEqual((result["time_low"], result["time_high"]), (927.0, 927.0))
+        self.assertEqual((result["threshold_under"], result["threshold_over"]), (0, 0))
+
+    def test_threshold_outside_its_row(self):
+        found = rows()[:3]
+        found[0]["final"] = 41
+        found[1]["final"] = 36
+        result = model_runs.summary(self.parameters, found)
+        self.assertAlmostEqual(result["threshold_high"] * 1e6, 6.25, places=9)
+        self.assertAlmostEqual(result["threshold_low"] * 1e6, 3.75, places=9)
+        self.assertAlmostEqual(result["threshold_over"], 1 / 3, places=9)
+        self.assertAlmostEqual(result["threshold_under"], 1 / 3, places=9)
 
     def test_residual_over_the_limit(self):
         found = rows()[:3]
