@@ -139,6 +139,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run` whole on signoff/kasor.toml and signoff/core.toml, and prints the pending list |
 | `make crossings` | outside CI: the crossings of the specification's ranges and the search over noise seeds (crossings/crossings.toml), written to doc/crossings.md |
 | `make figures` | renders the core's layout to the pictures under doc/figures |
+| `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 
 CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 640fad5 took 23 minutes on 8 cores and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Its processes used 179 minutes of CPU time, so on 2 cores the run should take about 95 minutes, within CI's 120-minute limit.
 
@@ -152,9 +153,10 @@ While a block is designed, one bench at one corner is run with `signoff sim sign
 | layout/core.tcl | the drawn core, rgc_pair and gain_stage, in one Magic script |
 | spice/kasor.spice | the channel's hierarchy, with estimated wire loads between blocks |
 | rtl/kasor_search.sv | the search logic |
+| model/ | the real-number model of the channel, its benches in Icarus and its parameters at each corner (model/README.md) |
 | benches/ | the specification's benches (ngspice decks and shared parts), and block benches in benches/blocks |
-| scripts/ | the command benches (detect, trim, pulse) and their shared deck helpers, the results table, the crossings report and the layout pictures |
+| scripts/ | the command benches (detect, trim, pulse, model) and their shared deck helpers, the model runs, the results table, the crossings report and the layout pictures |
 | signoff/ | the channel's configuration, the core's configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, which CI does not run |
 | tests/ | tests of the project's own measurements, their cases, and the planted faults |
-| doc/ | the design review, the notes on design failures, the crossings report and the layout pictures |
+| doc/ | the design review, the notes on design failures, the crossings report, the model runs and the layout pictures |

@@ -1,0 +1,70 @@
+# Kasor real-number model
+
+kasor_model.sv describes the channel from the photodiode current to `sign` and `detect` in a few lines of real arithmetic, so that logic and system benches can run the channel in Icarus in place of ngspice. The input current, with its noise, is compared with the channel's trip and the DAC's correction:
+
+    error = in + noise - OFFSET_A - LSB_A (code - half/2 - quarter/4 - CODE_ZERO) + HYSTERESIS_A detect
+
+ZT_OHM times the error passes two one-pole filters (POLE1_HZ, POLE2_HZ) to the comparator, which flips at TRIP_V (0 V, since the offset is already referred to the input). `sign` follows the comparator after DELAY_NS, the delay of the limiter and output buffer, and `detect` is `sign` gated by `cal_done`. Light is positive, so `sign` rises as the light grows, and a higher code needs more light to trip.
+
+| Port | Direction | Description |
+|---|---|---|
+| in | input, real | photodiode current in amperes, light positive |
+| code[5:0], half, quarter | input | DAC setting from the search logic |
+| cal_done | input | enables `detect` and, through it, the hysteresis cell |
+| sign | output | comparator output after the limiter and buffer delay |
+| detect | output | `sign` gated by `cal_done` |
+
+## Parameters at each corner
+
+The model bench takes every parameter from block runs on transistors at its corner. These values are from the run recorded in doc/model-runs.md, and model/kasor_model_corners.svh holds them as macros.
+
+| Parameter | Meaning | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| ZT_OHM | transimpedance at the gain-stage output (Ohm) | 3846 | 4455 | 3246 | 4243 |
+| POLE1_HZ | -3 dB frequency of the chain (MHz) | 328 | 256 | 428 | 270 |
+| POLE2_HZ | higher poles, lumped (MHz) | 726 | 582 | 873 | 633 |
+| OFFSET_A | trip with no correction (uA) | -0.002 | -0.001 | -0.002 | -0.003 |
+| LSB_A | DAC step, input referred (uA) | 0.484 | 0.417 | 0.576 | 0.419 |
+| HYSTERESIS_A | trip lowered while detect is high (uA) | 1.93 | 1.67 | 2.30 | 1.67 |
+| DELAY_NS | limiter and buffer (ns) | 0.99 | 1.15 | 0.88 | 1.22 |
+| NOISE_A | input noise, rms (nA) | 400 | 400 | 400 | 400 |
+
+CODE_ZERO stays at 26.5, the code of no correction with half and quarter off. SEED picks the noise sequence, and NOISE_STEP_NS (1 ns) is how often it is redrawn. STEP_NS is the filters' time step, 10 ps by default.
+
+## Using it in a bench
+
+Compile with the corner macros on the include path, for example `iverilog -g2012 -I model model/kasor_model.sv rtl/kasor_search.sv my_tb.sv`, and pick a corner in the instance:
+
+```systemverilog
+`include "kasor_model_corners.svh"
+
+kasor_model #(`KASOR_MODEL_SS_HOT, .NOISE_A(`KASOR_MODEL_NOISE_A_SS_HOT), .SEED(3)) channel (
+    .in(photo_current), .code(code), .half(half), .quarter(quarter),
+    .cal_done(cal_done), .sign(sign), .detect(detect)
+);
+```
+
+Without NOISE_A the model is noiseless. The noise is white and redrawn every 1 ns, as the transistor benches inject it, at the channel's own level from .noise but never under 400 nA rms. The corner values carry no mismatch, so OFFSET_A is near zero there. To study a trimmed offset, set OFFSET_A or add a steady current to `in`. A bench that only runs the search can raise STEP_NS to 0.05 ns, since the logic samples `sign` every 10 ns. The calibration runs do so to keep to minutes.
+
+## Where the parameters come from
+
+`signoff sim signoff/kasor.toml model --corner C` runs scripts/model.py, which simulates the blocks through the corner's models and netlists:
+
+- Trips by operating points: the limiter is balanced at codes 17, 27 and 37 with half on and cal_done low. The trip at code 27 is OFFSET_A, and the slope between 17 and 37 is LSB_A.
+- Hysteresis: with 5 uA over the trip at code 27, the gain stage's output with cal_done high (detect high) less its output with cal_done low, over the DC transimpedance.
+- Small signal at the trip: the AC response to the gain-stage output with the photodiode model and the limiter as load. ZT_OHM is its value at 1 MHz and POLE1_HZ its -3 dB frequency. The higher poles (bond wire, RGC input, limiter input) are lumped into POLE2_HZ, whose time constant makes up the rest of the low-frequency group delay. No pair of real poles with that -3 dB frequency gives as much group delay at any corner, so this keeps the bandwidth and the delay of a slow edge.
+- Limiter and buffer alone, on the bias block and loaded as in the channel: their input steps from the dark level at the threshold code to the 10 uA level, with the pulse's 0.5 ns edge shaped by the two poles. DELAY_NS is the time from the limiter's input crossing its own trip to `detect` at half the supply.
+- NOISE_A: the noise bench's estimate at the comparator, with the 400 nA floor.
+
+The bench then runs the model in Icarus with the 10 uA, 4 ns pulse at the threshold code of its own static search, and the whole channel on transistors with the same pulse at the code that the channel's static search finds. No parameter is taken from that channel run. It prints both delays, from the pulse's start to `detect` at half the supply, and their difference, which the specification holds to 0.3 ns.
+
+`make model-runs` reruns the bench at every corner, then runs the search logic around the model over offsets and noise seeds. It rewrites doc/model-runs.md and model/kasor_model_corners.svh.
+
+## What the model leaves out
+
+- The DAC is a straight line through codes 17 and 37, with exact half and quarter cells. Its DNL, its MSB step and its settling after a code change are not modelled.
+- DELAY_NS holds for the 10 uA pulse. The limiter's shorter delay at large overdrive (the walk row) is not modelled, and the transfer never limits, so a 100 uA pulse stays linear.
+- The correction and the hysteresis pass both poles, while on chip they enter at the gain stage's input. This moves a code change by a fraction of a nanosecond.
+- Supplies, ground, the package and the aggressor are ideal. Supply rejection and ground pickup are absent.
+- Power-up is not modelled. The model is settled from time zero, so the reset hold is up to the bench.
+- The noise is white in 1 ns steps. The .noise spectrum and flicker noise are not reproduced.
