@@ -15,8 +15,9 @@ from spice import BadRecord
 
 ROOT = spice.ROOT
 
-# The DAC's line is taken between codes 17 and 37 with half on, and its zero at code 27, half on
-CODE_LOW, CODE_ZERO, CODE_HIGH = 17, 27, 37
+# The trip at code 27 with half on, where the DAC corrects nothing, is the offset, and the LSB is
+# the slope of the trip from code 17 to code 37
+CODE_LOW, CODE_MIDDLE, CODE_HIGH = 17, 27, 37
 THRESHOLD_STEP = 10
 TOP_CODE = 63
 
@@ -45,7 +46,7 @@ def dc_deck(header, netlist, vdd):
         "save v(xdut.gain_p) v(xdut.gain_n) v(xdut.lim_p) v(xdut.lim_n) v(detect)",
         "alter vhalf_src = $&supply",
     ]
-    for code in (CODE_LOW, CODE_HIGH, CODE_ZERO):
+    for code in (CODE_LOW, CODE_HIGH, CODE_MIDDLE):
         lines += [
             f"let code_apply = {code}",
             spice.project_text("benches/apply_code.ctl"),
@@ -105,6 +106,8 @@ def step_deck(header, netlist, vdd, cm, low, high, tau1, tau2):
         "cw_gain_n gain_n 0 16f",
         "cw_lim_p lim_p 0 16f",
         "cw_lim_n lim_n 0 16f",
+        "cw_ib_lim ib_lim 0 40f",
+        "cw_ib_buf ib_buf 0 40f",
         "cw_sign sign 0 20f",
         "csign sign 0 10f",
         "cw_detect detect 0 20f",
@@ -320,11 +323,11 @@ def main():
 
         # offset, DAC step, hysteresis and small signal
         found = simulate(dc_deck(header, netlist, vdd), folder, "dc")
-        require(found, [f"trip{CODE_LOW}", f"trip{CODE_HIGH}", f"trip{CODE_ZERO}", "gain_at_trip",
+        require(found, [f"trip{CODE_LOW}", f"trip{CODE_HIGH}", f"trip{CODE_MIDDLE}", "gain_at_trip",
                         "gain_cm", "gain_lit", "gain_lit_detect", "detect_lit"], "dc")
         if found["detect_lit"] < level:
             raise BadRecord(f"detect stayed low {LIGHT_OVER_TRIP * 1e6:g} uA over the trip with cal_done high")
-        offset = found[f"trip{CODE_ZERO}"]
+        offset = found[f"trip{CODE_MIDDLE}"]
         step = lsb(found)
         if step <= 0:
             raise BadRecord("the trip does not rise with the code")
