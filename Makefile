@@ -18,7 +18,7 @@ MODEL_CORNERS := tt ss_hot ff_cold ss_cold
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists lvs layout figures rtl logic flow detect unit signoff core crossings model-runs test clean
+.PHONY: all build netlists lvs layout figures rtl logic flow detect unit signoff core crossings model-runs datasheet test clean
 
 all: detect
 
@@ -64,6 +64,17 @@ logic:
 flow:
 	bash flow/run.sh $(BUILD)/flow
 	$(PYTHON) scripts/flow_figures.py $(BUILD)/flow
+
+# The datasheet's electrical table and curves, from the run folders of a whole signoff run (RUN) of
+# the commit COMMIT. The plots need Debian's matplotlib, for the system's Python.
+RUN ?= $(BUILD)/signoff/kasor
+COMMIT ?= $(shell git rev-parse --short HEAD)
+PLOT_PYTHON := /usr/bin/python3
+datasheet:
+	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  { apt-get install -y --no-install-recommends python3-matplotlib >/dev/null || \
+	    { apt-get update >/dev/null && apt-get install -y --no-install-recommends python3-matplotlib >/dev/null; }; }
+	$(PLOT_PYTHON) scripts/datasheet.py --run $(RUN) --commit $(COMMIT)
 
 # The main job: the whole channel at typical, with the search acting
 detect: build

@@ -1,0 +1,110 @@
+# Kasor photodiode receiver channel
+
+Kasor is the receiver channel of one pixel of a direct time-of-flight sensor on SKY130. It takes the current pulse of a photodiode, 10 uA for 4 ns, and gives the time-to-digital converter (TDC) a 1.8 V CMOS edge about 2 ns later. A regulated-cascode input pair with a matched dummy keeps the input fast and turns supply and ground noise into common mode. At power-up the channel runs a successive-approximation search on its own offset with the input dark, and then places its detect threshold 10 DAC steps (5 uA nominal) above the null it found.
+
+The channel is delivered as analog IP: six leaf cells on the PDK's devices, a SPICE hierarchy, the search logic `kasor_search` in synthesisable SystemVerilog, and a real-number model of the channel for the chip's own testbenches (model/README.md).
+
+## Features
+
+- 10 uA, 4 ns pulses detected at every corner with the TDC logic switching beside the channel
+- Transimpedance of 71.7 dBOhm and a bandwidth of 256 to 428 MHz with the photodiode model
+- Offset cancelled at power-up to within a quarter of an LSB, in 93 clock cycles at 100 MHz
+- Detect threshold 10 LSB above the null, with 4 LSB of hysteresis while `detect` is high
+- No detect edge before `cal_done`
+- Separate quiet ground `vss_pd` for the input devices, bonded beside the photodiode's anode
+- 2.5 mA from 1.8 V at typical
+- Core (RGC pair and gain stage) drawn in common centroid and simulated from its extracted layout
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | input | photodiode cathode, through the bond wire; light pulls current out of it |
+| detect | output | CMOS, high while the input current is above the threshold; low until cal_done |
+| sign | output | full-swing comparator output, read by the search logic |
+| cal_done | input | from the search logic; enables detect and the hysteresis |
+| code5 .. code0 | input | offset DAC code from the search logic |
+| half | input | half-LSB cell, taken from the correction while asserted |
+| quarter | input | quarter-LSB cell, taken from the correction while asserted |
+| vdd_rgc, vdd_gain, vdd_lim, vdd_aux | supply | RGC pair, gain stage, limiter, and bias with DAC and output buffer |
+| vss | ground | on-chip ground |
+| vss_pd | ground | quiet ground of the input devices and the dummy's capacitor |
+
+The search logic `kasor_search` has `clk`, `rst_n` (asynchronous assertion, released on a clock edge), `sign`, and the outputs `code[5:0]`, `half`, `quarter` and `cal_done`, which drive the channel's pins of the same names.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, every vdd pin | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Clock of kasor_search | | 100 | | MHz |
+| Photodiode capacitance, series resistance | | 500, 50 | | fF, Ohm |
+| Bond wire of in and of vss_pd | | 4.3 | | nH |
+| Load on detect | | sky130_fd_sc_hd__buf_2 and 40 fF | | |
+| Reset hold after the supply passes 1.71 V | 0.8 | | | us |
+| Background light change after calibration | see the table below | | | |
+
+## Electrical characteristics
+
+Minimum and maximum are taken over the four corners (tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with the passives high, ff at 1.89 V and -20 C with the passives low, ss at 1.71 V and -20 C with the passives high) and, where the runs hold them, ten mismatch seeds at tt. Typical is tt without mismatch. Every figure comes from transistor-level ngspice runs with the RGC pair and gain stage extracted from their layout (capacitance only) and the other cells from their schematics. The model row compares the real-number model with the transistors.
+
+<!-- electrical table -->
+<!-- end of electrical table -->
+
+The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect and trim runs inject seeded noise of the channel's own level (at least 400 nA rms) at the input. The supply current is specified at typical and printed only there.
+
+## Timing
+
+| Parameter | Value |
+|---|---|
+| Calibration, reset release to cal_done | 93 clock cycles (930 ns at 100 MHz) |
+| Samples of sign per search bit | 9, majority decides |
+| Reset hold after the supply passes 1.71 V | 0.8 us minimum |
+| Detect delay, 10 uA 4 ns pulse | see the electrical table |
+
+The search releases its reset on a clock edge, waits 2 cycles, and then decides seven bits (six code bits and `half`) with the quarter cell on. Each bit takes 12 cycles. Then `quarter` is released, the code steps up by 10 (saturating at 63) and `cal_done` rises 4 cycles later and stays high until the next reset.
+
+## Typical characteristics
+
+Each curve below was drawn by scripts/datasheet.py from the run folders of the CI run named in its footer.
+
+![Transimpedance at the gain-stage output against frequency, at each corner](figures/datasheet/transimpedance.png)
+
+![Detect and cal_done at tt, ten 10 uA pulses after calibration](figures/datasheet/detect_waveform.png)
+
+![Threshold with its residual window, and residual offset, over corners and seeds](figures/datasheet/threshold_residual.png)
+
+![Input-referred pickup of 20 mV tones on the supply and on the on-chip ground](figures/datasheet/supply_rejection.png)
+
+![Detect delay against pulse amplitude](figures/datasheet/walk.png)
+
+![Detect delay of the 10 uA pulse, model against transistors](figures/datasheet/model_delay.png)
+
+The core as drawn, rgc_pair and gain_stage:
+
+![rgc_pair](figures/layout_rgc_pair.png) ![gain_stage](figures/layout_gain_stage.png)
+
+## Application notes
+
+### Background light
+
+The channel is DC coupled and calibrated once, after reset. The search nulls whatever DC current is at the input during calibration, so steady background light is cancelled along with the offset, as long as offset and background together stay within the DAC's range (codes 0 to 53, plus and minus 13.25 LSB around the zero-offset null). Background light that changes after calibration moves the threshold one for one. More light lowers the threshold, and less light raises it.
+
+The rows Background light rise and fall in the electrical table give the largest change that keeps the threshold within the specification's 4 to 6 uA, with the residual anywhere in the window the search allows. At typical the channel tolerates a rise of several hundred nA, but at the extreme corners the margin is under 0.1 uA. A chip that sees changing background light should therefore recalibrate (assert `rst_n` for one clock and wait for `cal_done`) whenever the light may have moved, for example once per frame. A calibration takes under 1 us.
+
+### Reset hold
+
+`kasor_search` does not enforce a reset hold. The host must keep `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled before the first trial. At typical and at the corners the references settle within 0.2 us of 1.71 V on ramps of 1 and 100 us. At the crossing of the ff process at 1.89 V and 85 C with the passives high, the references only settled 7.9 us after 1.71 V on a 100 us ramp, because they still follow the supply there (listed as open). We recommend releasing the reset 0.8 us after the supply has reached its final value, which covers that case as well.
+
+### Arrays with one shared bias
+
+Every block takes its reference as a current into its own `ib` pin and mirrors it locally, so the bias block of one channel can feed several channels. To share it, each of the bias block's five outputs needs one output leg per channel, so that every channel gets its own current and the lines carry currents rather than gate voltages. Each channel keeps its own offset DAC, with its own reference loop, and its own `kasor_search`, since the offsets of the channels are independent. A reference line that runs past other pixels should be decoupled at the receiving channel to keep one channel's switching out of its neighbours. The array case has not been simulated here, and its bias legs are not drawn.
+
+### Threshold spread from noise
+
+The threshold rows of the electrical table hold the residual within a quarter of an LSB, as the search does without noise. With the channel's own noise at the input the search decides its last bits with some spread. The model runs (make model-runs, recorded in doc/model-runs.md) ran 2048 calibrations at each corner with 400 nA rms of input noise and found a residual sigma of 0.12 to 0.15 uA. Because the LSB itself sits near the ends of its window at the extreme corners, the threshold then fell under 4 uA in 8.2% of calibrations at ss_hot and 5.8% at ss_cold, and over 6 uA in 5.6% at ff_cold. At tt every calibration stayed within 4.4 to 5.4 uA. This is listed as open. A chip that needs the threshold row at every calibration can run the calibration twice and keep the code that agrees, or compare the code against the previous frame's.
+
+### Using the model
+
+model/kasor_model.sv is a real-number model of the channel for the chip's own testbenches, with the same pins as the channel and the photodiode current as a real in amperes. Its parameters at each corner come from block runs on transistors and are kept as macros in model/kasor_model_corners.svh. It matches the transistors' detect delay of the 10 uA pulse to within the table's figure at every corner. model/README.md gives its equations, an instance for a corner, and what it leaves out (supply and ground pickup, power-up, the limiter's shorter delay at large overdrive).
