@@ -12,7 +12,7 @@ Kasor is the photodiode receiver channel of a direct time-of-flight sensor, on S
  clk 100 MHz, rst_n ------> kasor_search (SystemVerilog) -- code5..0, half, quarter, cal_done ----+<-------+
 ```
 
-The channel is analog IP: six leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. The core, the RGC pair and the gain stage, is drawn in Magic by layout/core.tcl, and every bench simulates it from its extracted layout. The other four cells are simulated from their schematics. Everything here is judged on transistors by the sign-off command `signoff`.
+The channel is analog IP: six leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. The core, the RGC pair and the gain stage, is drawn in Magic by layout/core.tcl, and every bench simulates it from its extracted layout. The other four cells are simulated from their schematics. A real-number SystemVerilog model of the channel, with its parameters taken from block runs at each corner, lets a chip team run the channel in its own logic benches. Everything here is judged by the sign-off command `signoff`, and the product datasheet is doc/datasheet.md.
 
 ## How it works
 
@@ -129,9 +129,26 @@ The threshold is 10 LSB plus the residual, and the search leaves the residual wi
 
 The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit 86b3347, whose schematics are those of the run above, while the gain stage's layout has since moved the metal over its resistors' end contacts). Every block works at every crossing, and the search over 30 noise seeds at tt never left a residual over 0.5 uA. Two rows missed there and are on the pending list: the threshold of one of ten mismatch seeds at ff_cold (6.03 uA), and the references' settling at ff, 1.89 V and 85 C with the passives high on the 100 us ramp (7.9 us). The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan and of the first channel are in doc/design_review.rst.
 
+## The search logic
+
+`kasor_search` is checked in Icarus by two benches of signoff/kasor.toml, described in doc/logic-bench.md. The `logic` bench runs the search around the real-number model over offsets across the DAC's range and past both ends, nulls 0.2 and 0.8 LSB above a code, the step's saturation at 63, an unknown and a noisy sign, resets in the middle of the search, and a sign driven sample by sample to check the majority of nine. It compares every calibration with an ideal search of its own and prints its checks and failures. The `reset` bench checks every output for an unknown after reset. The `flow` bench takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd with the kit's slow and fast Liberty and a 5% derate (flow/README.md), and prints the router's violations and the worst setup and hold slack.
+
+## The model for a chip team
+
+model/kasor_model.sv has the channel's pins, with the photodiode current as a real in amperes, and reads like its equations: the input current less the channel's trip and the DAC's correction, times the transimpedance, through two poles, to a comparator whose edge reaches `sign` and `detect` after the limiter's delay, with the hysteresis cell while `detect` is high. The model bench (`model` in signoff/kasor.toml, scripts/model.py) takes every parameter from block runs on transistors at its own corner, runs the model and the transistors on the same 10 uA pulse, and prints the difference of their detect delays. The parameters of the four corners are kept as macros in model/kasor_model_corners.svh, so a bench picks a corner in the instance:
+
+```systemverilog
+`include "kasor_model_corners.svh"
+kasor_model #(`KASOR_MODEL_SS_HOT, .NOISE_A(`KASOR_MODEL_NOISE_A_SS_HOT), .SEED(3)) channel (
+    .in(photo_current), .code(code), .half(half), .quarter(quarter),
+    .cal_done(cal_done), .sign(sign), .detect(detect));
+```
+
+Compile it with `iverilog -g2012 -I model model/kasor_model.sv rtl/kasor_search.sv` and the bench. model/README.md lists what the model leaves out, chiefly supply and ground pickup and power-up. `make model-runs` uses the model for what is too long for the transistors: 2048 calibrations at each corner over offsets and noise seeds, recorded in doc/model-runs.md.
+
 ## Using it
 
-The project needs the sign-off command `signoff` (installed on the design machines), ngspice 45 with its d_cosim code model and Icarus Verilog 13 with libvvp, xschem, Magic and netgen, KLayout, the sky130A PDK under `PDK_ROOT` (default /opt/pdk), GNU make and Python 3.11 or newer. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
+The project needs the sign-off command `signoff` (installed on the design machines), ngspice 45 with its d_cosim code model and Icarus Verilog 13 with libvvp, xschem, Magic and netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the sky130A PDK under `PDK_ROOT` (default /opt/pdk), GNU make and Python 3.11 or newer. `make datasheet` also needs Debian's python3-matplotlib for the system's Python, which it installs where it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -139,6 +156,9 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run` whole on signoff/kasor.toml and signoff/core.toml, and prints the pending list |
 | `make crossings` | outside CI: the crossings of the specification's ranges and the search over noise seeds (crossings/crossings.toml), written to doc/crossings.md |
 | `make figures` | renders the core's layout to the pictures under doc/figures |
+| `make logic` | the logic bench and the reset test in Icarus, into build/logic and build/reset |
+| `make flow` | the search logic through the stock OpenROAD flow into build/flow, with the flow bench's figures |
+| `make datasheet` | the datasheet's electrical table and curves (doc/datasheet.md, doc/figures/datasheet) from the run folders of a whole signoff run, build/signoff/kasor by default (RUN=, COMMIT=) |
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 
 CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 640fad5 took 23 minutes on 8 cores and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Its processes used 179 minutes of CPU time, so on 2 cores the run should take about 95 minutes, within CI's 120-minute limit.
@@ -153,10 +173,11 @@ While a block is designed, one bench at one corner is run with `signoff sim sign
 | layout/core.tcl | the drawn core, rgc_pair and gain_stage, in one Magic script |
 | spice/kasor.spice | the channel's hierarchy, with estimated wire loads between blocks |
 | rtl/kasor_search.sv | the search logic |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for the search logic |
 | model/ | the real-number model of the channel, its benches in Icarus and its parameters at each corner (model/README.md) |
-| benches/ | the specification's benches (ngspice decks and shared parts), and block benches in benches/blocks |
-| scripts/ | the command benches (detect, trim, pulse, model) and their shared deck helpers, the model runs, the results table, the crossings report and the layout pictures |
+| benches/ | the specification's benches (ngspice decks and shared parts), block benches in benches/blocks, and the logic bench and reset test in benches/logic |
+| scripts/ | the command benches (detect, trim, pulse, model) and their shared deck helpers, the flow's figures, the model runs, the results table, the datasheet's table and curves, the crossings report and the layout pictures |
 | signoff/ | the channel's configuration, the core's configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, which CI does not run |
 | tests/ | tests of the project's own measurements, their cases, and the planted faults |
-| doc/ | the design review, the notes on design failures, the crossings report, the model runs and the layout pictures |
+| doc/ | the datasheet, the design review, the notes on design failures, the logic bench, the crossings report, the model runs and the pictures |
