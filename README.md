@@ -72,7 +72,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 
 ## Results
 
-Every figure below comes from the CI run of commit 640fad5 (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF OPEN: every row that has a bench is met, and the open items are the rows whose part is not built yet (the model, the logic's bench and reset test, and its flow), which stand on the pending list and have no figure here. signoff/core.toml passed (SIGNOFF PASS) in the same CI run.
+Every figure below comes from the CI run of commit c8356ff (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF PASS: every row is met, and the three planted faults (vss_pd tied to vss, the DAC's reference resistor drawn at half its length, and the threshold step that wraps) each failed their row. signoff/core.toml passed (SIGNOFF PASS) in the same CI run, with its layout fault caught by LVS. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -102,6 +102,13 @@ Every figure below comes from the CI run of commit 640fad5 (`signoff run signoff
 | dac_reference_phase_margin | at least 45 | deg | 65.52 | 68.41 | 62.48 | 71.9 |  | met |
 | bias_startup | at least 1 | uA | 20.05 | 19.41 | 21.7 | 15.18 |  | met |
 | bias_settling | at most 5 | us | 0 to 0.01709 | 0 | 0 to 0.04716 | 0 to 0.1985 |  | met |
+| model_delay | at most 0.3 | ns | 0.0134 | 0.0052 | 0.0251 | 0.0025 |  | met |
+| logic_bench | at most 0 | failures | 0 |  |  |  |  | met |
+| logic_checks | at least 64 | checks | 715 |  |  |  |  | met |
+| reset_unknowns | at most 0 | outputs | 0 |  |  |  |  | met |
+| flow_violations | at most 0 | violations | 0 |  |  |  |  | met |
+| flow_setup_slack | at least 0 | ns | 5.356 |  |  |  |  | met |
+| flow_hold_slack | at least 0 | ns | 0.0992 |  |  |  |  | met |
 | walk | at most 1 | ns | 0.5652 | 0.6175 | 0.554 | 0.5345 |  | met (stretch) |
 | input_noise | at most 400 | nA | 333.4 | 308.6 | 365.8 | 268.6 |  | met (stretch) |
 | bias_settled_at_reset | at most 0.8 | us | 0 to 0.01709 | 0 | 0 to 0.04716 | 0 to 0.1985 |  | met |
@@ -115,6 +122,7 @@ Every figure below comes from the CI run of commit 640fad5 (`signoff run signoff
 | ground_transfer | reported | nA/mV | 455.2 | 529.8 | 318.2 | 556 |  | reported |
 | ground_at_comparator | reported | nA/mV | 12.22 | 10.5 | 21.34 | 12.44 |  | reported |
 | input_noise_gain_stage | reported | nA | 456.8 | 414.8 | 497.8 | 362.2 |  | reported |
+| model_dac_lsb | at least 0.4, at most 0.6 | uA | 0.4836 | 0.4171 | 0.5759 | 0.419 |  | met |
 
 Transimpedance and bandwidth from the schematics, beside the extracted figures above, come from `signoff sim signoff/kasor.toml ac --schematic` at each corner on commit 7641cbf, whose cells are those of the run above:
 
@@ -161,9 +169,20 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make datasheet` | the datasheet's electrical table and curves (doc/datasheet.md, doc/figures/datasheet) from the run folders of a whole signoff run, build/signoff/kasor by default (RUN=, COMMIT=) |
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 
-CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 640fad5 took 23 minutes on 8 cores and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core. Its processes used 179 minutes of CPU time, so on 2 cores the run should take about 95 minutes, within CI's 120-minute limit.
+CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit c8356ff took 26 minutes on 8 cores and ended with SIGNOFF PASS for the channel and for the core. Its processes used 191 minutes of CPU time, so on 2 cores the run should take about 96 minutes, within CI's 120-minute limit but not by a wide margin. Most of it is the trim bench (14 runs of about 7 minutes, each a search under noise with the logic co-simulated) and the detect bench (4 runs of about 15 minutes).
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs two of them on the extracted rgc_pair and gain_stage alone.
+
+## Open items
+
+signoff/pending holds no row of the specification and no part that is not built. It lists four findings from runs outside CI, none of them mended yet:
+
+| Item | Finding |
+|---|---|
+| crossings_threshold_ff_cold | one of ten mismatch seeds at ff_cold gives a 6.03 uA threshold, against 6 uA (make crossings) |
+| crossings_bias_settling | at ff, 1.89 V and 85 C with the passives high, the references settle 7.9 us after 1.71 V on a 100 us ramp, against the 0.8 us reset hold |
+| crossings_rgc_headroom | the crossings run's headroom rows gave no value because of a configuration error, since corrected; its logs give 0.52 V or more of drain-source voltage |
+| model_runs_threshold_noise | with 400 nA rms of input noise, 2048 model calibrations a corner put the threshold under 4 uA in 8.2% at ss_hot and 5.8% at ss_cold, and over 6 uA in 5.6% at ff_cold (make model-runs) |
 
 ## Layout of the repository
 

@@ -50,9 +50,31 @@ The search logic `kasor_search` has `clk`, `rst_n` (asynchronous assertion, rele
 Minimum and maximum are taken over the four corners (tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with the passives high, ff at 1.89 V and -20 C with the passives low, ss at 1.71 V and -20 C with the passives high) and, where the runs hold them, ten mismatch seeds at tt. Typical is tt without mismatch. Every figure comes from transistor-level ngspice runs with the RGC pair and gain stage extracted from their layout (capacitance only) and the other cells from their schematics. The model row compares the real-number model with the transistors.
 
 <!-- electrical table -->
+Written by scripts/datasheet.py from the CI run of commit c8356ff (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Runs |
+|---|---|---|---|---|---|---|
+| Transimpedance | gain-stage output, low frequency | 70.23 | 71.7 | 72.98 | dBOhm | 4 corners |
+| Bandwidth, -3 dB | photodiode model | 256.4 | 328.4 | 428.4 | MHz | 4 corners |
+| Detect threshold | 10 LSB above the searched null | 4.145 | 4.861 | 5.832 | uA | 4 corners and 10 seeds |
+| Residual offset after search | before the threshold step | 0.0189 | 0.0211 | 0.1389 | uA | 4 corners and 10 seeds |
+| Offset before trim | at the DAC's zero correction | -2.819 | 0.0211 | 3.461 | uA | 4 corners and 10 seeds |
+| DAC LSB | input referred | 0.4164 | 0.484 | 0.577 | uA | 4 corners and 10 seeds |
+| Calibration time | reset release to cal_done, 100 MHz clock | 925.4 | 925.5 | 925.6 | ns | 4 corners and 10 seeds |
+| Detect delay | 10 uA, 4 ns pulse, from its start | 1.65 | 1.817 | 2.096 | ns | 4 corners |
+| Walk | 10 uA against 100 uA pulses | 0.5345 | 0.5652 | 0.6175 | ns | 4 corners |
+| Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1354 | 0.2428 | 0.4437 | uA pp | 4 corners and 10 seeds |
+| Input noise at the comparator | estimate from .noise | 268.6 | 333.4 | 365.8 | nA rms | 4 corners |
+| Supply current | dark, after calibration | 1.923 | 2.501 | 2.797 | mA | 4 corners |
+| RGC phase margin | main and dummy | 63.82 | 72.15 | 85.17 | deg | 4 corners |
+| Gain-stage phase margin | differential and common mode | 124.1 | 124.1 | 125.4 | deg | 4 corners |
+| DAC reference phase margin |  | 62.48 | 65.52 | 71.9 | deg | 4 corners |
+| Model against transistors | detect delay of the 10 uA pulse | 0.0025 | 0.0134 | 0.0251 | ns | 4 corners |
+| Background light rise | after calibration, threshold kept within 4 to 6 uA | 0.06 | 0.719 |  | uA | 4 corners and 10 seeds |
+| Background light fall | after calibration, threshold kept within 4 to 6 uA | 0.0854 | 1.04 |  | uA | 4 corners and 10 seeds |
 <!-- end of electrical table -->
 
-The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect and trim runs inject seeded noise of the channel's own level (at least 400 nA rms) at the input. The supply current is specified at typical and printed only there.
+The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect and trim runs inject seeded noise of the channel's own level (at least 400 nA rms) at the input. The supply current is specified at typical, and the other corners are given for information.
 
 ## Timing
 
