@@ -8,7 +8,7 @@ The channel is delivered as analog IP: six leaf cells on the PDK's devices, a SP
 
 - 10 uA, 4 ns pulses detected at every corner with the TDC logic switching beside the channel
 - Transimpedance of 71.7 dBOhm and a bandwidth of 256 to 428 MHz with the photodiode model
-- Offset cancelled at power-up to within a quarter of an LSB, in 93 clock cycles at 100 MHz
+- Offset cancelled at power-up in 93 clock cycles at 100 MHz, within a quarter of an LSB in the absence of noise
 - Detect threshold 10 LSB above the null, with 4 LSB of hysteresis while `detect` is high
 - No detect edge before `cal_done`
 - Separate quiet ground `vss_pd` for the input devices, bonded beside the photodiode's anode
