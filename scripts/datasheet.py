@@ -2,6 +2,7 @@
 """Writes the datasheet's electrical table and curves from the run folders of one signoff run."""
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -51,8 +52,10 @@ def figures(path):
     return found
 
 
+@functools.cache
 def collect(run, bench):
-    """{place: figures} of every run folder of a bench: tt, ss_hot, tt_sample_3 and so on."""
+    """{place: figures} of every run folder of a bench: tt, ss_hot, tt_sample_3 and so on. The
+    table and the plots share one read of each bench's logs."""
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise BadRecord(f"{folder} is missing: the run has no {bench} bench")
@@ -98,12 +101,11 @@ def background_steps(places):
 
 def electrical_table(run):
     lines = ["| Parameter | Condition | Min | Typ | Max | Unit | Runs |", "|---|---|---|---|---|---|---|"]
-    cache = {}
     for label, condition, bench, name, unit, scale in ELECTRICAL:
-        places = cache.setdefault(bench, collect(run, bench))
+        places = collect(run, bench)
         low, typical, high = (value * scale for value in spread(places, name))
         lines.append(f"| {label} | {condition} | {low:.4g} | {typical:.4g} | {high:.4g} | {unit} | {places_text(places)} |")
-    trim = cache.setdefault("trim", collect(run, "trim"))
+    trim = collect(run, "trim")
     (rise, rise_typical), (fall, fall_typical) = background_steps(trim)
     condition = "after calibration, threshold kept within 4 to 6 uA"
     lines.append(f"| Background light rise | {condition} | {rise:.3g} | {rise_typical:.3g} |  | uA | {places_text(trim)} |")

@@ -7,16 +7,15 @@ import os
 import sys
 from pathlib import Path
 
+from spice import BadRecord
+
 HIT_WINDOW = 10e-9
 
 
-class BadRecord(Exception):
-    pass
-
-
-def read_waves(path):
-    """(time, detect, cal_done) from ngspice's wrdata of v(detect) and v(cal_done)."""
-    times, detect, cal_done = [], [], []
+def read_vectors(path, count):
+    """(times, [series]) from ngspice's wrdata of count real vectors, each written beside its own
+    time column, or from the model bench's two columns."""
+    times, series = [], [[] for _ in range(count)]
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         if not words:
@@ -25,15 +24,22 @@ def read_waves(path):
             values = [float(word) for word in words]
         except ValueError:
             raise BadRecord(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 4 or values[0] != values[2] or not all(map(math.isfinite, values)):
-            raise BadRecord(f"{path}:{number}: expected time, detect, time, cal_done")
+        if len(values) != 2 * count or any(values[2 * k] != values[0] for k in range(count)) \
+                or not all(map(math.isfinite, values)):
+            raise BadRecord(f"{path}:{number}: expected {count} pairs of time and value")
         if times and values[0] < times[-1]:
             raise BadRecord(f"{path}:{number}: time runs backwards")
         times.append(values[0])
-        detect.append(values[1])
-        cal_done.append(values[3])
+        for k in range(count):
+            series[k].append(values[2 * k + 1])
     if len(times) < 2:
         raise BadRecord(f"{path} holds no waveform")
+    return times, series
+
+
+def read_waves(path):
+    """(time, detect, cal_done) from ngspice's wrdata of v(detect) and v(cal_done)."""
+    times, (detect, cal_done) = read_vectors(path, 2)
     return times, detect, cal_done
 
 

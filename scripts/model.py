@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 import spice
-from detect_edges import rising_edges
+from detect_edges import read_vectors, rising_edges
 from spice import BadRecord
 
 ROOT = spice.ROOT
@@ -181,30 +181,6 @@ def channel_deck(header, netlist, vdd):
     )
 
 
-def read_waves(path, count):
-    """(times, [series]) from ngspice's wrdata of count real vectors, or the model bench's two columns."""
-    times, series = [], [[] for _ in range(count)]
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BadRecord(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 2 * count or any(values[2 * k] != values[0] for k in range(count)) \
-                or not all(map(math.isfinite, values)):
-            raise BadRecord(f"{path}:{number}: expected {count} pairs of time and value")
-        if times and values[0] < times[-1]:
-            raise BadRecord(f"{path}:{number}: time runs backwards")
-        times.append(values[0])
-        for k in range(count):
-            series[k].append(values[2 * k + 1])
-    if len(times) < 2:
-        raise BadRecord(f"{path} holds no waveform")
-    return times, series
-
-
 def read_ac(path):
     """(frequencies, complex response) from ngspice's wrdata of one complex vector."""
     frequencies, response = [], []
@@ -339,7 +315,7 @@ def main():
         low, high = -transimpedance * threshold, transimpedance * (PULSE_A - threshold)
         limiter = simulate(step_deck(header, netlist, vdd, found["gain_cm"], low, high, tau1, tau2), folder, "step")
         require(limiter, ["limiter_trip"], "step")
-        times, (limiter_in, limiter_out) = read_waves(folder / "step.txt", 2)
+        times, (limiter_in, limiter_out) = read_vectors(folder / "step.txt", 2)
         crossing = first_rise(times, limiter_in, limiter["limiter_trip"], STEP_START)
         limiter_delay = first_rise(times, limiter_out, level, crossing) - crossing
 
@@ -358,14 +334,14 @@ def main():
         # the model's delay
         model = run_model(folder)
         require(model, ["model_code", "model_half", "pulse_start_ns"], "model")
-        times, (detect,) = read_waves(folder / "model_detect.txt", 1)
+        times, (detect,) = read_vectors(folder / "model_detect.txt", 1)
         model_delay = first_rise(times, [vdd * value for value in detect], level,
                                  model["pulse_start_ns"] * 1e-9) - model["pulse_start_ns"] * 1e-9
 
         # the transistors' delay
         channel = simulate(channel_deck(header, netlist, vdd), folder, "channel")
         require(channel, ["transistor_code", "transistor_half"], "channel")
-        times, (detect,) = read_waves(folder / "channel.txt", 1)
+        times, (detect,) = read_vectors(folder / "channel.txt", 1)
         transistor_delay = first_rise(times, detect, level, PULSE_START) - PULSE_START
     except (BadRecord, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -14,6 +14,7 @@ from unittest import mock
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "scripts"))
 
+import detect_edges  # noqa: E402
 import model  # noqa: E402
 from spice import BadRecord  # noqa: E402
 
@@ -81,45 +82,45 @@ class Poles(unittest.TestCase):
 
 class Delays(unittest.TestCase):
     def test_channel_crossing(self):
-        times, (detect,) = model.read_waves(CASES / "channel_detect.txt", 1)
+        times, (detect,) = detect_edges.read_vectors(CASES / "channel_detect.txt", 1)
         self.assertAlmostEqual((model.first_rise(times, detect, 0.9, 10e-9) - 10e-9) * 1e9, 1.6, places=6)
 
     def test_model_steps(self):
-        times, (detect,) = model.read_waves(CASES / "model_detect.txt", 1)
+        times, (detect,) = detect_edges.read_vectors(CASES / "model_detect.txt", 1)
         rise = model.first_rise(times, [1.8 * value for value in detect], 0.9, 1000e-9)
         self.assertAlmostEqual((rise - 1000e-9) * 1e9, 1.804, places=6)
 
     def test_high_at_start_fails(self):
-        times, (detect,) = model.read_waves(CASES / "lit_at_start.txt", 1)
+        times, (detect,) = detect_edges.read_vectors(CASES / "lit_at_start.txt", 1)
         with self.assertRaisesRegex(BadRecord, "not low"):
             model.first_rise(times, detect, 0.9, 10e-9)
 
     def test_falling_edge_is_not_taken(self):
-        times, (detect,) = model.read_waves(CASES / "lit_at_start.txt", 1)
+        times, (detect,) = detect_edges.read_vectors(CASES / "lit_at_start.txt", 1)
         self.assertAlmostEqual(model.first_rise(times, detect, 0.9, 11.5e-9) * 1e9, 12.1, places=6)
 
     def test_no_rise_in_window_fails(self):
-        times, (detect,) = model.read_waves(CASES / "channel_detect.txt", 1)
+        times, (detect,) = detect_edges.read_vectors(CASES / "channel_detect.txt", 1)
         with self.assertRaisesRegex(BadRecord, "no rise"):
             model.first_rise(times, detect, 0.9, 0.5e-9)
 
     def test_limiter_step(self):
-        times, (limiter_in, limiter_out) = model.read_waves(CASES / "step.txt", 2)
+        times, (limiter_in, limiter_out) = detect_edges.read_vectors(CASES / "step.txt", 2)
         crossing = model.first_rise(times, limiter_in, 0.0, 2e-9)
         self.assertAlmostEqual(crossing * 1e9, 2.5, places=6)
         self.assertAlmostEqual((model.first_rise(times, limiter_out, 0.9, crossing) - crossing) * 1e9, 0.7, places=6)
 
     def test_garbled_wave_fails(self):
         with self.assertRaises(BadRecord):
-            model.read_waves(CASES / "garbled.txt", 1)
+            detect_edges.read_vectors(CASES / "garbled.txt", 1)
 
     def test_unpaired_times_fail(self):
         with self.assertRaises(BadRecord):
-            model.read_waves(CASES / "step_unpaired.txt", 2)
+            detect_edges.read_vectors(CASES / "step_unpaired.txt", 2)
 
     def test_wrong_column_count_fails(self):
         with self.assertRaises(BadRecord):
-            model.read_waves(CASES / "step.txt", 1)
+            detect_edges.read_vectors(CASES / "step.txt", 1)
 
 
 class Trips(unittest.TestCase):
