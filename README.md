@@ -72,7 +72,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 
 ## Results
 
-Every figure below comes from the CI run of commit c8356ff (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF PASS: every row is met, and the three planted faults (vss_pd tied to vss, the DAC's reference resistor drawn at half its length, and the threshold step that wraps) each failed their row. signoff/core.toml passed (SIGNOFF PASS) in the same CI run, with its layout fault caught by LVS. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
+Every figure below comes from the CI run of commit 1147686 (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF PASS: every row is met, and the three planted faults (vss_pd tied to vss, the DAC's reference resistor drawn at half its length, and the threshold step that wraps) each failed their row. signoff/core.toml passed (SIGNOFF PASS) in the same CI run, with its layout fault caught by LVS. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -169,7 +169,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make datasheet` | the datasheet's electrical table and curves (doc/datasheet.md, doc/figures/datasheet) from the run folders of a whole signoff run, build/signoff/kasor by default (RUN=, COMMIT=) |
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 
-CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit c8356ff took 26 minutes on 8 cores and ended with SIGNOFF PASS for the channel and for the core. Its processes used 191 minutes of CPU time, so on 2 cores the run should take about 96 minutes, within CI's 120-minute limit but not by a wide margin. Most of it is the trim bench (14 runs of about 7 minutes, each a search under noise with the logic co-simulated) and the detect bench (4 runs of about 15 minutes).
+CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 1147686 took 37 minutes on 8 cores and ended with SIGNOFF PASS for the channel and for the core. Its processes used 269 minutes of CPU time. The run of commit c8356ff before it simulated the same benches with the same figures in 26 minutes and 191 CPU-minutes, so the CPU time depends on the machine's load by about 40%. On 2 cores the run should take 96 to 135 minutes, which can exceed CI's 120-minute limit on a loaded machine. Most of it is the trim bench (14 runs, each a search under noise with the logic co-simulated) and the detect bench (4 runs).
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs two of them on the extracted rgc_pair and gain_stage alone.
 

@@ -50,7 +50,7 @@ The search logic `kasor_search` has `clk`, `rst_n` (asynchronous assertion, rele
 Minimum and maximum are taken over the four corners (tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with the passives high, ff at 1.89 V and -20 C with the passives low, ss at 1.71 V and -20 C with the passives high) and, where the runs hold them, ten mismatch seeds at tt. Typical is tt without mismatch. Every figure comes from transistor-level ngspice runs with the RGC pair and gain stage extracted from their layout (capacitance only) and the other cells from their schematics. The model row compares the real-number model with the transistors.
 
 <!-- electrical table -->
-Written by scripts/datasheet.py from the CI run of commit c8356ff (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
+Written by scripts/datasheet.py from the CI run of commit 1147686 (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Runs |
 |---|---|---|---|---|---|---|
