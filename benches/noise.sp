@@ -24,6 +24,10 @@ let zt_limiter = mag(v(xdut.lim_p) - v(xdut.lim_n))
 let gain_low = zt_gain[0]
 let limiter_low = zt_limiter[0]
 set gain_plot = $curplot
+echo "limiter_low_ohm = $&limiter_low"
+
+* the comparator's transfer, from which the injected noise source is sized
+wrdata transfer.txt zt_limiter
 
 * comparator input
 noise v(xdut.lim_p, xdut.lim_n) idark dec 20 1meg 10g 0

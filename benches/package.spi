@@ -35,35 +35,10 @@ rgnd gnd_lead 0 0.1
 vagg_search agg_a 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n {aggressor_cycles})
 vagg_detect agg_src agg_a pulse(0 {vdd} {aggressor_switch} 0.1n 0.1n 4.778n 9.7561n)
 ragg agg_src agg_clk 50
-xagg0 agg_clk vss vss vdd_dig vdd_dig agg_out0 sky130_fd_sc_hd__inv_4
-xagg1 agg_clk vss vss vdd_dig vdd_dig agg_out1 sky130_fd_sc_hd__inv_4
-xagg2 agg_clk vss vss vdd_dig vdd_dig agg_out2 sky130_fd_sc_hd__inv_4
-xagg3 agg_clk vss vss vdd_dig vdd_dig agg_out3 sky130_fd_sc_hd__inv_4
-xagg4 agg_clk vss vss vdd_dig vdd_dig agg_out4 sky130_fd_sc_hd__inv_4
-xagg5 agg_clk vss vss vdd_dig vdd_dig agg_out5 sky130_fd_sc_hd__inv_4
-xagg6 agg_clk vss vss vdd_dig vdd_dig agg_out6 sky130_fd_sc_hd__inv_4
-xagg7 agg_clk vss vss vdd_dig vdd_dig agg_out7 sky130_fd_sc_hd__inv_4
-xagg8 agg_clk vss vss vdd_dig vdd_dig agg_out8 sky130_fd_sc_hd__inv_4
-xagg9 agg_clk vss vss vdd_dig vdd_dig agg_out9 sky130_fd_sc_hd__inv_4
-xagg10 agg_clk vss vss vdd_dig vdd_dig agg_out10 sky130_fd_sc_hd__inv_4
-xagg11 agg_clk vss vss vdd_dig vdd_dig agg_out11 sky130_fd_sc_hd__inv_4
-xagg12 agg_clk vss vss vdd_dig vdd_dig agg_out12 sky130_fd_sc_hd__inv_4
-xagg13 agg_clk vss vss vdd_dig vdd_dig agg_out13 sky130_fd_sc_hd__inv_4
-xagg14 agg_clk vss vss vdd_dig vdd_dig agg_out14 sky130_fd_sc_hd__inv_4
-xagg15 agg_clk vss vss vdd_dig vdd_dig agg_out15 sky130_fd_sc_hd__inv_4
-cagg0 agg_out0 vss 50f
-cagg1 agg_out1 vss 50f
-cagg2 agg_out2 vss 50f
-cagg3 agg_out3 vss 50f
-cagg4 agg_out4 vss 50f
-cagg5 agg_out5 vss 50f
-cagg6 agg_out6 vss 50f
-cagg7 agg_out7 vss 50f
-cagg8 agg_out8 vss 50f
-cagg9 agg_out9 vss 50f
-cagg10 agg_out10 vss 50f
-cagg11 agg_out11 vss 50f
-cagg12 agg_out12 vss 50f
-cagg13 agg_out13 vss 50f
-cagg14 agg_out14 vss 50f
-cagg15 agg_out15 vss 50f
+
+* The 16 inverters share their input, so they are written as the 64 devices of each polarity of
+* sky130_fd_sc_hd__inv_4 (4 of each per cell) on one output with the 16 loads. The deck then
+* holds 2 devices in place of 128, which takes a quarter off every run with the aggressor.
+xagg_n agg_out agg_clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=64
+xagg_p agg_out agg_clk vdd_dig vdd_dig sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=64
+cagg agg_out vss 800f

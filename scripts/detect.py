@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Detect bench: the channel's own input noise at this corner, then the detect run with that much
-seeded noise on the input, and its edges counted."""
+"""Detect bench: the channel's own input noise at this corner, the seeded source that puts that
+much at the comparator, then the detect run with it, and its edges counted."""
 
 import sys
 
@@ -12,8 +12,8 @@ def main():
     try:
         header, netlist, folder, vdd = spice.corner()
         noise = spice.input_noise(header, netlist, vdd, folder)
-        injected = spice.injected_noise(noise)
-        body = spice.bench_body("benches/detect.sp", vdd, noise_rms=f"{injected:.4g}")
+        target, sigma, measured = spice.injected_noise(header, netlist, vdd, folder, noise)
+        body = spice.bench_body("benches/detect.sp", vdd, noise_rms=f"{sigma:.4g}")
         log = spice.run(spice.deck("detect", header, netlist, body), folder, "detect")
         settings = detect_edges.read_settings(folder / "pulses.txt")
         figures = detect_edges.count(*detect_edges.read_waves(folder / "detect.txt"), settings)
@@ -22,8 +22,7 @@ def main():
         return 1
 
     found = spice.values(log)
-    print(f"noise_na = {noise * 1e9:.4g}")
-    print(f"injected_noise_na = {injected * 1e9:.4g}")
+    spice.print_noise(noise, target, sigma, measured)
     for name in ("idd_rgc_ma", "idd_gain_ma", "idd_limiter_ma", "idd_aux_ma", "idd_ma",
                  "bias_error_pct", "dac_error_pct", "iref_error_pct", "code", "half"):
         if name not in found:

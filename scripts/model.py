@@ -329,7 +329,7 @@ def main():
             "HYSTERESIS_A": hysteresis_current,
             "DELAY_NS": limiter_delay * 1e9,
         }
-        (folder / PARAMETER_FILE).write_text(parameter_text(corner, parameters, spice.injected_noise(noise)))
+        (folder / PARAMETER_FILE).write_text(parameter_text(corner, parameters, spice.noise_target(noise)))
 
         # the model's delay
         model = run_model(folder)

@@ -41,6 +41,7 @@ def transient_deck(header, netlist, vdd, noise, noise_seed=None):
         spice.project_text("benches/channel.spi"),
         ".control",
         "save v(cal_done) v(half) v(quarter) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)",
+        spice.project_text("benches/xspice.ctl"),
         *([f"setseed {noise_seed}"] if noise_seed is not None else []),
         f"tran 50p {STOP} 0 50p",
         "let level = supply / 2",
@@ -158,12 +159,12 @@ def threshold_window(residual, threshold, code, threshold_code):
 def main():
     try:
         header, netlist, folder, vdd = spice.corner()
-        noise = spice.input_noise(header, netlist, vdd, folder)
-        injected = spice.injected_noise(noise)
         noise_seed = os.environ.get("SIGNOFF_NOISE_SEED")
         if noise_seed is not None and not noise_seed.isdigit():
             raise BadRecord(f"the noise seed {noise_seed} is not a whole number")
-        found = spice.values(spice.run(transient_deck(header, netlist, vdd, injected, noise_seed), folder, "search"))
+        noise = spice.input_noise(header, netlist, vdd, folder)
+        target, sigma, measured = spice.injected_noise(header, netlist, vdd, folder, noise, noise_seed)
+        found = spice.values(spice.run(transient_deck(header, netlist, vdd, sigma, noise_seed), folder, "search"))
         if "t_ready" not in found or "t_quarter" not in found:
             raise BadRecord("the search never finished: quarter did not fall or cal_done did not rise")
         level = vdd / 2
@@ -184,8 +185,7 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"noise_na = {noise * 1e9:.4g}")
-    print(f"injected_noise_na = {injected * 1e9:.4g}")
+    spice.print_noise(noise, target, sigma, measured)
     print(f"code = {code}")
     print(f"half = {half}")
     print(f"threshold_code = {threshold_code}")
