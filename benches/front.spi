@@ -1,4 +1,4 @@
-* The channel, the photodiode model, bond wires and pad of in, and the channel's loads
+* The channel, the photodiode model and bond wires, and the channel's loads
 
 * The channel comes first in every deck, so that a mismatch sample draws the same values for its
 * devices whatever else the deck holds: ngspice hands out the draws in the order of the instances.
@@ -10,11 +10,6 @@ cpd pd_junction 0 500f
 rpd pd_junction pd_series 50
 lbond pd_series bond_mid 4.3n
 rbond bond_mid in 1.35
-
-* bond pad of in: its plate over a shield on vss_pd, and the off clamps of its ESD to the rails
-cpad in vss_pd 43f
-xesd_n in vss vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xesd_p in vdd_rgc vdd_rgc vdd_rgc sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * vss_pd is bonded beside the photodiode's anode
 lbond_pd vss_pd bond_pd_mid 4.3n

@@ -133,27 +133,44 @@ C {sky130_fd_pr/res_high_po.sym} 1460 420 0 0 {name=RPD2 W=5.73 L=0.51 model=res
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l66 lab=pd_dummy}
 C {devices/lab_pin.sym} 1460 450 0 1 {name=l67 lab=vss_pd}
 C {devices/lab_pin.sym} 1440 420 0 0 {name=l68 lab=vss_pd}
-T {pad and ESD of in, mirrored} 1940 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 140 0 0 {name=MESD_N L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pad and ESD of in_dummy} 1940 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 140 0 0 {name=MESD_N_dummy L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 110 0 1 {name=l69 lab=in_dummy}
 C {devices/lab_pin.sym} 1960 140 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 2000 170 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2000 140 0 1 {name=l76 lab=vss}
-T {grounded-gate clamp to vss, as on in} 2090 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 300 0 0 {name=MESD_P L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {grounded-gate clamp to vss} 2090 120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 300 0 0 {name=MESD_P_dummy L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 270 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1960 300 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 2000 330 0 1 {name=l77 lab=in_dummy}
 C {devices/lab_pin.sym} 2000 300 0 1 {name=l78 lab=vdd}
-T {gate-tied clamp to vdd, as on in} 2090 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 460 0 0 {name=CPAD W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {gate-tied clamp to vdd} 2090 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 460 0 0 {name=CPAD_dummy W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 430 0 1 {name=l73 lab=in_dummy}
 C {devices/lab_pin.sym} 2000 490 0 1 {name=l74 lab=vss_pd}
-T {MIM 4.5 x 4.5: 43 fF, the pad plate over its vss_pd shield} 2090 440 0 0 0.25 0.25 {}
+T {MIM 4.5 x 4.5: 43 fF, like the pad plate of in over its shield} 2090 440 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1340 200 0 0 {name=C_pd_dummy m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} 1340 170 0 1 {name=l60 lab=pd_dummy}
 C {devices/lab_pin.sym} 1340 230 0 1 {name=l61 lab=vss_pd}
 T {wire estimate} 1210 195 0 0 0.2 0.2 {}
+T {pad and ESD of in} -460 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -420 140 0 0 {name=MESD_N_main L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -400 110 0 1 {name=l104 lab=in}
+C {devices/lab_pin.sym} -440 140 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} -400 170 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} -400 140 0 1 {name=l107 lab=vss}
+T {grounded-gate clamp to vss} -310 120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -420 300 0 0 {name=MESD_P_main L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -400 270 0 1 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} -440 300 0 0 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} -400 330 0 1 {name=l110 lab=in}
+C {devices/lab_pin.sym} -400 300 0 1 {name=l111 lab=vdd}
+T {gate-tied clamp to vdd} -310 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 460 0 0 {name=CPAD_main W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 430 0 1 {name=l112 lab=in}
+C {devices/lab_pin.sym} -400 490 0 1 {name=l113 lab=vss_pd}
+T {MIM 4.5 x 4.5: 43 fF, the pad plate of in over its vss_pd shield} -310 440 0 0 0.25 0.25 {}
 T {bias mirror} 340 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 140 0 0 {name=MREF L=3 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 110 0 1 {name=l62 lab=ib}

@@ -388,55 +388,63 @@ namespace eval rgc {
         wire m1 0.5 0 42.83 0 [expr {$y - $ring_y}]
         wire m1 0.5 0 [expr {$y + $ring_y}] 0 66.9
 
-        # pad side of in_dummy: MESD_N, CPAD, MESD_P
-        set x 36.0
-        set y -4.5
-        place rgc_pair_esdn $x $y
-        ring [expr {$x - 3.9}] [expr {$y - 3.55}] [expr {$x + 3.9}] [expr {$y + 3.55}] psub
-        wire m1 0.5 $x [expr {$y - 3.55}] $x -10.3
-        set y 9.5
-        place rgc_pair_esdp $x $y
-        ring [expr {$x - 4.1}] [expr {$y - 3.65}] [expr {$x + 4.1}] [expr {$y + 3.65}] nwell
-        rect nwell [expr {$x - 4.6}] [expr {$y - 4.15}] [expr {$x + 4.6}] [expr {$y + 4.15}]
-        # drains (odd strips) on in_dummy, sources (even strips) through the gate bar to the ring
-        foreach y {-4.5 9.5} bar {2.775 2.82} ring_x {3.9 4.1} {
-            wire m2 0.4 31.4 $y [expr {$x + 2.37}] $y
-            via via2 31.4 $y
-            rect m1 [expr {$x - $ring_x}] [expr {$y + $bar - 0.115}] [expr {$x + $ring_x}] [expr {$y + $bar + 0.115}]
-            for {set k 0} {$k <= 8} {incr k} {
-                set strip [expr {$x - 3.16 + 0.79 * $k}]
-                if {$k % 2} {
-                    via via1 $strip $y
-                } else {
-                    rect m1 [expr {$strip - 0.115}] [expr {$y + 2.4}] [expr {$strip + 0.115}] [expr {$y + $bar}]
+        # Pad sides, in to the left and in_dummy to the right, each MESD_N, CPAD and
+        # MESD_P. The left side is the right one mirrored about x 0.
+        foreach side {-1 1} orient {h 0} {
+            set x [expr {$side * 36.0}]
+            set spine [expr {$side * 31.4}]
+            set y -4.5
+            place rgc_pair_esdn $x $y $orient
+            ring [expr {$x - 3.9}] [expr {$y - 3.55}] [expr {$x + 3.9}] [expr {$y + 3.55}] psub
+            wire m1 0.5 $x [expr {$y - 3.55}] $x -10.3
+            set y 9.5
+            place rgc_pair_esdp $x $y $orient
+            ring [expr {$x - 4.1}] [expr {$y - 3.65}] [expr {$x + 4.1}] [expr {$y + 3.65}] nwell
+            rect nwell [expr {$x - 4.6}] [expr {$y - 4.15}] [expr {$x + 4.6}] [expr {$y + 4.15}]
+
+            # drains (odd strips) on the input, sources (even strips) through the gate bar to the ring
+            foreach y {-4.5 9.5} bar {2.775 2.82} ring_x {3.9 4.1} {
+                wire m2 0.4 $spine $y [expr {$x + $side * 2.37}] $y
+                via via2 $spine $y
+                rect m1 [expr {$x - $ring_x}] [expr {$y + $bar - 0.115}] [expr {$x + $ring_x}] [expr {$y + $bar + 0.115}]
+                for {set k 0} {$k <= 8} {incr k} {
+                    set strip [expr {$x + $side * (0.79 * $k - 3.16)}]
+                    if {$k % 2} {
+                        via via1 $strip $y
+                    } else {
+                        rect m1 [expr {$strip - 0.115}] [expr {$y + 2.4}] [expr {$strip + 0.115}] [expr {$y + $bar}]
+                    }
                 }
             }
-        }
-        wire m3 0.45 31.4 -4.5 31.4 9.5
-        via via3 31.4 2.4
-        place rgc_pair_cpad $x 2.4
-        wire m2 0.4 $ms_ring 4.0 38.0 4.0
-        via via1 $ms_ring 4.0
-        via via2 38.0 4.0
-        wire m2 0.4 26.085 10.5 31.9 10.5
-        via via1 26.085 10.5
-        via via1 31.9 10.5
+            wire m3 0.45 $spine -4.5 $spine 9.5
+            via via3 $spine 2.4
 
-        # input buses on metal4, mirrored out to the in pin and the pad-side spine
-        wire m4 0.5 -31.4 2.4 -$trunk_in 2.4
-        wire m4 0.5 $trunk_in 2.4 33.6 2.4
+            # CPAD's bottom plate to the MS ring on vss_pd, MESD_P's ring to the deep n-well's on vdd
+            place rgc_pair_cpad $x 2.4 $orient
+            wire m2 0.4 [expr {$side * $ms_ring}] 4.0 [expr {$side * 38.0}] 4.0
+            via via1 [expr {$side * $ms_ring}] 4.0
+            via via2 [expr {$side * 38.0}] 4.0
+            wire m2 0.4 [expr {$side * 26.085}] 10.5 [expr {$side * 31.9}] 10.5
+            via via1 [expr {$side * 26.085}] 10.5
+            via via1 [expr {$side * 31.9}] 10.5
+
+            # input bus on metal4 from the pair's trunk to CPAD's top plate
+            wire m4 0.5 [expr {$side * $trunk_in}] 2.4 [expr {$side * 33.6}] 2.4
+        }
+
+        # in_dummy up to CPD's top plate
         wire m4 0.5 12.0 2.4 12.0 6.4
 
         # the cell's ring, ib down to the bottom edge
-        ring -30.3 -10.3 41.6 66.9 psub
+        ring -41.6 -10.3 41.6 66.9 psub
         wire m2 0.4 0 -5.15 0 -11.0
 
-        pin in m4 -31.2 2.4
+        pin in m4 -33.6 2.4
         pin out_main m2 -20.6 $low
         pin out_dummy m2 20.6 $low
         pin ib m2 0 -10.8
         pin vdd m3 0 65.9
-        pin vss m1 -30.3 40.0
+        pin vss m1 -41.6 40.0
         pin vss_pd m1 -$ms_ring 0
     }
 }
