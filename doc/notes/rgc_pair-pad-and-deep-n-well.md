@@ -26,7 +26,7 @@ The input devices' p-well on vss_pd is 50.0 x 28.75 um (1437.5 um2, 157.5 um aro
 
 At zero bias the kit gives 607 fF at tt. The deep n-well's junction to the substrate is extracted at the same 120 aF/um2, about 200 fF for its 1663 um2, where the kit's ps2dn model gives 166 fF at 1.8 V at tt.
 
-The schematic now carries the junction as C_well, 382 fF from vdd to vss_pd, so runs on the schematic see the kit's figure at tt. It is left out of LVS like the wire estimates, because the layout has no device to match it. The extracted view still holds only Magic's 183 fF, which is 112 to 285 fF short over the corners. Every element of the netlist that the benches simulate comes from Magic's extraction, and no device of the sky130A extraction rules covers this junction, so the missing part can only be carried by a netlist of our own named as rgc_pair's extracted view in the sign-off configurations. That has not been done yet. The figures below with "kit" add the missing part as a lumped capacitor in a copy of the psrr deck.
+The schematic now shows the junction as C_well, 382 fF from vdd to vss_pd, with where its value comes from. Like the wire estimates it is left out of the LVS view, because the layout has no device to match it, so it reaches only the netlist that xschem writes for simulation (build/cells). The sign-off configurations simulate rgc_pair from its LVS view even with --schematic, so no bench sees it there. The extracted view still holds only Magic's 183 fF, which is 112 to 285 fF short over the corners. Every element of the netlist that the benches simulate comes from Magic's extraction, and no device of the sky130A extraction rules covers this junction, so the missing part can only be carried by a netlist of our own named as rgc_pair's extracted view in the sign-off configurations, or by a capacitor beside the cell in the channel's netlist. That has not been done yet. The figures below with "kit" add the missing part as a lumped capacitor in a copy of the psrr deck.
 
 ## Where the deep n-well is tied
 
@@ -41,7 +41,7 @@ The well stays on rgc_pair's vdd, which is vdd_rgc in the channel. The psrr benc
 | vss | extracted | 41.5 | 1420 | 0.195 |
 | vss | kit | 162 | 5966 | 0.195 |
 
-Tied to vss_pd or vss, one of the two junctions joins the on-chip ground to vss_pd and the ground pickup rises three- to elevenfold. Tied to a supply, the junction to vss_pd only loads the quiet ground against a node that the supply holds. The psrr bench drives the four supplies with one tone from ideal sources, so it cannot tell vdd_rgc from vdd_gain, vdd_lim or vdd_aux. vdd_rgc feeds only the RGC pair's steady load current, and vdd_aux feeds the output buffer's inverters, so no other supply is quieter and the tie needs no new pin. The well is reverse biased by the full supply against both vss_pd and the substrate.
+Tied to vss_pd or vss, one of the two junctions joins the on-chip ground to vss_pd and the ground pickup rises by a factor of 2.8 to 9.2. Tied to a supply, the junction to vss_pd only loads the quiet ground against a node that the supply holds. The psrr bench drives the four supplies with one tone from ideal sources, so it cannot tell vdd_rgc from vdd_gain, vdd_lim or vdd_aux. vdd_rgc feeds only the RGC pair's steady load current, and vdd_aux feeds the output buffer's inverters, so no other supply is quieter and the tie needs no new pin. The well is reverse biased by the full supply against both vss_pd and the substrate.
 
 ## Ground pickup before and after
 
@@ -54,6 +54,6 @@ The psrr bench at each corner, before (pad and ESD of `in` in the benches) and a
 | ff_cold | 21.3 | 24.6 | 30.5 | 29.4 | 20.9 | 318 | 371 | 455 | 0.220 | 0.127 | 0.127 |
 | ss_cold | 12.4 | 15.9 | 16.5 | 22.4 | 13.8 | 556 | 597 | 822 | 0.426 | 0.432 | 0.435 |
 
-Ground figures are in nA/mV, supply rejection in uA against its limit of 1 uA. At the null the pickup rose by 2.7 to 3.5 nA/mV. Its peak lies between 0.9 and 2 GHz, where the main input's photodiode and bond wire differ from the dummy's on-chip model, and what changed there is `in`'s own wiring, which now equals in_dummy's (7.4 fF more to vss, 7.0 fF to vdd and 2.8 fF to vss_pd). The old imbalance seems to have offset part of that difference. At the decision point the pickup fell by 8 to 10 nA/mV at every corner, so the worst of the two is lower everywhere. With the kit's junction the figures at the null rise by another 0.4 to 5.9 nA/mV.
+Ground figures are in nA/mV, supply rejection in uA against its limit of 1 uA. At the null the pickup rose by 2.7 to 3.5 nA/mV. Its peak lies between 0.9 and 2 GHz, where the main input's photodiode and bond wire differ from the dummy's on-chip model, and what changed there is `in`'s own wiring, which now equals in_dummy's (7.4 fF more to vss, 7.0 fF to vdd and 2.8 fF to vss_pd). The old imbalance seems to have offset part of that difference. At the decision point the pickup fell by 7.7 to 10.3 nA/mV at every corner, so the worst of the two is lower everywhere. With the kit's junction the figures at the null rise by another 0.4 to 5.9 nA/mV.
 
 The transimpedance at tt is unchanged at 71.7 dBOhm, with 328.9 MHz of bandwidth, and the block bench gives 119.8 Ohm of input resistance at tt.
