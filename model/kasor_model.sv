@@ -18,7 +18,7 @@ module kasor_model #(
     parameter real HYSTERESIS_A = 1.93e-6, // trip lowered while detect is high
     parameter real TRIP_V = 0.0,           // comparator trip at the gain-stage output
     parameter real DELAY_NS = 0.99,        // limiter and buffer, gain-stage crossing to pin
-    parameter real NOISE_A = 0.0,          // input noise, rms, redrawn every NOISE_STEP_NS
+    parameter real NOISE_A = 0.0,          // input-referred noise at the comparator, rms
     parameter real NOISE_STEP_NS = 1.0,
     parameter int SEED = 1,
     parameter real STEP_NS = 0.01
@@ -41,6 +41,8 @@ module kasor_model #(
     real correction;
     real error;
     real noise;
+    real noise_gain;
+    real draw_a;
     real first;
     real gain_out;
     logic decision;
@@ -52,13 +54,55 @@ module kasor_model #(
                               - (quarter === 1'b1 ? 0.25 : 0.0) - CODE_ZERO);
     end
 
+    // Variance gain of the two poles for noise held over NOISE_STEP_NS, averaged over the place
+    // in the hold. Each draw is scaled by it so that NOISE_A is the rms at gain_out / ZT_OHM, and
+    // not the rms before the poles, which only about 70 % of reaches the comparator.
+    function automatic real held_noise_gain();
+        int hold;
+        int steps;
+        real stage1;
+        real stage2;
+        real sums[$];
+        real total;
+        real block;
+
+        hold = $rtoi(NOISE_STEP_NS / STEP_NS + 0.5);
+        if (hold < 1) hold = 1;
+
+        // step response H(k), the running sum of the impulse response, until it has settled
+        stage1 = 0.0;
+        stage2 = 0.0;
+        steps = 0;
+        while (steps < hold || 1.0 - stage2 > 1.0e-9) begin
+            stage1 = DECAY1 * stage1 + (1.0 - DECAY1);
+            stage2 = DECAY2 * stage2 + (1.0 - DECAY2) * stage1;
+            sums.push_back(stage2);
+            steps++;
+        end
+
+        // at phase j the held draws cover lags 0 to j, then blocks of hold lags each
+        total = 0.0;
+        for (int phase = 0; phase < hold; phase++) begin
+            total += sums[phase] ** 2;
+            for (int last = phase + hold; last - hold < steps - 1; last += hold) begin
+                block = (last < steps ? sums[last] : 1.0) - sums[last - hold];
+                total += block ** 2;
+            end
+        end
+        return total / hold;
+    endfunction
+
     // input noise, a fresh Gaussian draw every NOISE_STEP_NS
     initial begin
         seed = SEED;
         noise = 0.0;
+        noise_gain = 1.0;
+        draw_a = 0.0;
         if (NOISE_A > 0.0) begin
+            noise_gain = held_noise_gain();
+            draw_a = NOISE_A / $sqrt(noise_gain);
             forever begin
-                noise = NOISE_A * $dist_normal(seed, 0, 1000000) / 1.0e6;
+                noise = draw_a * $dist_normal(seed, 0, 1000000) / 1.0e6;
                 #(NOISE_STEP_NS);
             end
         end

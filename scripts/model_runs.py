@@ -179,8 +179,9 @@ def document(commit, corners, figures, results):
         f"At each corner the search ran {OFFSET_COUNT} times on {LANES} model instances, each with its own noise "
         f"seed ({FIRST_SEED} to {FIRST_SEED + LANES - 1}). The offsets were spread evenly over plus and minus "
         f"{OFFSET_SPAN_LSB:g} LSB of that corner, in steps of {2 * OFFSET_SPAN_LSB / (OFFSET_COUNT - 1):.3f} LSB. "
-        "The input noise is the channel's own from .noise, at least 400 nA rms, redrawn every 1 ns, and the "
-        f"model stepped its filters every {STEP_NS:g} ns. The residual is the input-referred offset at the searched "
+        "The input noise is the channel's own from .noise, at least 400 nA rms. The model draws it every 1 ns and "
+        "scales the draws so that this is the rms at the comparator, referred to the input, and the model stepped "
+        f"its filters every {STEP_NS:g} ns. The residual is the input-referred offset at the searched "
         "code with the quarter cell off, before the threshold step. The threshold is the trip at the final code, "
         "and 4 to 6 uA are the ends of the specification's threshold row.",
         "",
@@ -200,6 +201,8 @@ def document(commit, corners, figures, results):
         row("threshold, sigma (uA)", [f"{results[c]['threshold_sigma'] * 1e6:.4f}" for c in names]),
         row("threshold under 4 uA (%)", [percent(results[c]["threshold_under"]) for c in names]),
         row("threshold over 6 uA (%)", [percent(results[c]["threshold_over"]) for c in names]),
+        row("threshold outside 4 to 6 uA (%)",
+            [percent(results[c]["threshold_under"] + results[c]["threshold_over"]) for c in names]),
         row("calibration time (ns)", [f"{results[c]['time_low']:.0f} to {results[c]['time_high']:.0f}" for c in names]),
         "",
     ]

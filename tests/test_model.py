@@ -4,6 +4,8 @@ import cmath
 import io
 import math
 import os
+import re
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -19,6 +21,7 @@ import model  # noqa: E402
 from spice import BadRecord  # noqa: E402
 
 CASES = HERE / "cases" / "model"
+MODEL = HERE.parent / "model"
 
 
 def two_poles(first, second, low=3846.0, start=1e6, stop=10e9, per_decade=50):
@@ -146,6 +149,40 @@ class Parameters(unittest.TestCase):
         self.assertEqual(lines[1], "`define KASOR_MODEL_PARAMETERS \\")
         self.assertEqual(lines[2:5], ["    .ZT_OHM(3846), \\", "    .LSB_A(4.84e-07), \\", "    .DELAY_NS(0.99)"])
         self.assertEqual(lines[5], "`define KASOR_MODEL_NOISE_A 4e-07")
+
+
+class Noise(unittest.TestCase):
+    """The rms at gain_out over ZT_OHM is NOISE_A, at each corner's poles and at both filter steps."""
+
+    def corners(self):
+        text = (MODEL / "kasor_model_corners.svh").read_text()
+        found = {}
+        for corner, listed in re.findall(r"`define KASOR_MODEL_(\w+?) (\..*)$", text, re.M):
+            found[corner.lower()] = dict(re.findall(r"\.(\w+)\(([-+0-9.eE]+)\)", listed))
+        return found
+
+    def rms(self, folder, parameters, step, seed):
+        vvp = Path(folder) / "noise_tb.vvp"
+        overrides = [f"-Pnoise_tb.{name}={parameters[name]}" for name in ("ZT_OHM", "POLE1_HZ", "POLE2_HZ")]
+        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *overrides, f"-Pnoise_tb.STEP_NS={step}",
+                        f"-Pnoise_tb.SEED={seed}", str(MODEL / "kasor_model.sv"), str(MODEL / "noise_tb.sv")],
+                       check=True, capture_output=True, text=True)
+        done = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True)
+        found = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+        return float(found["rms_a"]), float(found["mean_a"]), float(found["variance_gain"])
+
+    def test_rms_at_the_comparator(self):
+        corners = self.corners()
+        self.assertEqual(sorted(corners), ["ff_cold", "ss_cold", "ss_hot", "tt"])
+        with tempfile.TemporaryDirectory() as folder:
+            for seed, (corner, parameters) in enumerate(sorted(corners.items()), start=3):
+                for step in (0.01, 0.05):
+                    with self.subTest(corner=corner, step=step):
+                        rms, mean, gain = self.rms(folder, parameters, step, seed)
+                        self.assertAlmostEqual(rms / 400e-9, 1.0, delta=0.03)
+                        self.assertLess(abs(mean), 20e-9)
+                        # the poles pass 0.6 to 0.8 of the drawn rms
+                        self.assertTrue(0.36 < gain < 0.64, gain)
 
 
 class Main(unittest.TestCase):

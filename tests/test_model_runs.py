@@ -85,6 +85,18 @@ class Calibrations(unittest.TestCase):
         self.assertAlmostEqual(result["residual_worst"] * 1e6, 1.25, places=9)
         self.assertAlmostEqual(result["over_limit"], 1 / 3, places=9)
 
+    def test_threshold_outside_in_the_record(self):
+        found = rows()[:3]
+        found[0]["final"] = 41
+        found[1]["final"] = 36
+        result = model_runs.summary(self.parameters, found)
+        figures = dict.fromkeys(model_runs.FIGURES, 0.0)
+        text = model_runs.document("abc1234", {"tt": (self.parameters, 0.4e-6)}, {"tt": figures}, {"tt": result})
+        self.assertIn("| threshold under 4 uA (%) | 33.33 |", text)
+        self.assertIn("| threshold outside 4 to 6 uA (%) | 66.67 |", text)
+        self.assertIn("| noise in the model (nA rms) | 400 |", text)
+        self.assertIn("rms at the comparator", text)
+
     def test_garbled_row_fails(self):
         with self.assertRaises(BadRecord):
             model_runs.read_calibrations((CASES / "calibrations_garbled.txt").read_text(), 2, 1)

@@ -13,7 +13,7 @@ module logic_bench;
 
     localparam int TOP_CODE = 63;
     localparam int THRESHOLD_STEP = 10;
-    localparam int CAL_CYCLES = 93;
+    localparam int CAL_CYCLES = 97;
     localparam int CAL_LIMIT_CYCLES = 100;
     localparam int WAIT_LIMIT_CYCLES = 200;
     localparam int HOLD_CYCLES = 20;
@@ -88,37 +88,80 @@ module logic_bench;
         return (^value) === 1'bx;
     endfunction
 
-    // Votes: sign driven sample by sample. A trial is applied on the 4th rising edge after
-    // rst_n is released and every 12th after it, and its nine samples are the sign at the 2nd to
-    // 10th edges after that. Outside those edges sign reads the opposite of the trial's wanted
-    // bit, so that a sample taken early or late shows.
-    localparam int FIRST_TRIAL_EDGE = 4;
-    localparam int TRIAL_CYCLES = 12;
+    // Votes: sign driven sample by sample, on both clock edges. The first trial is applied on the
+    // 2nd rising edge after rst_n is released, when the search leaves its own reset, and each
+    // further trial when the one before has run its cycles. A trial of n cycles votes over the 2n - 5
+    // edges from the falling edge after its 1st rising edge to the falling edge after its (n - 2)th.
+    // Outside those edges sign reads the opposite of the trial's wanted bit, so that a sample taken
+    // early or late shows. sign is set 2.5 ns ahead of the edge that samples it.
+    localparam int FIRST_TRIAL_EDGE = 2;
     localparam int TRIALS = 7;
+
+    function automatic int trial_cycles(input int trial);
+        case (trial)
+            0: return 7;
+            1: return 8;
+            2: return 9;
+            3: return 11;
+            4: return 14;
+            5: return 18;
+            default: return 23;
+        endcase
+    endfunction
+
+    typedef enum {FIRST_AND_LAST, LAST_MAJORITY, FIRST_MAJORITY, FALLING_EDGES, ALL_WANTED} pattern_t;
 
     logic vote_sign = 1'b0;
     int released_edges = 0;
     bit [TRIALS-1:0] vote_bits;
-    bit [9:1] high_votes;
-    bit [9:1] low_votes;
+    pattern_t vote_pattern;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) released_edges <= 0;
         else released_edges <= released_edges + 1;
     end
 
-    always @(negedge clk) begin
-        int next_edge;
-        int trial;
+    // Sample s of a trial's count of samples: a wanted 1 gets the least majority of highs, and a
+    // wanted 0 one high fewer, the same pattern inverted
+    function automatic bit sample_high(input pattern_t pattern, input bit wanted, input int s,
+                                       input int samples);
+        int majority;
+        bit high_for_one;
+        majority = (samples + 1) / 2;
+        case (pattern)
+            FIRST_AND_LAST: high_for_one = s < majority || s == samples;
+            LAST_MAJORITY: high_for_one = s >= majority;
+            FIRST_MAJORITY: high_for_one = s <= majority;
+            FALLING_EDGES: high_for_one = s % 2 == 1;
+            default: return wanted;
+        endcase
+        return wanted ? high_for_one : !high_for_one;
+    endfunction
+
+    // Half edges count from release: 2P at the Pth rising edge, 2P + 1 at the falling edge after it
+    function automatic logic vote_level(input int half_edge);
+        int start;
         int position;
-        next_edge = released_edges + 1 - FIRST_TRIAL_EDGE;
-        trial = next_edge < 0 ? -1 : next_edge / TRIAL_CYCLES;
-        position = next_edge < 0 ? -1 : next_edge % TRIAL_CYCLES - 1;
-        if (rst_n !== 1'b1 || trial < 0 || trial >= TRIALS) vote_sign = 1'b0;
-        else if (position >= 1 && position <= 9)
-            vote_sign = vote_bits[TRIALS-1-trial] ? high_votes[position] : low_votes[position];
-        else vote_sign = !vote_bits[TRIALS-1-trial];
-    end
+        int samples;
+        bit wanted;
+        if (rst_n !== 1'b1) return 1'b0;
+        start = 2 * FIRST_TRIAL_EDGE;
+        for (int trial = 0; trial < TRIALS; trial++) begin
+            position = half_edge - start;
+            if (position >= 0 && position < 2 * trial_cycles(trial)) begin
+                wanted = vote_bits[TRIALS-1-trial];
+                samples = 2 * trial_cycles(trial) - 5;
+                if (position - 2 >= 1 && position - 2 <= samples)
+                    return sample_high(vote_pattern, wanted, position - 2, samples);
+                return !wanted;
+            end
+            start += 2 * trial_cycles(trial);
+        end
+        return 1'b0;
+    endfunction
+
+    always @(posedge clk) #2.5 vote_sign = vote_level(2 * released_edges + 1);
+    always @(negedge clk) #2.5 vote_sign = vote_level(2 * released_edges + 2);
 
     // Sign into the search
     always @* begin
@@ -450,9 +493,9 @@ module logic_bench;
         end_case();
     endtask
 
-    // Majority of nine: the wanted bit of each trial has five of the nine samples, or four
-    task automatic run_vote_case(input string name, input bit [TRIALS-1:0] bits, input bit [9:1] highs,
-                                 input bit [9:1] lows);
+    // Majority votes: the wanted bit of each trial has the least majority of its samples, or one
+    // high fewer
+    task automatic run_vote_case(input string name, input bit [TRIALS-1:0] bits, input pattern_t pattern);
         int cycles;
         bit timed_out;
         int unknown_before;
@@ -463,8 +506,7 @@ module logic_bench;
         assert_reset();
         set_null(CODE_ZERO);
         vote_bits = bits;
-        high_votes = highs;
-        low_votes = lows;
+        vote_pattern = pattern;
         source = VOTES;
         unknown_before = unknown_outputs;
         calibrate(cycles, timed_out);
@@ -504,12 +546,16 @@ module logic_bench;
         run_case("sign_x_near_balance_20.3", 20.3, BALANCE_X, 0.5, 1'b0);
         run_case("sign_x_near_balance_44.6", 44.6, BALANCE_X, 0.5, 1'b0);
 
-        // five highs with the first and the decision edge's own sample among them, four without
-        run_vote_case("votes_first_and_last", 7'b1011001, 9'b100001111, 9'b011110000);
-        run_vote_case("votes_first_and_last_inverted", 7'b0100110, 9'b100001111, 9'b011110000);
-        run_vote_case("votes_middle", 7'b1101010, 9'b111110000, 9'b000001111);
-        run_vote_case("votes_all_high", 7'b1111111, 9'b111111111, 9'b000000000);
-        run_vote_case("votes_all_low", 7'b0000000, 9'b111111111, 9'b000000000);
+        run_vote_case("votes_first_and_last", 7'b1011001, FIRST_AND_LAST);
+        run_vote_case("votes_first_and_last_inverted", 7'b0100110, FIRST_AND_LAST);
+        run_vote_case("votes_middle", 7'b1101010, LAST_MAJORITY);
+        run_vote_case("votes_all_high", 7'b1111111, ALL_WANTED);
+        run_vote_case("votes_all_low", 7'b0000000, ALL_WANTED);
+        run_vote_case("votes_middle_inverted", 7'b0010101, LAST_MAJORITY);
+        run_vote_case("votes_first_majority", 7'b1010011, FIRST_MAJORITY);
+        run_vote_case("votes_first_majority_inverted", 7'b0101100, FIRST_MAJORITY);
+        run_vote_case("votes_falling_edges", 7'b1001101, FALLING_EDGES);
+        run_vote_case("votes_falling_edges_inverted", 7'b0110010, FALLING_EDGES);
 
         foreach (noisy_nulls[i])
             run_noisy_case($sformatf("noisy_null_at_%.1f", noisy_nulls[i]), noisy_nulls[i]);

@@ -27,9 +27,11 @@ The model bench takes every parameter from block runs on transistors at its corn
 | LSB_A | DAC step, input referred (uA) | 0.484 | 0.417 | 0.576 | 0.419 |
 | HYSTERESIS_A | trip lowered while detect is high (uA) | 1.93 | 1.67 | 2.30 | 1.67 |
 | DELAY_NS | limiter and buffer (ns) | 0.99 | 1.15 | 0.88 | 1.22 |
-| NOISE_A | input noise, rms (nA) | 400 | 400 | 400 | 400 |
+| NOISE_A | input noise at the comparator, rms (nA) | 400 | 400 | 400 | 400 |
 
 CODE_ZERO stays at 26.5, the code of no correction with half and quarter off. SEED picks the noise sequence, and NOISE_STEP_NS (1 ns) is how often it is redrawn. STEP_NS is the filters' time step, 10 ps by default.
+
+NOISE_A is the rms at the comparator's input (`gain_out`) divided by ZT_OHM, not the rms of the draws. Noise held for 1 ns loses part of its power in the two poles (its rms falls to 0.67 of the draws at ss_hot and 0.78 at ff_cold), so the model computes that variance gain once, from the step response at STEP_NS summed over each 1 ns hold and averaged over the place in the hold, and scales every draw up by it. model/noise_tb.sv measures the rms at `gain_out` over 10 us, and the unit tests hold it within 3 % of NOISE_A with each corner's poles at both filter steps.
 
 ## Using it in a bench
 
@@ -44,7 +46,7 @@ kasor_model #(`KASOR_MODEL_SS_HOT, .NOISE_A(`KASOR_MODEL_NOISE_A_SS_HOT), .SEED(
 );
 ```
 
-Without NOISE_A the model is noiseless. The noise is white and redrawn every 1 ns, as the transistor benches inject it, at the channel's own level from .noise but never under 400 nA rms. The corner values carry no mismatch, so OFFSET_A is near zero there. To study a trimmed offset, set OFFSET_A or add a steady current to `in`. A bench that only runs the search can raise STEP_NS to 0.05 ns, since the logic samples `sign` every 10 ns. The calibration runs do so to keep to minutes.
+Without NOISE_A the model is noiseless. The noise is white and redrawn every 1 ns, as the transistor benches inject it, at the channel's own level from .noise but never under 400 nA rms. The corner values carry no mismatch, so OFFSET_A is near zero there. To study a trimmed offset, set OFFSET_A or add a steady current to `in`. A bench that only runs the search can raise STEP_NS to 0.05 ns, since the logic samples `sign` every 5 ns. The calibration runs do so to keep to minutes.
 
 ## Where the parameters come from
 
@@ -68,3 +70,4 @@ The bench then runs the model in Icarus with the 10 uA, 4 ns pulse at the thresh
 - Supplies, ground, the package and the aggressor are ideal. Supply rejection and ground pickup are absent.
 - Power-up is not modelled. The model is settled from time zero, so the reset hold is up to the bench.
 - The noise is white in 1 ns steps. The .noise spectrum and flicker noise are not reproduced.
+- Held noise through the poles is not stationary. Its rms varies by about 10 % either way over the 1 ns hold, and NOISE_A is the average. The search samples `sign` at a fixed place in the hold, set by DELAY_NS, where the rms lies between NOISE_A (ss_cold) and 11 % above it (tt).
