@@ -35,11 +35,10 @@ module kasor_search (
     localparam logic [4:0] CYCLES_HALF = 5'd23;
 
     // A trial of n cycles votes over 2n - 5 samples, the sign from 15 ns after the trial is
-    // applied to 15 ns before its decision edge, alternately on falling and rising edges. With
-    // count at k - 1 on the trial's kth edge, the samples that reach the vote there were taken on
-    // the falling edge after edge k - 2, which counts from count 2, and on edge k - 2, which
-    // counts from count 3. The count is odd, so a bit is
-    // kept on n - 2 highs or more and no vote ties.
+    // applied to 15 ns before its decision edge, alternately on falling and rising edges. On the
+    // trial's kth edge count is k - 1, and the samples that reach the vote there were taken on
+    // edge k - 2 and on the falling edge after it. A bit is kept on n - 2 highs or more, and the
+    // odd count leaves no tie.
     localparam logic [4:0] FIRST_FALL = 5'd2;
     localparam logic [4:0] FIRST_RISE = 5'd3;
 

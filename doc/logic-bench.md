@@ -10,7 +10,7 @@ The reference is the ideal search over that transfer. Its comparator reads high 
 
 Every calibration is also checked for the following:
 
-- cal_done rises on the 93rd rising clock edge after rst_n is released, and within 100 (the specification's 1 us).
+- cal_done rises on the 97th rising clock edge after rst_n is released, and within 100 (the specification's 1 us).
 - quarter is off afterwards, and no output moves for 20 cycles.
 - No output is unknown at any falling clock edge from reset onward.
 - detect has no rising edge before cal_done, on either model.
@@ -28,18 +28,22 @@ Every wait is bounded at 200 cycles and a time-out counts as a miss. A watchdog 
 | null_at_N | 63.6, 70.0 | clean model | above the range, the search ends at code 63 and detect is high in the dark |
 | sign_x, sign_z | 20.3, 44.4 | X, Z throughout | an unknown sign reads as 0: code 0, half asserted, code 10 after the step, no unknown output |
 | sign_x_near_balance_N | 20.3, 44.6 | clean model, X wherever the trial lies within half an LSB of the null | the reference reads high only below the null less half an LSB |
-| votes_first_and_last, votes_first_and_last_inverted, votes_middle, votes_all_high, votes_all_low | 26.5 | driven by the bench, sample by sample | each bit is the majority of exactly its nine samples: a wanted 1 gets five highs and a wanted 0 four, and every edge outside the nine reads the opposite |
-| noisy_null_at_N | 3.7, 11.3, 18.9, 26.5, 33.2, 40.6, 47.4, 52.9 | model with 400 nA rms input noise, seed 13 | residual within the specification's 0.5 uA, and the step from the latched code |
+| votes_first_and_last, votes_first_and_last_inverted | 26.5 | driven by the bench, sample by sample | a wanted 1 is high on the first samples and the last one, a wanted 0 on the others |
+| votes_middle, votes_middle_inverted | 26.5 | driven by the bench, sample by sample | a wanted 1 is high on the last samples, a wanted 0 on the first |
+| votes_first_majority, votes_first_majority_inverted | 26.5 | driven by the bench, sample by sample | a wanted 1 is high on the first samples, a wanted 0 on the last |
+| votes_falling_edges, votes_falling_edges_inverted | 26.5 | driven by the bench, sample by sample | a wanted 1 is high on the falling-edge samples, a wanted 0 on the rising-edge ones |
+| votes_all_high, votes_all_low | 26.5 | driven by the bench, sample by sample | every sample of every trial high, or every one low |
+| noisy_null_at_N | 3.7, 11.3, 18.9, 26.5, 33.2, 40.6, 47.4, 52.9 | model with 400 nA rms of noise at the comparator, seed 13 | residual within the specification's 0.5 uA, and the step from the latched code |
 | reset_mid_search | 20.3, then 44.4 | clean model | reset 40 cycles after release |
 | reset_in_half_decision | 7.8, then 33.6 | clean model | reset 84 cycles after release, while half is decided |
 | reset_after_cal_done | 12.6, then 58.6 | clean model | reset 120 cycles after release, after cal_done |
-| reset_in_settle | 62.8, then 0.8 | clean model | reset 3 cycles after release, in the settling wait |
+| reset_in_settle | 62.8, then 0.8 | clean model | reset 3 cycles after release, in the first trial before its first sample |
 | light_through_search | 67.8 (20 uA of light) | clean model | detect rises exactly once, when cal_done does |
 | zero_offset, zero_offset pulses | 26.5 | clean model | a 10 uA pulse of 4 ns gives one detect edge, a 3 uA pulse none |
 
 The reset cases assert rst_n between clock edges and check the reset values (code 32, half, quarter, cal_done low) 1 ns later and again after 5 clocks with reset held. The offset is then moved to the second null and a whole new search must match the reference for it.
 
-The noisy model redraws its noise every 1 ns, and each case prints the code it latched beside the noiseless reference. With seed 13, five of the eight cases latch a different half than the noiseless search, so the noise reaches the decisions. Their residuals spread to 0.24 uA, against 0.10 uA for the same nulls without noise.
+The noisy model redraws its noise every 1 ns, scaled so that its rms at the comparator is 400 nA, and each case prints the code it latched beside the noiseless reference. With seed 13, two of the eight cases (nulls 33.2 and 47.4) latch a different code and half than the noiseless search, so the noise reaches the decisions. Their residuals spread to 0.19 uA, against 0.10 uA for the same nulls without noise.
 
 ## Reset test
 
@@ -62,13 +66,27 @@ These figures come from `signoff sim signoff/kasor.toml logic` and `signoff sim 
 | Figure | Value | Limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
-| logic.checks | 715 | at least 64 |
+| logic.checks | 755 | at least 64 |
 | reset.unknown_outputs | 0 | at most 0 |
 
-The planted fault tests/faults/threshold_step_wraps.patch drops the step's saturation. In a patched copy the logic bench missed 16 checks in 10 cases, every one with a searched code of 54 or more.
+The planted fault tests/faults/threshold_step_wraps.patch drops the step's saturation. In a patched copy the logic bench missed 17 checks in 11 cases, every one with a searched code of 54 or more.
 
 ## Majority cases
 
-Without noise every sample of a trial agrees, so the model's cases cannot tell a majority of nine from one taken a sample short. The vote cases drive `sign` themselves. A trial is applied on the 4th rising clock edge after `rst_n` is released and on every 12th after it, and its nine samples are `sign` at the 2nd to 10th edges after the trial's own. For a wanted 1 the bench puts five highs among those nine (the first four and the decision edge's own, or the first five), and for a wanted 0 four. Every other edge reads the opposite of the wanted bit. On a copy that leaves the decision edge's own sample out of the vote, three vote cases missed seven checks, and on a copy whose samples start one edge late, every case missed its timing.
+Without noise every sample of a trial agrees, so the model's cases cannot tell a majority from one taken a sample short. The vote cases drive `sign` themselves, on both clock edges. The first trial, held from reset, counts as applied on the 2nd rising clock edge after `rst_n` is released, when the search leaves its own reset, and each further trial is applied when the one before has run its cycles (7, 8, 9, 11, 14, 18 and 23 for code bits 5 to 0 and half). A trial of n cycles votes over 2n - 5 samples (9, 11, 13, 17, 23, 31 and 41), which are `sign` at the falling edge after the trial's 1st rising edge, then at every rising and falling edge up to the falling edge after its (n - 2)th. The bench sets `sign` 2.5 ns before each edge. A wanted 1 gets the least majority, n - 2 highs, and a wanted 0 one high fewer, placed by the case's pattern. Every edge of the trial outside its samples reads the opposite of the wanted bit.
+
+Each of the following copies of the search fails at least two vote cases:
+
+| Copy | Vote cases missed |
+|---|---|
+| a bit kept on one high more, or one fewer | 8 |
+| the decision edge's own falling-edge sample left out | 6 |
+| the decision edge's own rising-edge sample left out | 2 |
+| the first falling-edge or rising-edge sample one edge early | 8 |
+| the first falling-edge sample one edge late | 6 |
+| the first rising-edge sample one edge late | 4 |
+| one synchroniser flop on the falling or rising edge | 6, 4 |
+| the falling-edge or rising-edge samples ignored | 9, 6 |
+| bits 1 and 0 one cycle shorter and longer | 8 |
 
 Icarus 13 misreads `$isunknown` of a concatenation, so the benches test the XOR of the bits instead.
