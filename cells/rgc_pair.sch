@@ -179,8 +179,5 @@ C {devices/lab_pin.sym} 440 170 0 1 {name=l64 lab=vss_pd}
 C {devices/lab_pin.sym} 440 140 0 1 {name=l65 lab=vss_pd}
 T {W 3.15 L 3: 20 uA in, 267 uA in each sink} 530 120 0 0 0.25 0.25 {}
 T {deep n-well} 340 300 0 0 0.4 0.4 {}
-C {devices/capa.sym} 420 400 0 0 {name=C_well m=1 value=382f lvs_ignore=open}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l114 lab=vdd}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l115 lab=vss_pd}
-T {junction of the input devices' p-well (1437.5 um2, 157.5 um around) to the deep n-well, by the kit's pw2dn model at 1.8 V reverse: 382 fF at tt, 295 fF at ff_cold, 468 fF at ss_hot} 510 370 0 0 0.25 0.25 {}
-T {Magic extracts 183 fF of it (120 aF/um2 of p-well, no sidewall or bias), so the extracted cell carries less than this} 510 400 0 0 0.25 0.25 {}
+T {junction of the input devices' p-well (1437.5 um2, 157.5 um around) to the deep n-well: 382 fF at tt by the kit's pw2dn model at 1.8 V reverse} 510 370 0 0 0.25 0.25 {}
+T {Magic extracts 183 fF of it, and the channel's netlist adds the rest beside the cell as the kit's diode} 510 400 0 0 0.25 0.25 {}

@@ -26,7 +26,7 @@ The input devices' p-well on vss_pd is 50.0 x 28.75 um (1437.5 um2, 157.5 um aro
 
 At zero bias the kit gives 607 fF at tt. The deep n-well's junction to the substrate is extracted at the same 120 aF/um2, about 200 fF for its 1663 um2, where the kit's ps2dn model gives 166 fF at 1.8 V at tt.
 
-The schematic now shows the junction as C_well, 382 fF from vdd to vss_pd, with where its value comes from. Like the wire estimates it is left out of the LVS view, because the layout has no device to match it, so it reaches only the netlist that xschem writes for simulation (build/cells). The sign-off configurations simulate rgc_pair from its LVS view even with --schematic, so no bench sees it there. The extracted view still holds only Magic's 183 fF, which is 112 to 285 fF short over the corners. Every element of the netlist that the benches simulate comes from Magic's extraction, and no device of the sky130A extraction rules covers this junction, so the missing part can only be carried by a netlist of our own named as rgc_pair's extracted view in the sign-off configurations, or by a capacitor beside the cell in the channel's netlist. That has not been done yet. The figures below with "kit" add the missing part as a lumped capacitor in a copy of the psrr deck.
+The extracted view holds only Magic's 183 fF, which is 112 to 285 fF short over the corners, and no device of the sky130A extraction rules covers this junction. The channel's netlist (spice/kasor.spice) therefore places the kit's own junction device, sky130_fd_pr__model__parasitic__diode_pw2dn, from vss_pd to vdd_rgc beside rgc_pair, at 52% of the well's area and perimeter (749 um2, 82 um). With Magic's 183 fF that makes 383 fF at tt, and the diode follows the corner and the supply: the sum is 427 fF at ss_hot (kit 468 fF), 337 fF at ff_cold (kit 295 fF) and 416 fF at ss_cold (kit 447 fF). The figures below with "kit" were taken before, with the missing part added as a lumped capacitor in a copy of the psrr deck.
 
 ## Where the deep n-well is tied
 
