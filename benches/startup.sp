@@ -25,7 +25,7 @@ idark pd_junction 0 dc 0
 .control
 save @m.xdut.xbias.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmo2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xbias.xmo3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmo4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xbias.xmo5.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.xbias.vp) v(xdut.xbias.vn) v(xdut.ib_rgc) i(vsup)
+save @m.xdut.xbias.xmo5.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.xbias.vcasp) v(xdut.xbias.vn) v(xdut.ib_rgc) i(vsup)
 let code_apply = 32
 .include $ROOT/benches/apply_code.ctl
 alter vhalf_src = $&supply
@@ -55,7 +55,7 @@ let ib_lim_ua = i_lim[n] * 1e6
 let ib_buf_ua = i_buf[n] * 1e6
 let isup = -i(vsup)
 let idd_ua = isup[n] * 1e6
-let vgs_start = v(xdut.xbias.vp) - v(xdut.xbias.vn)
+let vgs_start = v(xdut.xbias.vcasp) - v(xdut.xbias.vn)
 let start_vgs = vgs_start[n]
 let vib = v(xdut.ib_rgc)
 let vib_rgc = vib[n]

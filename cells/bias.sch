@@ -13,18 +13,18 @@ C {devices/iopin.sym} -500 -560 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -500 -540 0 0 {name=p7 lab=vss}
 T {beta multiplier core} -40 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -340 0 0 {name=MP1 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 0 -310 0 1 {name=l1 lab=vn}
+C {devices/lab_pin.sym} 0 -310 0 1 {name=l1 lab=p1}
 C {devices/lab_pin.sym} -40 -340 0 0 {name=l2 lab=vp}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 0 -340 0 1 {name=l4 lab=vdd}
 T {W 10 L 2: 20 uA at VSG 0.86 V} 90 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -340 0 0 {name=MP2 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 400 -310 0 1 {name=l5 lab=vp}
+C {devices/lab_pin.sym} 400 -310 0 1 {name=l5 lab=p2}
 C {devices/lab_pin.sym} 360 -340 0 0 {name=l6 lab=vp}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 400 -340 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=MC L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -130 0 1 {name=l9 lab=vp}
+C {devices/lab_pin.sym} 400 -130 0 1 {name=l9 lab=vcasp}
 C {devices/lab_pin.sym} 360 -100 0 0 {name=l10 lab=vcas}
 C {devices/lab_pin.sym} 400 -70 0 1 {name=l11 lab=casc}
 C {devices/lab_pin.sym} 400 -100 0 1 {name=l12 lab=vss}
@@ -76,11 +76,11 @@ C {devices/lab_pin.sym} 800 -100 0 1 {name=l43 lab=vss}
 T {W 1 L 4: vcas near 1 V} 890 -150 0 0 0.2 0.2 {}
 T {start-up, no current once the core runs} 1580 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -340 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -370 0 1 {name=l44 lab=vp}
-C {devices/lab_pin.sym} 1560 -340 0 0 {name=l45 lab=vp}
+C {devices/lab_pin.sym} 1600 -370 0 1 {name=l44 lab=vcasp}
+C {devices/lab_pin.sym} 1560 -340 0 0 {name=l45 lab=vcasp}
 C {devices/lab_pin.sym} 1600 -310 0 1 {name=l46 lab=vn}
 C {devices/lab_pin.sym} 1600 -340 0 1 {name=l47 lab=vss}
-T {W 1 L 1: conducts while vp - vn is near the supply, 0.28 V when running} 1690 -390 0 0 0.2 0.2 {}
+T {W 1 L 1: conducts while vcasp - vn is near the supply, 0.36 V at most when running} 1690 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -100 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -130 0 1 {name=l48 lab=vp}
 C {devices/lab_pin.sym} 1560 -100 0 0 {name=l49 lab=vp}
@@ -89,31 +89,31 @@ C {devices/lab_pin.sym} 1600 -100 0 1 {name=l51 lab=vss}
 T {W 1 L 1: opens the cascode, reverse biased when running} 1690 -150 0 0 0.2 0.2 {}
 T {outputs} 2380 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -340 0 0 {name=MO1 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -310 0 1 {name=l52 lab=ib_rgc}
+C {devices/lab_pin.sym} 2400 -310 0 1 {name=l52 lab=o1}
 C {devices/lab_pin.sym} 2360 -340 0 0 {name=l53 lab=vp}
 C {devices/lab_pin.sym} 2400 -370 0 1 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 2400 -340 0 1 {name=l55 lab=vdd}
 T {W 10: 20 uA} 2490 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -340 0 0 {name=MO2 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2800 -310 0 1 {name=l56 lab=ib_gain}
+C {devices/lab_pin.sym} 2800 -310 0 1 {name=l56 lab=o2}
 C {devices/lab_pin.sym} 2760 -340 0 0 {name=l57 lab=vp}
 C {devices/lab_pin.sym} 2800 -370 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 2800 -340 0 1 {name=l59 lab=vdd}
 T {W 10: 20 uA} 2890 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -340 0 0 {name=MO3 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3200 -310 0 1 {name=l60 lab=ib_dac}
+C {devices/lab_pin.sym} 3200 -310 0 1 {name=l60 lab=o3}
 C {devices/lab_pin.sym} 3160 -340 0 0 {name=l61 lab=vp}
 C {devices/lab_pin.sym} 3200 -370 0 1 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 3200 -340 0 1 {name=l63 lab=vdd}
 T {W 5: 10 uA} 3290 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -340 0 0 {name=MO4 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3600 -310 0 1 {name=l64 lab=ib_lim}
+C {devices/lab_pin.sym} 3600 -310 0 1 {name=l64 lab=o4}
 C {devices/lab_pin.sym} 3560 -340 0 0 {name=l65 lab=vp}
 C {devices/lab_pin.sym} 3600 -370 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 3600 -340 0 1 {name=l67 lab=vdd}
 T {W 10: 20 uA} 3690 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3980 -340 0 0 {name=MO5 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4000 -310 0 1 {name=l68 lab=ib_buf}
+C {devices/lab_pin.sym} 4000 -310 0 1 {name=l68 lab=o5}
 C {devices/lab_pin.sym} 3960 -340 0 0 {name=l69 lab=vp}
 C {devices/lab_pin.sym} 4000 -370 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 4000 -340 0 1 {name=l71 lab=vdd}
@@ -134,3 +134,49 @@ C {devices/lab_pin.sym} 2820 170 0 1 {name=l79 lab=vss}
 C {devices/capa.sym} 2960 140 0 0 {name=C5 m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} 2960 110 0 1 {name=l80 lab=deg}
 C {devices/lab_pin.sym} 2960 170 0 1 {name=l81 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -220 0 0 {name=MCP1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 0 -190 0 1 {name=l101 lab=vn}
+C {devices/lab_pin.sym} -40 -220 0 0 {name=l102 lab=vcasp}
+C {devices/lab_pin.sym} 0 -250 0 1 {name=l103 lab=p1}
+C {devices/lab_pin.sym} 0 -220 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -220 0 0 {name=MCP2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 400 -190 0 1 {name=l105 lab=vp}
+C {devices/lab_pin.sym} 360 -220 0 0 {name=l106 lab=vcasp}
+C {devices/lab_pin.sym} 400 -250 0 1 {name=l107 lab=p2}
+C {devices/lab_pin.sym} 400 -220 0 1 {name=l108 lab=vdd}
+T {W 20 L 0.5: MP1 and MP2 drains held together} 490 -250 0 0 0.2 0.2 {}
+T {PMOS cascode bias} 1180 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -220 0 0 {name=RC W=1.41 L=35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -250 0 1 {name=l109 lab=vp}
+C {devices/lab_pin.sym} 1200 -190 0 1 {name=l110 lab=vcasp}
+C {devices/lab_pin.sym} 1180 -220 0 0 {name=l111 lab=vss}
+T {W 1.41 L 35: 8.8k, vcasp 0.18 V below vp at 20 uA} 1290 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -220 0 0 {name=MCO1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -190 0 1 {name=l112 lab=ib_rgc}
+C {devices/lab_pin.sym} 2360 -220 0 0 {name=l113 lab=vcasp}
+C {devices/lab_pin.sym} 2400 -250 0 1 {name=l114 lab=o1}
+C {devices/lab_pin.sym} 2400 -220 0 1 {name=l115 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -220 0 0 {name=MCO2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -190 0 1 {name=l116 lab=ib_gain}
+C {devices/lab_pin.sym} 2760 -220 0 0 {name=l117 lab=vcasp}
+C {devices/lab_pin.sym} 2800 -250 0 1 {name=l118 lab=o2}
+C {devices/lab_pin.sym} 2800 -220 0 1 {name=l119 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -220 0 0 {name=MCO3 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3200 -190 0 1 {name=l120 lab=ib_dac}
+C {devices/lab_pin.sym} 3160 -220 0 0 {name=l121 lab=vcasp}
+C {devices/lab_pin.sym} 3200 -250 0 1 {name=l122 lab=o3}
+C {devices/lab_pin.sym} 3200 -220 0 1 {name=l123 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -220 0 0 {name=MCO4 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3600 -190 0 1 {name=l124 lab=ib_lim}
+C {devices/lab_pin.sym} 3560 -220 0 0 {name=l125 lab=vcasp}
+C {devices/lab_pin.sym} 3600 -250 0 1 {name=l126 lab=o4}
+C {devices/lab_pin.sym} 3600 -220 0 1 {name=l127 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3980 -220 0 0 {name=MCO5 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4000 -190 0 1 {name=l128 lab=ib_buf}
+C {devices/lab_pin.sym} 3960 -220 0 0 {name=l129 lab=vcasp}
+C {devices/lab_pin.sym} 4000 -250 0 1 {name=l130 lab=o5}
+C {devices/lab_pin.sym} 4000 -220 0 1 {name=l131 lab=vdd}
+T {W 20 or 10 L 0.5: output cascodes} 2490 -250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3100 140 0 0 {name=C6 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 3100 110 0 1 {name=l132 lab=vcasp}
+C {devices/lab_pin.sym} 3100 170 0 1 {name=l133 lab=vss}
