@@ -100,12 +100,12 @@ C {devices/lab_pin.sym} 2760 -340 0 0 {name=l57 lab=vp}
 C {devices/lab_pin.sym} 2800 -370 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 2800 -340 0 1 {name=l59 lab=vdd}
 T {W 10: 20 uA} 2890 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -340 0 0 {name=MO3 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -340 0 0 {name=MO3 L=2 W=5.06 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -310 0 1 {name=l60 lab=o3}
 C {devices/lab_pin.sym} 3160 -340 0 0 {name=l61 lab=vp}
 C {devices/lab_pin.sym} 3200 -370 0 1 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 3200 -340 0 1 {name=l63 lab=vdd}
-T {W 5: 10 uA} 3290 -390 0 0 0.2 0.2 {}
+T {W 5.06: 10.1 uA, the current the DAC was sized on} 3290 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -340 0 0 {name=MO4 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3600 -310 0 1 {name=l64 lab=o4}
 C {devices/lab_pin.sym} 3560 -340 0 0 {name=l65 lab=vp}
