@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 400 370 0 1 {name=l33 lab=deg}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l35 lab=vss}
 T {W 2 L 15.9: 2.8k, 56 mV at 20 uA} 490 350 0 0 0.2 0.2 {}
-T {cascode bias} 780 -460 0 0 0.2 0.2 {}
+T {NMOS cascode bias} 780 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -340 0 0 {name=MPC L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 -310 0 1 {name=l36 lab=vcas}
 C {devices/lab_pin.sym} 760 -340 0 0 {name=l37 lab=vp}
@@ -150,7 +150,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 -220 0 0 {name=RC W=1.41 L=35 model=res_hi
 C {devices/lab_pin.sym} 1200 -250 0 1 {name=l109 lab=vp}
 C {devices/lab_pin.sym} 1200 -190 0 1 {name=l110 lab=vcasp}
 C {devices/lab_pin.sym} 1180 -220 0 0 {name=l111 lab=vss}
-T {W 1.41 L 35: 8.8k, vcasp 0.18 V below vp at 20 uA} 1290 -270 0 0 0.2 0.2 {}
+T {W 1.41 L 35: 8.3k, vcasp 0.17 V below vp at 20 uA} 1290 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -220 0 0 {name=MCO1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -190 0 1 {name=l112 lab=ib_rgc}
 C {devices/lab_pin.sym} 2360 -220 0 0 {name=l113 lab=vcasp}
