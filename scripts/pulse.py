@@ -56,11 +56,11 @@ def pwl(amplitudes, starts):
     return " ".join(points)
 
 
-def ladder_deck(header, netlist, vdd, code, half, amplitudes, starts):
-    """The pulses at the threshold code in the package, with the aggressor at 102.5 MHz throughout."""
-    stop = starts[-1] + PULSE_PERIOD
+def package_deck(title, header, netlist, vdd, code, half, sources, stop, wave):
+    """The channel in its package at a code set from the bench, cal_done high, the aggressor at
+    102.5 MHz throughout and the given input sources; detect and cal_done written to wave."""
     return spice.deck(
-        "pulse: ladder with the aggressor", header, netlist,
+        title, header, netlist,
         spice.project_text("spice/kasor.spice"),
         f".param vdd={vdd}",
         f".param supply_start={vdd}",
@@ -70,7 +70,7 @@ def ladder_deck(header, netlist, vdd, code, half, amplitudes, starts):
         ".csparam supply={vdd}",
         spice.project_text("benches/front.spi"),
         spice.project_text("benches/package.spi"),
-        f"iladder pd_junction 0 pwl({pwl(amplitudes, starts)})",
+        *sources,
         spice.project_text("benches/codes.spi"),
         ".control",
         "save v(detect) v(cal_done)",
@@ -80,9 +80,16 @@ def ladder_deck(header, netlist, vdd, code, half, amplitudes, starts):
         "alter vhalf_src = $&volts",
         "alter vcal_done_src = $&supply",
         f"tran 50p {stop:.4g} 0 50p",
-        "wrdata ladder.txt v(detect) v(cal_done)",
+        f"wrdata {wave} v(detect) v(cal_done)",
         ".endc",
     )
+
+
+def ladder_deck(header, netlist, vdd, code, half, amplitudes, starts):
+    """The pulses at the threshold code in the package, with the aggressor at 102.5 MHz throughout."""
+    return package_deck("pulse: ladder with the aggressor", header, netlist, vdd, code, half,
+                        [f"iladder pd_junction 0 pwl({pwl(amplitudes, starts)})"],
+                        starts[-1] + PULSE_PERIOD, "ladder.txt")
 
 
 def onset(amplitudes, starts, edges):

@@ -11,10 +11,11 @@ xrgc in out_main out_dummy ib_rgc vdd_rgc vss vss_pd rgc_pair
 
 * The p-well of the RGCs' input devices on vss_pd against their deep n-well on vdd_rgc. Magic
 * extracts it as a flat 183 fF (120 aF/um2 over the well's 1437.5 um2), while the kit's junction
-* gives 382 fF at 1.8 V and tt. This diode carries the rest as the kit's device: 52% of the well's
-* area and perimeter, which adds 200 fF at tt and moves with the corner and the supply as the
-* junction does.
-xwell vss_pd vdd_rgc sky130_fd_pr__model__parasitic__diode_pw2dn area=749 perim=82
+* model gives 382 fF at 1.8 V and tt, scaled by the kit's process factor for this junction at the
+* other corners (295 to 468 fF with the corners' bias and temperature). The capacitor carries the
+* rest. It is linear because the kit's diode model here stopped transients with a time step too
+* small, and reverse biased by the whole supply the junction moves little with the signal.
+cwell vss_pd vdd_rgc {382f * sw_func_pw_dnw_cj - 183f}
 
 * transimpedance and offset correction
 xgain out_main out_dummy gain_p gain_n ib_gain vdd_gain vss gain_stage

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Edge bench: every rising edge of detect, pulse by pulse, for pulses just over the threshold and
+pulses with slow ramps, with the aggressor running and the injected noise."""
+
+import sys
+
+import detect_edges
+import pulse
+import spice
+import trim
+from spice import BadRecord
+
+# Shapes as (amplitude, rise, top, fall, count). An amplitude under 1 uA is a multiple of the
+# static threshold, one above it is a current in A.
+SHAPES = (
+    (1.1, 0.5e-9, 3.5e-9, 0.5e-9, 4),
+    (1.5, 0.5e-9, 3.5e-9, 0.5e-9, 4),
+    (10e-6, 20e-9, 4e-9, 20e-9, 3),
+    (1.5, 30e-9, 0.0, 30e-9, 2),
+    (1.1, 10e-9, 4e-9, 10e-9, 2),
+)
+FIRST_PULSE = 60e-9
+# detect may fall up to this long after a pulse's current has ended, and its window closes then
+TAIL = 12e-9
+
+
+class Pulse:
+    def __init__(self, start, amplitude, rise, top, fall):
+        self.start, self.amplitude = start, amplitude
+        self.rise, self.top, self.fall = rise, top, fall
+
+    @property
+    def end(self):
+        return self.start + self.rise + self.top + self.fall
+
+    @property
+    def window(self):
+        return self.start, self.end + TAIL
+
+
+def pulses(threshold, shapes=SHAPES, first=FIRST_PULSE):
+    """The bench's pulses one after another, each starting when the window of the last one closes."""
+    train, start = [], first
+    for amplitude, rise, top, fall, count in shapes:
+        current = amplitude if amplitude > 1e-6 else amplitude * threshold
+        for _ in range(count):
+            train.append(Pulse(start, current, rise, top, fall))
+            start = train[-1].window[1]
+    return train
+
+
+def pwl(train):
+    points = ["0 0"]
+    for item in train:
+        points += [f"{item.start:.6g} 0", f"{item.start + item.rise:.6g} {item.amplitude:.4g}",
+                   f"{item.start + item.rise + item.top:.6g} {item.amplitude:.4g}", f"{item.end:.6g} 0"]
+    return " ".join(points)
+
+
+def count(train, edges):
+    """Rising edges of detect in each pulse's window, and those outside every window."""
+    per_pulse = [sum(1 for edge in edges if low <= edge < high) for low, high in (item.window for item in train)]
+    stray = sum(1 for edge in edges if not any(low <= edge < high for low, high in (item.window for item in train)))
+    return per_pulse, stray
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = spice.corner()
+        noise = spice.input_noise(header, netlist, vdd, folder)
+        target, sigma, measured = spice.injected_noise(header, netlist, vdd, folder, noise)
+        found = spice.values(spice.run(pulse.static_deck(header, netlist, vdd), folder, "static"))
+        if not {"threshold_code", "half"} <= set(found):
+            raise BadRecord("the static search printed no code")
+        level = vdd / 2
+        threshold = trim.trip_current(*trim.read_sweep(folder / "sweep.txt"), level)
+        train = pulses(threshold)
+        sources = [f"ipulses pd_junction 0 pwl({pwl(train)})",
+                   f"inoise pd_junction 0 dc 0 trrandom(2 {spice.NOISE_STEP:g} 0 {sigma:.4g} 0)"]
+        code, half = int(found["threshold_code"]), int(found["half"])
+        spice.run(pulse.package_deck("edges: pulses near the threshold and with slow ramps", header, netlist,
+                                     vdd, code, half, sources, train[-1].window[1], "edges.txt"), folder, "edges")
+        times, detect, _ = detect_edges.read_waves(folder / "edges.txt")
+        if times[-1] < train[-1].window[1] * 0.999:
+            raise BadRecord("the run ends before the last pulse's window")
+        per_pulse, stray = count(train, detect_edges.rising_edges(times, detect, level))
+    except (BadRecord, detect_edges.BadRecord, OSError) as error:
+        print(f"edges: {error}", file=sys.stderr)
+        return 1
+
+    spice.print_noise(noise, target, sigma, measured)
+    print(f"threshold_code = {code}")
+    print(f"static_ua = {threshold * 1e6:.4f}")
+    print(f"pulses = {len(train)}")
+    print(f"edges_most = {max(per_pulse)}")
+    print(f"pulses_missed = {per_pulse.count(0)}")
+    print(f"pulses_with_extra_edges = {sum(1 for edges in per_pulse if edges > 1)}")
+    print(f"stray_edges = {stray}")
+    print("edges of each pulse: " + " ".join(str(edges) for edges in per_pulse))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

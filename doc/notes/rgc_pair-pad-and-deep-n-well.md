@@ -26,7 +26,7 @@ The input devices' p-well on vss_pd is 50.0 x 28.75 um (1437.5 um2, 157.5 um aro
 
 At zero bias the kit gives 607 fF at tt. The deep n-well's junction to the substrate is extracted at the same 120 aF/um2, about 200 fF for its 1663 um2, where the kit's ps2dn model gives 166 fF at 1.8 V at tt.
 
-The extracted view holds only Magic's 183 fF, which is 112 to 285 fF short over the corners, and no device of the sky130A extraction rules covers this junction. The channel's netlist (spice/kasor.spice) therefore places the kit's own junction device, sky130_fd_pr__model__parasitic__diode_pw2dn, from vss_pd to vdd_rgc beside rgc_pair, at 52% of the well's area and perimeter (749 um2, 82 um). With Magic's 183 fF that makes 383 fF at tt, and the diode follows the corner and the supply: the sum is 427 fF at ss_hot (kit 468 fF), 337 fF at ff_cold (kit 295 fF) and 416 fF at ss_cold (kit 447 fF). The figures below with "kit" were taken before, with the missing part added as a lumped capacitor in a copy of the psrr deck.
+The extracted view holds only Magic's 183 fF, which is 112 to 285 fF short over the corners, and no device of the sky130A extraction rules covers this junction. The channel's netlist (spice/kasor.spice) therefore carries the rest beside rgc_pair, from vss_pd to vdd_rgc, as 382 fF times the kit's process factor for this junction (sw_func_pw_dnw_cj) less Magic's 183 fF: 199 fF at tt, 280 fF at the ss corners and 118 fF at ff_cold, against the 199, 285, 264 and 112 fF that the kit's junction model leaves missing at tt, ss_hot, ss_cold and ff_cold. We first placed the kit's junction diode itself (sky130_fd_pr__model__parasitic__diode_pw2dn at 52% of the well's area and perimeter), but the edge bench then stopped at the first pulse with a time step too small, and it ran once the diode was replaced by a linear capacitor of the same value. Reverse biased by the whole supply, the junction's capacitance moves by a few percent with the signals on vss_pd, so the linear capacitor loses little. The figures below with "kit" were taken before, with the missing part added as a lumped capacitor in a copy of the psrr deck.
 
 ## Where the deep n-well is tied
 
