@@ -9,6 +9,7 @@ C {devices/ipin.sym} -400 -540 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 -520 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} -400 -500 0 0 {name=p4 lab=outn}
 C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=ib}
+C {devices/ipin.sym} -400 -420 0 0 {name=p8 lab=hold}
 C {devices/iopin.sym} -400 -460 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -440 0 0 {name=p7 lab=vss}
 T {first stage} -40 -420 0 0 0.2 0.2 {}
@@ -85,3 +86,53 @@ C {devices/lab_pin.sym} 1760 -10 0 1 {name=l46 lab=vss}
 C {devices/capa.sym} 1900 -40 0 0 {name=C4 m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} 1900 -70 0 1 {name=l47 lab=tail2}
 C {devices/lab_pin.sym} 1900 -10 0 1 {name=l48 lab=vss}
+T {fast hysteresis, 1.2 uA at the input while hold is high} -40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MHT L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l49 lab=htail}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l50 lab=ib}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l52 lab=vss}
+T {W 3: 20 uA, as MB} 90 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 700 0 0 {name=MHS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l53 lab=mid_n}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l54 lab=hold}
+C {devices/lab_pin.sym} 420 730 0 1 {name=l55 lab=htail}
+C {devices/lab_pin.sym} 420 700 0 1 {name=l56 lab=vss}
+T {small, so its gate kicks mid_n little} 490 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 700 0 0 {name=MHD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 670 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l58 lab=hold_b}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l59 lab=htail}
+C {devices/lab_pin.sym} 820 700 0 1 {name=l60 lab=vss}
+T {dump, so the source never starves} 890 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 700 0 0 {name=MHC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 670 0 1 {name=l61 lab=mid_n}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l62 lab=hold_b}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l63 lab=mid_n}
+C {devices/lab_pin.sym} 1220 700 0 1 {name=l64 lab=vss}
+T {cancels MHS's gate kick on mid_n} 1290 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MHIP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 670 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 1580 700 0 0 {name=l66 lab=hold}
+C {devices/lab_pin.sym} 1620 730 0 1 {name=l67 lab=hold_b}
+C {devices/lab_pin.sym} 1620 700 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 960 0 0 {name=MHIN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l69 lab=hold_b}
+C {devices/lab_pin.sym} 1580 960 0 0 {name=l70 lab=hold}
+C {devices/lab_pin.sym} 1620 990 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1620 960 0 1 {name=l72 lab=vss}
+T {band limit ahead of the comparator: the supplies' 1.5 GHz ringing, not the pulse} -40 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CMa W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1270 0 1 {name=l73 lab=mid_p}
+C {devices/lab_pin.sym} 0 1330 0 1 {name=l74 lab=mid_n}
+T {25 fF each way, 50 fF across} 40 1294 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=CMb W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1270 0 1 {name=l75 lab=mid_n}
+C {devices/lab_pin.sym} 300 1330 0 1 {name=l76 lab=mid_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=COa W=4.8 L=4.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1270 0 1 {name=l77 lab=outp}
+C {devices/lab_pin.sym} 600 1330 0 1 {name=l78 lab=outn}
+T {50 fF each way, 100 fF across} 640 1294 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=COb W=4.8 L=4.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1270 0 1 {name=l79 lab=outn}
+C {devices/lab_pin.sym} 900 1330 0 1 {name=l80 lab=outp}

@@ -10,6 +10,7 @@ C {devices/iopin.sym} -500 -540 0 0 {name=p3 lab=ib}
 C {devices/ipin.sym} -500 -520 0 0 {name=p4 lab=cal_done}
 C {devices/opin.sym} -500 -500 0 0 {name=p5 lab=sign}
 C {devices/opin.sym} -500 -480 0 0 {name=p6 lab=detect}
+C {devices/opin.sym} -500 -420 0 0 {name=p9 lab=hold}
 C {devices/iopin.sym} -500 -460 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -500 -440 0 0 {name=p8 lab=vss}
 T {first stage, stage falls when inp > inn} -40 -420 0 0 0.2 0.2 {}
@@ -132,3 +133,47 @@ C {devices/lab_pin.sym} 3600 -10 0 1 {name=l80 lab=vss}
 C {devices/capa.sym} 3740 -40 0 0 {name=C5 m=1 value=1f lvs_ignore=open}
 C {devices/lab_pin.sym} 3740 -70 0 1 {name=l81 lab=gate}
 C {devices/lab_pin.sym} 3740 -10 0 1 {name=l82 lab=vss}
+T {hold: fall low with cal_done high, one gate after the full-swing node} 860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 700 0 0 {name=MCP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 670 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 860 700 0 0 {name=l84 lab=cal_done}
+C {devices/lab_pin.sym} 900 730 0 1 {name=l85 lab=cal_b}
+C {devices/lab_pin.sym} 900 700 0 1 {name=l86 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 880 960 0 0 {name=MCN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 930 0 1 {name=l87 lab=cal_b}
+C {devices/lab_pin.sym} 860 960 0 0 {name=l88 lab=cal_done}
+C {devices/lab_pin.sym} 900 990 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 900 960 0 1 {name=l90 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 700 0 0 {name=MHP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 670 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 1260 700 0 0 {name=l92 lab=fall}
+C {devices/lab_pin.sym} 1300 730 0 1 {name=l93 lab=hold_stack}
+C {devices/lab_pin.sym} 1300 700 0 1 {name=l94 lab=vdd}
+T {W 2 in series: NOR of fall and cal_b} 1370 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 700 0 0 {name=MHP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 670 0 1 {name=l95 lab=hold_stack}
+C {devices/lab_pin.sym} 1660 700 0 0 {name=l96 lab=cal_b}
+C {devices/lab_pin.sym} 1700 730 0 1 {name=l97 lab=hold}
+C {devices/lab_pin.sym} 1700 700 0 1 {name=l98 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 960 0 0 {name=MHN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 930 0 1 {name=l99 lab=hold}
+C {devices/lab_pin.sym} 1260 960 0 0 {name=l100 lab=fall}
+C {devices/lab_pin.sym} 1300 990 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 1300 960 0 1 {name=l102 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 960 0 0 {name=MHN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 930 0 1 {name=l103 lab=hold}
+C {devices/lab_pin.sym} 1660 960 0 0 {name=l104 lab=cal_b}
+C {devices/lab_pin.sym} 1700 990 0 1 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 1700 960 0 1 {name=l106 lab=vss}
+T {stage pulled down while hold is high, so the first stage snaps} 2160 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 700 0 0 {name=MSS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 670 0 1 {name=l107 lab=stage}
+C {devices/lab_pin.sym} 2160 700 0 0 {name=l108 lab=hold}
+C {devices/lab_pin.sym} 2200 730 0 1 {name=l109 lab=sink}
+C {devices/lab_pin.sym} 2200 700 0 1 {name=l110 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 960 0 0 {name=MST L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 930 0 1 {name=l111 lab=sink}
+C {devices/lab_pin.sym} 2160 960 0 0 {name=l112 lab=ib}
+C {devices/lab_pin.sym} 2200 990 0 1 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 2200 960 0 1 {name=l114 lab=vss}
+T {W 2 L 1: 10 uA, as MB} 2270 910 0 0 0.2 0.2 {}

@@ -10,8 +10,8 @@ import spice
 import trim
 from spice import BadRecord
 
-# Shapes as (amplitude, rise, top, fall, count). An amplitude under 1 uA is a multiple of the
-# static threshold, one above it is a current in A.
+# Shapes as (amplitude, rise, top, fall, count). An amplitude of 1 or more is a multiple of the
+# static threshold, one below it a current in A.
 SHAPES = (
     (1.1, 0.5e-9, 3.5e-9, 0.5e-9, 4),
     (1.5, 0.5e-9, 3.5e-9, 0.5e-9, 4),
@@ -42,7 +42,7 @@ def pulses(threshold, shapes=SHAPES, first=FIRST_PULSE):
     """The bench's pulses one after another, each starting when the window of the last one closes."""
     train, start = [], first
     for amplitude, rise, top, fall, count in shapes:
-        current = amplitude if amplitude > 1e-6 else amplitude * threshold
+        current = amplitude * threshold if amplitude >= 1 else amplitude
         for _ in range(count):
             train.append(Pulse(start, current, rise, top, fall))
             start = train[-1].window[1]

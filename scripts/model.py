@@ -97,8 +97,8 @@ def step_deck(header, netlist, vdd, cm, low, high, tau1, tau2):
         "vib_gain ib_gain 0 dc 0.6",
         "vib_dac ib_dac 0 dc 0.6",
 
-        "xlim gain_p gain_n lim_p lim_n ib_lim vdd 0 limiter",
-        "xbuf lim_p lim_n ib_buf cal_done sign detect vdd 0 output_buffer",
+        "xlim gain_p gain_n lim_p lim_n ib_lim hold vdd 0 limiter",
+        "xbuf lim_p lim_n ib_buf cal_done sign detect hold vdd 0 output_buffer",
         "vcal_done_src cal_done 0 dc {vdd}",
 
         # wires and loads of the channel
@@ -106,6 +106,7 @@ def step_deck(header, netlist, vdd, cm, low, high, tau1, tau2):
         "cw_gain_n gain_n 0 16f",
         "cw_lim_p lim_p 0 16f",
         "cw_lim_n lim_n 0 16f",
+        "cw_hold hold 0 16f",
         "cw_ib_lim ib_lim 0 40f",
         "cw_ib_buf ib_buf 0 40f",
         "cw_sign sign 0 20f",

@@ -23,8 +23,9 @@ xgain out_main out_dummy gain_p gain_n ib_gain vdd_gain vss gain_stage
 xdac code5 code4 code3 code2 code1 code0 half quarter detect out_main out_dummy ib_dac vdd_aux vss offset_dac
 
 * limiter and output
-xlim gain_p gain_n lim_p lim_n ib_lim vdd_lim vss limiter
-xbuf lim_p lim_n ib_buf cal_done sign detect vdd_aux vss output_buffer
+* hold carries the fast hysteresis from the buffer back to the limiter's first stage
+xlim gain_p gain_n lim_p lim_n ib_lim hold vdd_lim vss limiter
+xbuf lim_p lim_n ib_buf cal_done sign detect hold vdd_aux vss output_buffer
 
 * bias
 xbias ib_rgc ib_gain ib_dac ib_lim ib_buf vdd_aux vss bias
@@ -37,9 +38,10 @@ cw_out_dummy out_dummy vss 20f
 cw_gain_p gain_p vss 16f
 cw_gain_n gain_n vss 16f
 
-* limiter to buffer, 30 um
+* limiter to buffer, 30 um, and hold back
 cw_lim_p lim_p vss 16f
 cw_lim_n lim_n vss 16f
+cw_hold hold vss 16f
 
 * bias lines, 150 um each
 cw_ib_rgc ib_rgc vss 40f

@@ -4,7 +4,8 @@
 
 vsup vdd 0 {vdd}
 iib vdd ib 20u
-x1 inp inn outp outn ib vdd 0 limiter
+* hold low: the fast hysteresis is off, as before cal_done
+x1 inp inn outp outn ib 0 vdd 0 limiter
 
 * gain-stage output resistance, buffer input and wire as load
 * The pulse steps from 14 mV below balance (the dark level) to 50 mV above it for 4 ns.

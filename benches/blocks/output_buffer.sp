@@ -4,7 +4,8 @@
 vsup vdd 0 {vdd}
 vref vref 0 {vdd}
 iib vref ib 10u
-x1 inp inn ib cal_done sign detect vdd 0 output_buffer
+x1 inp inn ib cal_done sign detect hold vdd 0 output_buffer
+chold hold 0 20f
 
 * limiter output resistance on each side, differential drive about vcm
 vcm cm 0 {vcm}
