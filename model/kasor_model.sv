@@ -3,7 +3,8 @@
 // The photodiode current, less the input-referred trip of the channel and the DAC's correction,
 // passes through the transimpedance and its two poles to the comparator, whose sign reaches the
 // pins after the fixed delay of the limiter and buffer. detect is sign gated by cal_done, and
-// while detect is high the hysteresis cell lowers the trip. Currents are in amperes, times in ns.
+// while detect is high two hysteresis cells lower the trip, one at the input and a fast one at the
+// comparator. Currents are in amperes, times in ns.
 // The defaults are the model bench's figures at tt.
 
 `timescale 1ns / 1ps
@@ -15,7 +16,8 @@ module kasor_model #(
     parameter real OFFSET_A = 0.0,         // input current at which sign rises with no correction
     parameter real LSB_A = 0.484e-6,       // DAC step, input referred
     parameter real CODE_ZERO = 26.5,       // code of no correction with half and quarter off
-    parameter real HYSTERESIS_A = 1.93e-6, // trip lowered while detect is high
+    parameter real HYSTERESIS_A = 0.97e-6, // trip lowered at the input while detect is high
+    parameter real FAST_HYSTERESIS_A = 1.2e-6, // and at the comparator, input referred
     parameter real TRIP_V = 0.0,           // comparator trip at the gain-stage output
     parameter real DELAY_NS = 0.99,        // limiter and buffer, gain-stage crossing to pin
     parameter real NOISE_A = 0.0,          // input-referred noise at the comparator, rms
@@ -118,7 +120,7 @@ module kasor_model #(
             error = in + noise - OFFSET_A - correction + (detect === 1'b1 ? HYSTERESIS_A : 0.0);
             first = DECAY1 * first + (1.0 - DECAY1) * ZT_OHM * error;
             gain_out = DECAY2 * gain_out + (1.0 - DECAY2) * first;
-            decision = gain_out > TRIP_V;
+            decision = gain_out > TRIP_V - (detect === 1'b1 ? ZT_OHM * FAST_HYSTERESIS_A : 0.0);
         end
     end
 

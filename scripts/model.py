@@ -29,6 +29,10 @@ HIT_WINDOW = 10e-9
 # Light added over the trip at the DAC's zero to read the hysteresis, with the chain still linear
 LIGHT_OVER_TRIP = 5e-6
 
+# The light is swept this far either side of the trip, up and back down, with cal_done high, to
+# read the whole hysteresis; the fast part is what the DAC's cell does not account for
+SWEEP_SPAN, SWEEP_TIME = 3e-6, 6e-6
+
 STEP_START = 2e-9
 PARAMETER_FILE = "kasor_model_parameters.svh"
 
@@ -99,7 +103,9 @@ def step_deck(header, netlist, vdd, cm, low, high, tau1, tau2):
 
         "xlim gain_p gain_n lim_p lim_n ib_lim hold vdd 0 limiter",
         "xbuf lim_p lim_n ib_buf cal_done sign detect hold vdd 0 output_buffer",
-        "vcal_done_src cal_done 0 dc {vdd}",
+        # cal_done rises only in the transient: with it high, the operating points that find the
+        # limiter's trip could settle with the fast hysteresis on
+        "vcal_done_src cal_done 0 dc 0 pwl(0 0 0.5n 0 0.6n {vdd})",
 
         # wires and loads of the channel
         "cw_gain_p gain_p 0 16f",
@@ -240,6 +246,43 @@ def first_rise(times, volts, level, start):
     return edges[0]
 
 
+def sweep_deck(header, netlist, vdd, trip):
+    """The light swept up through the trip and back down at the DAC's zero with cal_done high, so
+    that both hysteresis cells act; sign's rise and fall give the two trips."""
+    low, high = trip - SWEEP_SPAN, trip + SWEEP_SPAN
+    return spice.deck(
+        "model: trips up and down with cal_done high", header, netlist,
+        spice.project_text("spice/kasor.spice"),
+        f".param vdd={vdd}",
+        ".param supply_tone=0 ground_tone=0 input_tone=0",
+        ".csparam supply={vdd}",
+        spice.project_text("benches/static.spi"),
+        f"isweep pd_junction 0 dc {low:.6g} pwl(0 {low:.6g} {SWEEP_TIME:g} {high:.6g} {2 * SWEEP_TIME:g} {low:.6g})",
+        ".control",
+        "save v(sign)",
+        f"let code_apply = {CODE_MIDDLE}",
+        spice.project_text("benches/apply_code.ctl"),
+        "alter vhalf_src = $&supply",
+        "alter vcal_done_src = $&supply",
+        f"tran 1n {2 * SWEEP_TIME:g} 0 10n",
+        "let level = supply / 2",
+        "meas tran t_up when v(sign)=$&level rise=1",
+        "meas tran t_down when v(sign)=$&level fall=last",
+        ".endc",
+    )
+
+
+def sweep_trips(found, trip):
+    """The rising and falling trips of the sweep, in A."""
+    require(found, ["t_up", "t_down"], "sweep")
+    rate = 2 * SWEEP_SPAN / SWEEP_TIME
+    rising = trip - SWEEP_SPAN + rate * found["t_up"]
+    falling = trip + SWEEP_SPAN - rate * (found["t_down"] - SWEEP_TIME)
+    if not found["t_up"] < SWEEP_TIME < found["t_down"] or falling >= rising:
+        raise BadRecord("sign did not rise on the way up and fall on the way down below its rise")
+    return rising, falling
+
+
 def hysteresis(found):
     """Hysteresis current from the gain stage's linear output, lit over the trip with detect low and high."""
     transimpedance = (found["gain_lit"] - found["gain_at_trip"]) / LIGHT_OVER_TRIP
@@ -309,6 +352,8 @@ def main():
         if step <= 0:
             raise BadRecord("the trip does not rise with the code")
         hysteresis_current = hysteresis(found)
+        rising, falling = sweep_trips(simulate(sweep_deck(header, netlist, vdd, offset), folder, "sweep"), offset)
+        fast_hysteresis = rising - falling - hysteresis_current
         transimpedance, bandwidth, group_delay, tau1, tau2 = poles(*read_ac(folder / "ac.txt"))
 
         # limiter and buffer from the dark level at the threshold to the pulse's level
@@ -328,6 +373,7 @@ def main():
             "OFFSET_A": offset,
             "LSB_A": step,
             "HYSTERESIS_A": hysteresis_current,
+            "FAST_HYSTERESIS_A": fast_hysteresis,
             "DELAY_NS": limiter_delay * 1e9,
         }
         (folder / PARAMETER_FILE).write_text(parameter_text(corner, parameters, spice.noise_target(noise)))
@@ -359,6 +405,8 @@ def main():
     print(f"offset_ua = {offset * 1e6:.4f}")
     print(f"lsb_ua = {step * 1e6:.4f}")
     print(f"hysteresis_ua = {hysteresis_current * 1e6:.4f}")
+    print(f"fast_hysteresis_ua = {fast_hysteresis * 1e6:.4f}")
+    print(f"hysteresis_total_ua = {(rising - falling) * 1e6:.4f}")
     print(f"limiter_delay_ns = {limiter_delay * 1e9:.4f}")
     print(f"noise_na = {noise * 1e9:.4g}")
     print(f"model_code = {model['model_code']:.0f}")

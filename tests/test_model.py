@@ -141,6 +141,28 @@ class Trips(unittest.TestCase):
             model.hysteresis(found)
 
 
+class SweepTrips(unittest.TestCase):
+    """The sweep runs 3 uA either side of the trip in 6 us each way, so 1 uA/us."""
+
+    def test_known_trips(self):
+        # from -2 uA up, 1.2 uA at 3.2 us; from 4 uA down, 0.5 uA at 9.5 us
+        rising, falling = model.sweep_trips({"t_up": 3.2e-6, "t_down": 9.5e-6}, 1e-6)
+        self.assertAlmostEqual(rising * 1e6, 1.2, places=9)
+        self.assertAlmostEqual(falling * 1e6, 0.5, places=9)
+
+    def test_swapped_edges_fail(self):
+        with self.assertRaises(BadRecord):
+            model.sweep_trips({"t_up": 9.5e-6, "t_down": 3.2e-6}, 1e-6)
+
+    def test_falling_above_rising_fails(self):
+        with self.assertRaises(BadRecord):
+            model.sweep_trips({"t_up": 2.0e-6, "t_down": 9.5e-6}, 0.0)
+
+    def test_missing_edge_fails(self):
+        with self.assertRaises(BadRecord):
+            model.sweep_trips({"t_up": 3.2e-6}, 0.0)
+
+
 class Parameters(unittest.TestCase):
     def test_macro(self):
         text = model.parameter_text("tt", {"ZT_OHM": 3846.0, "LSB_A": 0.484e-6, "DELAY_NS": 0.99}, 400e-9)
