@@ -11,14 +11,14 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 CORE := rgc_pair gain_stage
 LVS_NETLISTS := $(CORE:%=$(BUILD)/lvs/%.spice)
-SEARCH := $(BUILD)/rtl/kasor_search.vvp
+SEARCH := $(BUILD)/rtl/kasor_search_cosim.so
 PYTHON ?= python3
 MODEL_CORNERS := tt ss_hot ff_cold ss_cold
 
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists lvs layout figures rtl logic flow detect unit signoff core crossings model-runs datasheet test clean
+.PHONY: all build netlists lvs layout figures rtl logic flow detect unit signoff core crossings model-runs shapes datasheet test clean
 
 all: detect
 
@@ -51,9 +51,13 @@ figures: layout
 
 rtl: $(SEARCH)
 
-$(SEARCH): rtl/kasor_search.sv
+# The search logic as the transistor benches co-simulate it: Verilator through ngspice's vlnggen,
+# which runs in the simulator's own process and checks nothing itself, so the library must exist
+$(SEARCH): rtl/kasor_search.sv benches/logic/kasor_search_cosim.v
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	rm -rf $(@D)/kasor_search_cosim_obj_dir $@
+	cd $(@D) && ngspice -b vlnggen $(CURDIR)/benches/logic/kasor_search_cosim.v $(CURDIR)/rtl/kasor_search.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
 
 # The search logic's bench around the model and its reset test, as the logic and reset benches run them
 logic:
@@ -109,6 +113,15 @@ model-runs: build
 	    || echo "model bench at $$corner: row missed or run failed"; \
 	done
 	$(PYTHON) scripts/model_runs.py --runs $(BUILD)/model --commit $(BUILD)/model/commit --corners $(MODEL_CORNERS)
+
+# Outside CI: short pulses and overloads at three corners, for the datasheet's statements on the
+# smallest charge detected and the time detect stays high after an overload
+SHAPE_CORNERS := tt ss_hot ff_cold
+shapes: build
+	rm -rf $(BUILD)/shapes
+	for corner in $(SHAPE_CORNERS); do \
+	  signoff sim $(CONFIG) shapes --corner $$corner --samples 0 --out $(BUILD)/shapes/$$corner; \
+	done 2>&1 | tee $(BUILD)/shapes.log
 
 test: clean
 	$(MAKE) build

@@ -24,7 +24,7 @@
 save v(detect) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(quarter)
 save i(vrgc_src) i(vgain_src) i(vlim_src) i(vaux_src)
 save @m.xdut.xlim.xmb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
-.include $ROOT/benches/xspice.ctl
+.include $ROOT/benches/transient.ctl
 tran 50p 2.97u 0 50p
 
 * idle currents in the dark after calibration, before the first pulse

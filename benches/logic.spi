@@ -1,4 +1,4 @@
-* The search logic in Icarus, on the bench clock and reset, with its output buffers
+* The search logic on the bench clock and reset, with its output buffers
 
 * clock and reset, 100 ps edges through 50 Ohm
 vclk_src clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
@@ -6,11 +6,11 @@ rclk clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {vdd})
 rrst rst_src rst_n 50
 
-* search logic in Icarus, sign read at half the supply
+* search logic compiled by Verilator, sign read at half the supply
 abridge_in [clk rst_n sign] [clk_d rst_n_d sign_d] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 asearch [clk_d rst_n_d sign_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d quarter_d cal_done_d] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kasor_search.vvp"] delay=10p
+.model search d_cosim simulation="$ROOT/build/rtl/kasor_search_cosim.so" delay=10p
 abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d half_d quarter_d cal_done_d]
 + [code5_l code4_l code3_l code2_l code1_l code0_l half_l quarter_l cal_done_l] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

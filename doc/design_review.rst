@@ -262,3 +262,101 @@ threshold within its row, from the trim runs at every corner and seed.
        so that every pair can be drawn in common centroid. RG and RPD are at L 0.51, the
        shortest that passes Magic's rules.
      - lvs of signoff/core.toml.
+
+Findings of the review of the drawn channel
+-------------------------------------------
+
+The channel with its core drawn, its model, the logic's flow and the datasheet was reviewed by
+reading the written netlists, the extracted rgc_pair, the benches and scripts, and by driving the
+channel with its search, the aggressor and the injected noise through pulse shapes that the other
+benches do not use. The fixes below were checked first at tt and then at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Detect and trim put a seeded current on the input with the channel's own noise (at least
+       400 nA) as its sigma, held for 1 ns. Its power spreads past 1 GHz, so only about 287 nA
+       rms reached the comparator at tt, and the model's noise had the same error.
+     - serious
+     - The noise bench writes the comparator's transfer, and the source's sigma is the target
+       over the share of a held source that this transfer passes (558 to 689 nA over the
+       corners). A probe in every noisy bench runs the channel dark at its null with that source
+       for 1 us, measures the rms at the limiter's output referred by the low-frequency gain, and
+       fails the run when it is more than 5% short. The model scales its drawn noise by the same
+       share of its own poles.
+     - injected_at_comparator_na printed by detect, trim and edges (398 to 400 nA against 400);
+       injected_noise reported; the model runs' record.
+   * - E2
+     - The pad plate and ESD clamps of ``in`` sat only in the benches, while their mirrors on the
+       dummy were in rgc_pair. Without them the ground pickup at the comparator rose from 12.2 to
+       39 nA/mV at tt.
+     - serious
+     - rgc_pair holds both pads (4.5 um MIM plates over vss_pd) and both pairs of clamps, drawn as
+       mirror images with equal input tracks, and the benches carry none of their own.
+     - supply_rejection and ground rows (psrr); lvs of signoff/core.toml.
+   * - E3
+     - The extracted rgc_pair held 183 fF from vdd to vss_pd for the p-well to deep n-well
+       junction, where the kit's junction model gives 382 fF at tt (295 to 468 fF over the
+       corners).
+     - moderate
+     - Magic's rules count the junction as a flat 120 aF/um2 and no device of the extraction
+       covers it, so the channel's netlist carries the rest as a capacitor beside rgc_pair that
+       follows the kit's process factor for this junction. The kit's own diode model stopped the
+       edge bench with a time step too small. The well stays on vdd_rgc: tied to vss_pd or vss,
+       the ground pickup at the comparator rose by 2.8 to 9 times in the psrr bench.
+     - ground_at_comparator and ground_transfer reported, before and after, in the note on the
+       pad and the deep n-well.
+   * - E4
+     - The LSB follows res_high_po (0.416 uA at ss_hot to 0.577 uA at ff_cold), which leaves
+       about 1.5% of the threshold row at each end for the residual, mismatch and noise.
+     - serious
+     - Not mended here, and the LSB is not recentred. The search now spends its votes on the
+       last bits (9 to 41 samples on both clock edges), which takes the residuals over 0.5 uA to
+       none in 8192 model calibrations with the corrected noise; a trim of the DAC's reference at
+       production test is to close the threshold's spread.
+     - threshold and threshold window rows (trim); the model runs' record; the pending list.
+   * - E5
+     - The specification asks for the transimpedance on the schematic and the extracted core, and
+       CI judges only the extracted one.
+     - minor
+     - The README gives the schematic figures with the run that made them, beside the extracted
+       ones of the CI run.
+     - README, results.
+   * - E6
+     - The datasheet gave no dead time after an overload; a 3 mA pulse drives ``in`` below
+       ground.
+     - minor
+     - The shapes bench (``make shapes``, outside CI) measures how long detect stays high after
+       4 ns overloads of 0.4, 4 and 12 pC and the delay of a 10 uA pulse 100 ns later; the
+       datasheet states them.
+     - datasheet, overload recovery.
+   * - E7
+     - Detect gave extra edges around slow or near-threshold crossings: a second edge just after
+       it fell, and runts before the real rising edge, at tt, ff_cold and ss_hot. The hysteresis
+       at the gain stage's input acted only after the chain's delay of about 2 ns. The edge bench
+       found the disturbance that toggles the comparator: the analog supplies ring near 1.5 GHz
+       against the on-chip ground, this reaches the gain stage's output through the unequal
+       inputs of the main and dummy RGC (the deep n-well's junction doubles it), and the limiter
+       passed it.
+     - serious
+     - A fast hysteresis at the decision: ``hold``, one gate after the buffer's full-swing node
+       and gated by cal_done, steers 20 uA out of one side of the limiter's first stage and pulls
+       the buffer's first stage down (about 1.7 uA at the input at tt). The DAC's hysteresis is
+       cut to 2 LSB, so the falling trip stays 1.6 uA or more above the null. MIM capacitors
+       across both limiter stages band-limit the comparator's input. Both hysteresis cells act
+       only while detect is high, so the rising trip is the calibrated one.
+     - edges_per_pulse, edges_between_pulses and edges_clear_pulses_missed (edge bench, every
+       corner); detect, false_edges and threshold rows.
+   * - E8
+     - A 10 uA triangle of 1 ns (5 fC) was missed, and the datasheet gave no shortest pulse.
+     - minor
+     - The shapes bench finds the smallest detected charge for pulses of 1 to 4 ns, and the
+       datasheet states it.
+     - datasheet, short pulses.

@@ -20,7 +20,7 @@ module kasor_search (
     output logic       cal_done
 );
 
-    localparam int FINISH_CYCLES = 4;
+    localparam logic [4:0] FINISH_CYCLES = 5'd4;
     localparam logic [5:0] RESET_CODE = 6'd32;
     localparam logic [5:0] THRESHOLD_STEP = 6'd10;
 
@@ -153,8 +153,8 @@ module kasor_search (
                             end
                         end
                     end else begin
-                        ones <= ones + (count >= FIRST_FALL ? fall_high : 1'b0)
-                                     + (count >= FIRST_RISE ? rise_high : 1'b0);
+                        ones <= ones + {5'd0, count >= FIRST_FALL && fall_high}
+                                     + {5'd0, count >= FIRST_RISE && rise_high};
                         count <= count + 1'b1;
                     end
                 end
@@ -166,7 +166,7 @@ module kasor_search (
                 end
 
                 FINISH: begin
-                    if (count == FINISH_CYCLES - 1) cal_done <= 1'b1;
+                    if (count == FINISH_CYCLES - 5'd1) cal_done <= 1'b1;
                     else count <= count + 1'b1;
                 end
 

@@ -24,10 +24,15 @@ FIRST_PULSE = 60e-9
 TAIL = 12e-9
 
 
+# Pulses this far over the threshold must be seen; nearer ones may be lost to the noise
+CLEAR_FACTOR = 1.5
+
+
 class Pulse:
-    def __init__(self, start, amplitude, rise, top, fall):
+    def __init__(self, start, amplitude, rise, top, fall, clear=True):
         self.start, self.amplitude = start, amplitude
         self.rise, self.top, self.fall = rise, top, fall
+        self.clear = clear
 
     @property
     def end(self):
@@ -44,7 +49,7 @@ def pulses(threshold, shapes=SHAPES, first=FIRST_PULSE):
     for amplitude, rise, top, fall, count in shapes:
         current = amplitude * threshold if amplitude >= 1 else amplitude
         for _ in range(count):
-            train.append(Pulse(start, current, rise, top, fall))
+            train.append(Pulse(start, current, rise, top, fall, current >= CLEAR_FACTOR * threshold * 0.999))
             start = train[-1].window[1]
     return train
 
@@ -94,6 +99,7 @@ def main():
     print(f"pulses = {len(train)}")
     print(f"edges_most = {max(per_pulse)}")
     print(f"pulses_missed = {per_pulse.count(0)}")
+    print(f"clear_pulses_missed = {sum(1 for item, edges in zip(train, per_pulse) if item.clear and edges == 0)}")
     print(f"pulses_with_extra_edges = {sum(1 for edges in per_pulse if edges > 1)}")
     print(f"stray_edges = {stray}")
     print("edges of each pulse: " + " ".join(str(edges) for edges in per_pulse))

@@ -31,7 +31,10 @@ LIGHT_OVER_TRIP = 5e-6
 
 # The light is swept this far either side of the trip, up and back down, with cal_done high, to
 # read the whole hysteresis; the fast part is what the DAC's cell does not account for
-SWEEP_SPAN, SWEEP_TIME = 3e-6, 6e-6
+# The sweep's half span covers the slow hysteresis that the DC runs measured, the fast one (under
+# 2 uA at every corner) and 0.5 uA beyond, and never less than 3 uA; 1 uA/us keeps the sweep slow
+# next to the channel's 3 ns response
+SWEEP_SPAN, SWEEP_RATE, FAST_HYSTERESIS_BOUND = 3e-6, 1e-6 / 1e-6, 2.5e-6
 
 STEP_START = 2e-9
 PARAMETER_FILE = "kasor_model_parameters.svh"
@@ -246,10 +249,15 @@ def first_rise(times, volts, level, start):
     return edges[0]
 
 
-def sweep_deck(header, netlist, vdd, trip):
+def sweep_span(slow_hysteresis):
+    return max(SWEEP_SPAN, slow_hysteresis + FAST_HYSTERESIS_BOUND)
+
+
+def sweep_deck(header, netlist, vdd, trip, span):
     """The light swept up through the trip and back down at the DAC's zero with cal_done high, so
     that both hysteresis cells act; sign's rise and fall give the two trips."""
-    low, high = trip - SWEEP_SPAN, trip + SWEEP_SPAN
+    low, high = trip - span, trip + span
+    sweep_time = 2 * span / SWEEP_RATE
     return spice.deck(
         "model: trips up and down with cal_done high", header, netlist,
         spice.project_text("spice/kasor.spice"),
@@ -257,14 +265,14 @@ def sweep_deck(header, netlist, vdd, trip):
         ".param supply_tone=0 ground_tone=0 input_tone=0",
         ".csparam supply={vdd}",
         spice.project_text("benches/static.spi"),
-        f"isweep pd_junction 0 dc {low:.6g} pwl(0 {low:.6g} {SWEEP_TIME:g} {high:.6g} {2 * SWEEP_TIME:g} {low:.6g})",
+        f"isweep pd_junction 0 dc {low:.6g} pwl(0 {low:.6g} {sweep_time:g} {high:.6g} {2 * sweep_time:g} {low:.6g})",
         ".control",
         "save v(sign)",
         f"let code_apply = {CODE_MIDDLE}",
         spice.project_text("benches/apply_code.ctl"),
         "alter vhalf_src = $&supply",
         "alter vcal_done_src = $&supply",
-        f"tran 1n {2 * SWEEP_TIME:g} 0 10n",
+        f"tran 1n {2 * sweep_time:g} 0 10n",
         "let level = supply / 2",
         "meas tran t_up when v(sign)=$&level rise=1",
         "meas tran t_down when v(sign)=$&level fall=last",
@@ -272,13 +280,13 @@ def sweep_deck(header, netlist, vdd, trip):
     )
 
 
-def sweep_trips(found, trip):
+def sweep_trips(found, trip, span):
     """The rising and falling trips of the sweep, in A."""
     require(found, ["t_up", "t_down"], "sweep")
-    rate = 2 * SWEEP_SPAN / SWEEP_TIME
-    rising = trip - SWEEP_SPAN + rate * found["t_up"]
-    falling = trip + SWEEP_SPAN - rate * (found["t_down"] - SWEEP_TIME)
-    if not found["t_up"] < SWEEP_TIME < found["t_down"] or falling >= rising:
+    sweep_time = 2 * span / SWEEP_RATE
+    rising = trip - span + SWEEP_RATE * found["t_up"]
+    falling = trip + span - SWEEP_RATE * (found["t_down"] - sweep_time)
+    if not found["t_up"] < sweep_time < found["t_down"] or falling >= rising:
         raise BadRecord("sign did not rise on the way up and fall on the way down below its rise")
     return rising, falling
 
@@ -352,7 +360,9 @@ def main():
         if step <= 0:
             raise BadRecord("the trip does not rise with the code")
         hysteresis_current = hysteresis(found)
-        rising, falling = sweep_trips(simulate(sweep_deck(header, netlist, vdd, offset), folder, "sweep"), offset)
+        span = sweep_span(hysteresis_current)
+        rising, falling = sweep_trips(simulate(sweep_deck(header, netlist, vdd, offset, span), folder, "sweep"),
+                                      offset, span)
         fast_hysteresis = rising - falling - hysteresis_current
         transimpedance, bandwidth, group_delay, tau1, tau2 = poles(*read_ac(folder / "ac.txt"))
 

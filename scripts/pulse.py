@@ -79,6 +79,7 @@ def package_deck(title, header, netlist, vdd, code, half, sources, stop, wave):
         f"let volts = supply * {half}",
         "alter vhalf_src = $&volts",
         "alter vcal_done_src = $&supply",
+        spice.project_text("benches/transient.ctl"),
         f"tran 50p {stop:.4g} 0 50p",
         f"wrdata {wave} v(detect) v(cal_done)",
         ".endc",

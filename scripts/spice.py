@@ -171,6 +171,7 @@ def probe_deck(header, netlist, vdd, sigma, seed=None):
         "let probe_low = mag(v(xdut.lim_p) - v(xdut.lim_n))",
         "echo \"probe_low_ohm = $&probe_low\"",
         *([f"setseed {seed}"] if seed is not None else []),
+        "option klu",
         f"tran 100p {stop:g} 0 100p",
         "let probe = v(xdut.lim_p) - v(xdut.lim_n)",
         f"meas tran probe_mean avg probe from={start:g} to={stop:g}",

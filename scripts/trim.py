@@ -11,8 +11,10 @@ from spice import BadRecord
 # The trip is found on a slow transient ramp of the dark current, 2 uA/us, which settles far
 # better than a dc sweep through the comparator's flip and is still quasi-static.
 RAMP_FROM, RAMP_TO, RAMP_TIME = -20e-6, 20e-6, 20e-6
-RESET_RELEASE = 200e-9
-STOP = 1.2e-6
+# The supplies are steady from the start, so the logic's reset needs only to let the DAC settle
+# from the operating point's codes to the reset code
+RESET_RELEASE = 50e-9
+STOP = 1.05e-6
 CORRECTION_ZERO = (27, 1)
 THRESHOLD_STEP = 10
 TOP_CODE = 63
@@ -41,7 +43,7 @@ def transient_deck(header, netlist, vdd, noise, noise_seed=None):
         spice.project_text("benches/channel.spi"),
         ".control",
         "save v(cal_done) v(half) v(quarter) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)",
-        spice.project_text("benches/xspice.ctl"),
+        spice.project_text("benches/transient.ctl"),
         *([f"setseed {noise_seed}"] if noise_seed is not None else []),
         f"tran 50p {STOP} 0 50p",
         "let level = supply / 2",

@@ -142,25 +142,35 @@ class Trips(unittest.TestCase):
 
 
 class SweepTrips(unittest.TestCase):
-    """The sweep runs 3 uA either side of the trip in 6 us each way, so 1 uA/us."""
+    """The sweep runs at 1 uA/us; with a 3 uA half span it takes 6 us each way."""
 
     def test_known_trips(self):
         # from -2 uA up, 1.2 uA at 3.2 us; from 4 uA down, 0.5 uA at 9.5 us
-        rising, falling = model.sweep_trips({"t_up": 3.2e-6, "t_down": 9.5e-6}, 1e-6)
+        rising, falling = model.sweep_trips({"t_up": 3.2e-6, "t_down": 9.5e-6}, 1e-6, 3e-6)
         self.assertAlmostEqual(rising * 1e6, 1.2, places=9)
         self.assertAlmostEqual(falling * 1e6, 0.5, places=9)
 
     def test_swapped_edges_fail(self):
         with self.assertRaises(BadRecord):
-            model.sweep_trips({"t_up": 9.5e-6, "t_down": 3.2e-6}, 1e-6)
+            model.sweep_trips({"t_up": 9.5e-6, "t_down": 3.2e-6}, 1e-6, 3e-6)
 
     def test_falling_above_rising_fails(self):
         with self.assertRaises(BadRecord):
-            model.sweep_trips({"t_up": 2.0e-6, "t_down": 9.5e-6}, 0.0)
+            model.sweep_trips({"t_up": 2.0e-6, "t_down": 9.5e-6}, 0.0, 3e-6)
+
+    def test_wider_span_keeps_the_rate(self):
+        # 5 uA half span: from -4 uA up, 1.2 uA at 5.2 us; from 6 uA down, 0.5 uA at 15.5 us
+        rising, falling = model.sweep_trips({"t_up": 5.2e-6, "t_down": 15.5e-6}, 1e-6, 5e-6)
+        self.assertAlmostEqual(rising * 1e6, 1.2, places=9)
+        self.assertAlmostEqual(falling * 1e6, 0.5, places=9)
+
+    def test_span_covers_a_large_slow_hysteresis(self):
+        self.assertEqual(model.sweep_span(0.4e-6), 3e-6)
+        self.assertAlmostEqual(model.sweep_span(2e-6) * 1e6, 4.5, places=9)
 
     def test_missing_edge_fails(self):
         with self.assertRaises(BadRecord):
-            model.sweep_trips({"t_up": 3.2e-6}, 0.0)
+            model.sweep_trips({"t_up": 3.2e-6}, 0.0, 3e-6)
 
 
 class Parameters(unittest.TestCase):

@@ -18,13 +18,13 @@ The channel is analog IP: six leaf cells drawn as xschem schematics on the kit's
 
 The input stage is a regulated cascode (RGC). A common-gate NMOS takes the photodiode current at its source, and a local booster amplifier drives its gate, so the input resistance is 1/(gm1 (1 + RB gmB)), about 120 Ohm at typical. That keeps the input pole of the photodiode's 500 fF far above the signal band. A matched dummy RGC, whose input is loaded by a 500 fF MIM capacitor and 50 Ohm like the photodiode, makes the chain pseudo-differential from the first node, so supply and ground disturbances arrive as common mode.
 
-The front end has a quiet ground of its own, `vss_pd`, bonded beside the photodiode's anode. The input devices of both RGCs (the common-gate device, the booster and the input sink, and the sinks' reference mirror) have their sources and bodies on it, in a deep n-well, and the dummy's capacitor returns to it. The RGC holds `in` a VGS above this ground, so the on-chip ground's ringing from the TDC logic no longer drives current through the photodiode's capacitance. The input pad's plate sits over a shield on `vss_pd`, and its ESD clamps (off MOS devices to vss and vdd) are mirrored on the dummy input.
+The front end has a quiet ground of its own, `vss_pd`, bonded beside the photodiode's anode. The input devices of both RGCs (the common-gate device, the booster and the input sink, and the sinks' reference mirror) have their sources and bodies on it, in a deep n-well, and the dummy's capacitor returns to it. The RGC holds `in` a VGS above this ground, so the on-chip ground's ringing from the TDC logic no longer drives current through the photodiode's capacitance. rgc_pair holds the input's bond pad plate over a shield on `vss_pd` and its ESD clamps (off MOS devices to vss and vdd), and the same pad and clamps on the dummy input, drawn as mirror images, so the two inputs stay balanced whatever the chip puts around the channel. The deep n-well sits on vdd_rgc, and its junction to the p-well (about 0.38 pF at typical) is carried in the channel's netlist beside the cell, for the part that the extraction leaves out.
 
-Light pulls current out of `in`, so `out_main` falls. A resistive-feedback differential stage sets the transimpedance (about 71 dBOhm to its outputs). A 62 fF MIM across each feedback resistor limits its band to what a 4 ns pulse needs (about 320 MHz at typical), which keeps the noise and the ground ringing near 600 MHz out of the comparator. A two-stage resistor-loaded limiter adds about 30 dB, and the output buffer's differential to single-ended stage and inverters give a full-swing edge. `sign` and `detect` come from the same full-swing node, and `detect` is gated low until `cal_done`, so the edge the search calibrates is the edge the TDC sees. Every block is DC coupled, because the search reads the limiter's sign at DC.
+Light pulls current out of `in`, so `out_main` falls. A resistive-feedback differential stage sets the transimpedance (about 71 dBOhm to its outputs). A 62 fF MIM across each feedback resistor limits its band to what a 4 ns pulse needs (about 320 MHz at typical), which keeps the noise and the ground ringing near 600 MHz out of the comparator. A two-stage resistor-loaded limiter adds about 30 dB, and the output buffer's differential to single-ended stage and inverters give a full-swing edge. MIM capacitors across both limiter stages (50 and 100 fF) keep the analog supplies' ringing near 1.5 GHz, which reaches the gain stage's output through the unequal inputs of the main and dummy RGC, from toggling the comparator. `sign` and `detect` come from the same full-swing node, and `detect` is gated low until `cal_done`, so the edge the search calibrates is the edge the TDC sees. Every block is DC coupled, because the search reads the limiter's sign at DC.
 
-The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers four LSB (2 uA) toward the light while `detect` is high. Since `detect` stays low until calibration ends, the search and the rising trip that it calibrates are untouched, and a pulse that crosses the threshold slowly cannot chatter.
+The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers two LSB (1 uA) toward the light while `detect` is high. It acts only after the whole chain's delay of about 2 ns, so a second, fast hysteresis sits at the decision itself: one gate after the buffer's full-swing node, `hold` steers 20 uA out of one side of the limiter's first stage and pulls the buffer's first stage down, which lowers the trip by about 1.7 uA at the input within a few hundred picoseconds. Both act only while `detect` is high, and `detect` stays low until calibration ends, so the search and the rising trip that it calibrates are untouched. Together they put the falling trip 2.5 to 2.9 uA below the rising one, and a pulse that crosses the threshold slowly, or just reaches it, gives one edge.
 
-After `rst_n` rises, `kasor_search` waits 2 cycles and runs a successive-approximation search over seven bits, with the quarter-LSB cell on during every trial: the six code bits MSB first with `half` asserted, then `half` itself as the last bit. The search thus ends within a quarter of an LSB (0.125 uA) of the null. Each bit takes a majority of nine synchronised samples of `sign`, 20 to 100 ns after the trial is applied, because the input noise is close to an LSB. The search then drops `quarter`, adds 10 to the code (saturating at 63) and asserts `cal_done` 93 cycles after reset release. The threshold is 10 LSB plus the residual, so it lies within a quarter of an LSB of 10 LSB whatever the offset.
+After `rst_n` rises, `kasor_search` runs a successive-approximation search over seven bits, with the quarter-LSB cell on during every trial: the six code bits MSB first with `half` asserted, then `half` itself as the last bit. The search thus ends within a quarter of an LSB (0.125 uA) of the null. Because the input noise at the comparator is close to an LSB, each bit is a majority vote of synchronised samples of `sign` taken on both clock edges, and the votes grow as the trials close in on the null: 9, 11, 13, 17, 23 and 31 samples for the code bits and 41 for `half`. The search then drops `quarter`, adds 10 to the code (saturating at 63) and asserts `cal_done` 97 cycles after reset release. The threshold is 10 LSB plus the residual, so it lies within a quarter of an LSB of 10 LSB whatever the offset.
 
 The bias block is a beta multiplier with a start-up branch that draws nothing once the core runs. Each block takes its reference as a current into its own `ib` pin and mirrors it locally, so a later array of channels can share one bias.
 
@@ -32,11 +32,11 @@ The bias block is a beta multiplier with a start-up branch that draws nothing on
 
 The RGC pair and the gain stage are drawn by layout/core.tcl, one Magic script that places the kit's generated devices and draws every wire itself. `make layout` writes build/layout/rgc_pair.gds and gain_stage.gds, and signoff/core.toml checks both with Magic's and KLayout's DRC, netgen's LVS and a capacitance-only extraction, and runs one row on each block alone. signoff/kasor.toml then simulates every bench with these two cells extracted, while the wire loads between blocks stay in spice/kasor.spice.
 
-| rgc_pair (73.5 x 78.4 um) | gain_stage (40.4 x 65.6 um) |
+| rgc_pair (83.6 x 78.4 um) | gain_stage (40.4 x 65.6 um) |
 |---|---|
 | ![rgc_pair](doc/figures/layout_rgc_pair.png) | ![gain_stage](doc/figures/layout_gain_stage.png) |
 
-In rgc_pair the input devices sit in one deep n-well whose p-well is `vss_pd`, with the well's n-well ring on vdd. The sinks MS run D A B B A R A B B A D with their reference mirror R in the middle, the boosters MB and the common-gate devices M1 run D A B B A D, and each row has its own tap ring. The dummy's 50 Ohm lies in the same p-well under its 500 fF MIM. The load, booster and probe resistors (RD, RB, RG) sit above the well in their own rings, RD and RB in common centroid from their units and RG side by side between dummies. The dummy's pad plate and ESD clamps sit at the right edge, and `in` and the dummy input run on mirrored tracks of equal length.
+In rgc_pair the input devices sit in one deep n-well whose p-well is `vss_pd`, with the well's n-well ring on vdd. The sinks MS run D A B B A R A B B A D with their reference mirror R in the middle, the boosters MB and the common-gate devices M1 run D A B B A D, and each row has its own tap ring. The dummy's 50 Ohm lies in the same p-well under its 500 fF MIM. The load, booster and probe resistors (RD, RB, RG) sit above the well in their own rings, RD and RB in common centroid from their units and RG side by side between dummies. The two pad plates and their ESD clamps sit at the left and right edges as mirror images, and `in` and the dummy input reach them on metal4 tracks of equal length.
 
 In gain_stage the input pair is one strip of 26 fingers in units of two, ABBA ABBA ABBA, with a dummy finger at each end. The loads and the feedback resistors each run dummy, A, B, B, A, dummy from their series halves, the tail and its diode share a row below, and the two 62 fF MIMs sit side by side at the top. Every group has its own substrate ring inside the cell's ring. The pictures are rendered by scripts/layout_png.py (`make figures`) from the GDS that layout/core.tcl writes.
 
@@ -44,7 +44,7 @@ In gain_stage the input pair is one strip of 26 fingers in units of two, ABBA AB
 
 | Pin | Direction | Description |
 |---|---|---|
-| in | input | photodiode cathode, through the bond wire; light pulls current out of it |
+| in | input | photodiode cathode, through the bond wire; light pulls current out of it. It carries the bond pad's plate over a shield on vss_pd and the ESD clamps to vss and vdd_rgc, inside the IP |
 | detect | output | CMOS, high while the input current exceeds the threshold; low until cal_done |
 | sign | output | full-swing comparator output, read by the search logic |
 | cal_done | input | from the search logic; enables detect |
@@ -156,7 +156,7 @@ Compile it with `iverilog -g2012 -I model model/kasor_model.sv rtl/kasor_search.
 
 ## Using it
 
-The project needs the sign-off command `signoff` (installed on the design machines), ngspice 45 with its d_cosim code model and Icarus Verilog 13 with libvvp, xschem, Magic and netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the sky130A PDK under `PDK_ROOT` (default /opt/pdk), GNU make and Python 3.11 or newer. `make datasheet` also needs Debian's python3-matplotlib for the system's Python, which it installs where it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
+The project needs the sign-off command `signoff` (installed on the design machines), ngspice 45 with its d_cosim code model, Verilator 5 (which ngspice's vlnggen script calls to build the search logic that the transistor benches co-simulate), Icarus Verilog 13, xschem, Magic and netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the sky130A PDK under `PDK_ROOT` (default /opt/pdk), GNU make and Python 3.11 or newer. `make datasheet` also needs Debian's python3-matplotlib for the system's Python, which it installs where it is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
