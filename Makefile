@@ -87,11 +87,14 @@ detect: build
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# Four cores at a time: all eight share one memory bus, and at eight the same simulations take
+# about twice the CPU time; four keeps the CPU time that CI prints near what a two-core machine needs
+SIGNOFF_JOBS ?= 4
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 core: build
-	signoff run signoff/core.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/core.toml
 
 # Outside CI: the crossings of the specification's ranges, recorded in doc/crossings.md whatever
 # the verdict
