@@ -1,9 +1,10 @@
-* Long transients with the aggressor: KLU solves their matrix about a fifth faster than Sparse. With
-* the logic's XSPICE bridges in the deck, ngspice also lowers trtol from 7 to 1 for the whole
-* circuit, which doubles the time points that the package's ringing takes, so we keep the default
-* of 7 that every other deck uses. Against a run at a 10 ps step the comparator's input below 1 GHz
-* is the same, and trtol 7 adds a little content above it. d_cosim cannot take a step back, so a
-* step that ngspice rejects after a logic event leaves that event up to one step (tens of ps)
-* early, which the 10 ns clock and the two-flop synchronisers absorb.
-option klu
+* Long transients with the aggressor and the co-simulated logic. With the logic's XSPICE bridges in
+* the deck, ngspice lowers trtol from 7 to 1 for the whole circuit, which doubles the time points
+* that the package's ringing takes, so we keep the default of 7 that every other deck uses. Against
+* a run at a 10 ps step the comparator's input below 1 GHz is the same, and trtol 7 adds a little
+* content above it. d_cosim cannot take a step back, so a step that ngspice rejects after a logic
+* event leaves that event up to one step (tens of ps) early, which the 10 ns clock and the two-flop
+* synchronisers absorb. These decks keep ngspice's default Sparse solver: with KLU and trtol 7 the
+* detect bench at ss_cold stopped with a time step too small on the dummy input during the search
+* (see the note on the co-simulation's time steps).
 set xtrtol=7

@@ -30,7 +30,8 @@ FIRST_SEED = 1
 STEP_NS = 0.05
 
 FIGURES = ("delay_error_ns", "model_delay_ns", "transistor_delay_ns", "zt_dbohm", "pole1_mhz",
-           "pole2_mhz", "offset_ua", "lsb_ua", "hysteresis_ua", "limiter_delay_ns", "noise_na")
+           "pole2_mhz", "offset_ua", "lsb_ua", "hysteresis_ua", "fast_hysteresis_ua", "hysteresis_total_ua",
+           "limiter_delay_ns", "noise_na")
 
 
 def read_parameters(path):
@@ -38,7 +39,8 @@ def read_parameters(path):
     text = Path(path).read_text()
     found = {name: float(value) for name, value in re.findall(r"\.(\w+)\(([-+0-9.eE]+)\)", text)}
     noise = re.search(r"`define KASOR_MODEL_NOISE_A\s+([-+0-9.eE]+)\s*$", text, re.M)
-    wanted = ("ZT_OHM", "POLE1_HZ", "POLE2_HZ", "OFFSET_A", "LSB_A", "HYSTERESIS_A", "DELAY_NS")
+    wanted = ("ZT_OHM", "POLE1_HZ", "POLE2_HZ", "OFFSET_A", "LSB_A", "HYSTERESIS_A", "FAST_HYSTERESIS_A",
+              "DELAY_NS")
     if missing := [name for name in wanted if name not in found]:
         raise BadRecord(f"{path} lacks {', '.join(missing)}")
     if not noise:
@@ -164,7 +166,10 @@ def document(commit, corners, figures, results):
         row("second pole (MHz)", [f"{figures[c]['pole2_mhz']:.1f}" for c in names]),
         row("offset (uA)", [f"{figures[c]['offset_ua']:.4f}" for c in names]),
         row("DAC LSB (uA)", [f"{figures[c]['lsb_ua']:.4f}" for c in names]),
-        row("hysteresis (uA)", [f"{figures[c]['hysteresis_ua']:.3f}" for c in names]),
+        row("hysteresis at the gain stage's input (uA)", [f"{figures[c]['hysteresis_ua']:.3f}" for c in names]),
+        row("fast hysteresis at the comparator, input referred (uA)",
+            [f"{figures[c]['fast_hysteresis_ua']:.3f}" for c in names]),
+        row("rising less falling trip, swept (uA)", [f"{figures[c]['hysteresis_total_ua']:.3f}" for c in names]),
         row("limiter and buffer delay (ns)", [f"{figures[c]['limiter_delay_ns']:.3f}" for c in names]),
         row("input noise, .noise estimate (nA rms)", [f"{figures[c]['noise_na']:.0f}" for c in names]),
         row("noise in the model (nA rms)", [f"{corners[c][1] * 1e9:.0f}" for c in names]),

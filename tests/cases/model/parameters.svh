@@ -6,5 +6,6 @@
     .OFFSET_A(1e-06), \
     .LSB_A(5e-07), \
     .HYSTERESIS_A(2e-06), \
+    .FAST_HYSTERESIS_A(1.5e-06), \
     .DELAY_NS(1)
 `define KASOR_MODEL_NOISE_A 4e-07
