@@ -100,7 +100,7 @@ core: build
 # the verdict
 crossings: build
 	git rev-parse --short HEAD > $(BUILD)/crossings.commit
-	-signoff run crossings/crossings.toml 2>&1 | tee $(BUILD)/crossings.log
+	-signoff run -j $(SIGNOFF_JOBS) crossings/crossings.toml 2>&1 | tee $(BUILD)/crossings.log
 	$(PYTHON) scripts/crossings_doc.py --log $(BUILD)/crossings.log --commit $(BUILD)/crossings.commit > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
 
