@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.md from a run of crossings/crossings.toml: its verdict, every row at every
-crossing, and the search's failure fraction over noise seeds."""
+"""Writes doc/crossings.md from a run of crossings/crossings.toml: its verdict and every row at every
+crossing."""
 
 import argparse
 import sys
@@ -10,24 +10,12 @@ from pathlib import Path
 import results_table
 from results_table import BadRecord
 
-SEEDS_ROW = "residual_noise_seeds"
-
-
 def verdict(log_path):
     """The run's last line, which must be a signoff verdict."""
     lines = [line.strip() for line in Path(log_path).read_text().splitlines() if line.strip()]
     if not lines or not lines[-1].startswith("SIGNOFF "):
         raise BadRecord(f"{log_path} does not end with a signoff verdict")
     return lines[-1]
-
-
-def failure_fraction(table, limits):
-    """(failed, total) of the noise-seed row's values against its limit."""
-    if SEEDS_ROW not in table:
-        raise BadRecord(f"the run has no {SEEDS_ROW} row")
-    values = [value for values in table[SEEDS_ROW].values() for value in values]
-    _, high, _ = limits[SEEDS_ROW]
-    return sum(1 for value in values if value > high), len(values)
 
 
 def run_commit(path):
@@ -41,7 +29,6 @@ def run_commit(path):
 def document(config, table, units, limits, run_verdict, commit):
     with open(config, "rb") as stream:
         corners = tuple(corner["name"] for corner in tomllib.load(stream)["corner"])
-    failed, total = failure_fraction(table, limits)
     missed = [row for row, places in table.items()
               if results_table.status([v for vs in places.values() for v in vs], *limits[row]).startswith("missed")]
     unmeasured = [row for row in limits if row not in table]
@@ -52,12 +39,10 @@ def document(config, table, units, limits, run_verdict, commit):
         f"(`signoff run {config}`) on commit {commit}. Do not edit it by hand.",
         "",
         "The run takes each block's shortest bench to the crossings that the specification's ranges allow "
-        "beyond the four corners of the lock, repeats the trim, supply rejection and detect rows over ten "
-        "mismatch seeds at ss_hot and ff_cold, and runs the search over 30 noise seeds at tt. "
+        "beyond the four corners of the lock, and repeats the trim and supply rejection rows over ten "
+        "mismatch seeds at ss_hot and ff_cold and the detect rows over three. The search's failure fraction "
+        "under noise is in the model runs (doc/model-runs.md). "
         f"Its verdict was `{run_verdict}`.",
-        "",
-        f"The search left a residual over 0.5 uA in {failed} of {total} noise seeds "
-        f"({100.0 * failed / total:.1f}%).",
         "",
         ("Rows missed: " + ", ".join(missed) + ". Each is on the pending list or mended, as the README says.")
         if missed else "No row was missed.",
