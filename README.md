@@ -22,7 +22,7 @@ The front end has a quiet ground of its own, `vss_pd`, bonded beside the photodi
 
 Light pulls current out of `in`, so `out_main` falls. A resistive-feedback differential stage sets the transimpedance (about 71 dBOhm to its outputs). A 62 fF MIM across each feedback resistor limits its band to what a 4 ns pulse needs (about 320 MHz at typical), which keeps the noise and the ground ringing near 600 MHz out of the comparator. A two-stage resistor-loaded limiter adds about 30 dB, and the output buffer's differential to single-ended stage and inverters give a full-swing edge. MIM capacitors across both limiter stages (50 and 100 fF) keep the analog supplies' ringing near 1.5 GHz, which reaches the gain stage's output through the unequal inputs of the main and dummy RGC, from toggling the comparator. `sign` and `detect` come from the same full-swing node, and `detect` is gated low until `cal_done`, so the edge the search calibrates is the edge the TDC sees. Every block is DC coupled, because the search reads the limiter's sign at DC.
 
-The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers two LSB (1 uA) toward the light while `detect` is high. It acts only after the whole chain's delay of about 2 ns, so a second, fast hysteresis sits at the decision itself: one gate after the buffer's full-swing node, `hold` steers 20 uA out of one side of the limiter's first stage and pulls the buffer's first stage down, which lowers the trip by about 1.7 uA at the input within a few hundred picoseconds. Both act only while `detect` is high, and `detect` stays low until calibration ends, so the search and the rising trip that it calibrates are untouched. Together they put the falling trip 2.5 to 2.9 uA below the rising one, and a pulse that crosses the threshold slowly, or just reaches it, gives one edge.
+The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers two LSB (1 uA) toward the light while `detect` is high. It acts only after the whole chain's delay of about 2 ns, so a second, fast hysteresis sits at the decision itself: one gate after the buffer's full-swing node, `hold` steers 20 uA out of one side of the limiter's first stage and pulls the buffer's first stage down, which lowers the trip by about 1.7 uA at the input within a few hundred picoseconds. Both act only while `detect` is high, and `detect` stays low until calibration ends, so the search and the rising trip that it calibrates are untouched. Together they put the falling trip 2.05 to 2.98 uA below the rising one over the corners (the model runs of doc/model-runs.md), and a pulse that crosses the threshold slowly, or just reaches it, gives one edge.
 
 After `rst_n` rises, `kasor_search` runs a successive-approximation search over seven bits, with the quarter-LSB cell on during every trial: the six code bits MSB first with `half` asserted, then `half` itself as the last bit. The search thus ends within a quarter of an LSB (0.125 uA) of the null. Because the input noise at the comparator is close to an LSB, each bit is a majority vote of synchronised samples of `sign` taken on both clock edges, and the votes grow as the trials close in on the null: 9, 11, 13, 17, 23 and 31 samples for the code bits and 41 for `half`. The search then drops `quarter`, adds 10 to the code (saturating at 63) and asserts `cal_done` 97 cycles after reset release. The threshold is 10 LSB plus the residual, so it lies within a quarter of an LSB of 10 LSB whatever the offset.
 
@@ -65,8 +65,9 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 | Temperature | -20 to 85 C |
 | Photodiode model | 500 fF with 50 Ohm in series, 4.3 nH bond wire (Q of 20 at 1 GHz) |
 | Detect threshold | 10 LSB above the searched null, 5 uA nominal (4 to 6 uA) |
+| Hysteresis while detect is high | 2 LSB at the gain stage's input and 1.2 to 1.8 uA at the comparator, 2.05 to 2.98 uA in all over the corners (make model-runs on commit 1ab2b00) |
 | DAC LSB, input referred | 0.484 uA at typical, 0.416 to 0.577 uA over the corners |
-| Calibration | 93 clock cycles, 930 ns at 100 MHz |
+| Calibration | 97 clock cycles, about 966 ns from reset release at 100 MHz |
 | Minimum reset hold | 0.8 us after the supply passes 1.71 V |
 | Current budgets at typical | RGC pair 1.2 mA, gain stage 0.8 mA, limiter 1.2 mA, bias with DAC and buffer 0.4 mA |
 
@@ -139,11 +140,11 @@ The crossings of the specification's ranges were run once outside CI (`make cros
 
 ## The search logic
 
-`kasor_search` is checked in Icarus by two benches of signoff/kasor.toml, described in doc/logic-bench.md. The `logic` bench runs the search around the real-number model over offsets across the DAC's range and past both ends, nulls 0.2 and 0.8 LSB above a code, the step's saturation at 63, an unknown and a noisy sign, resets in the middle of the search, and a sign driven sample by sample to check the majority of nine. It compares every calibration with an ideal search of its own and prints its checks and failures. The `reset` bench checks every output for an unknown after reset. The `flow` bench takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd with the kit's slow and fast Liberty and a 5% derate (flow/README.md), and prints the router's violations and the worst setup and hold slack.
+`kasor_search` is checked in Icarus by two benches of signoff/kasor.toml, described in doc/logic-bench.md. The `logic` bench runs the search around the real-number model over offsets across the DAC's range and past both ends, nulls 0.2 and 0.8 LSB above a code, the step's saturation at 63, an unknown and a noisy sign, resets in the middle of the search, and a sign driven sample by sample, on both clock edges, to check the majority of every trial's vote (9 to 41 samples). It compares every calibration with an ideal search of its own and prints its checks and failures. The `reset` bench checks every output for an unknown after reset. The `flow` bench takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd with the kit's slow and fast Liberty and a 5% derate (flow/README.md), and prints the router's violations and the worst setup and hold slack. In the transistor benches (detect, trim, edges, pulse) the same RTL runs beside the channel in ngspice's d_cosim, built by Verilator through ngspice's vlnggen (`make rtl`), with the wrapper benches/logic/kasor_search_cosim.v.
 
 ## The model for a chip team
 
-model/kasor_model.sv has the channel's pins, with the photodiode current as a real in amperes, and reads like its equations: the input current less the channel's trip and the DAC's correction, times the transimpedance, through two poles, to a comparator whose edge reaches `sign` and `detect` after the limiter's delay, with the hysteresis cell while `detect` is high. The model bench (`model` in signoff/kasor.toml, scripts/model.py) takes every parameter from block runs on transistors at its own corner, runs the model and the transistors on the same 10 uA pulse, and prints the difference of their detect delays. The parameters of the four corners are kept as macros in model/kasor_model_corners.svh, so a bench picks a corner in the instance:
+model/kasor_model.sv has the channel's pins, with the photodiode current as a real in amperes, and reads like its equations: the input current less the channel's trip and the DAC's correction, times the transimpedance, through two poles, to a comparator whose edge reaches `sign` and `detect` after the limiter's delay, with both hysteresis cells while `detect` is high: the DAC's at the input and the fast one at the comparator (FAST_HYSTERESIS_A, which the model bench measures by sweeping the light up through the trip and back down). The model bench (`model` in signoff/kasor.toml, scripts/model.py) takes every parameter from block runs on transistors at its own corner, runs the model and the transistors on the same 10 uA pulse, and prints the difference of their detect delays. The parameters of the four corners are kept as macros in model/kasor_model_corners.svh, so a bench picks a corner in the instance:
 
 ```systemverilog
 `include "kasor_model_corners.svh"

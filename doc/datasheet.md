@@ -8,8 +8,8 @@ The channel is delivered as analog IP: six leaf cells on the PDK's devices, a SP
 
 - 10 uA, 4 ns pulses detected at every corner with the TDC logic switching beside the channel
 - Transimpedance of 71.7 dBOhm and a bandwidth of 256 to 428 MHz with the photodiode model
-- Offset cancelled at power-up in 93 clock cycles at 100 MHz, within a quarter of an LSB in the absence of noise
-- Detect threshold 10 LSB above the null, with 4 LSB of hysteresis while `detect` is high
+- Offset cancelled at power-up in 97 clock cycles at 100 MHz by a search whose votes grow toward the null, within a quarter of an LSB in the absence of noise
+- Detect threshold 10 LSB above the null, with two hysteresis cells while `detect` is high: 2 LSB at the input and a fast one at the comparator, so a slow or near-threshold pulse gives one edge
 - No detect edge before `cal_done`
 - Separate quiet ground `vss_pd` for the input devices, bonded beside the photodiode's anode
 - 2.5 mA from 1.8 V at typical
@@ -19,10 +19,10 @@ The channel is delivered as analog IP: six leaf cells on the PDK's devices, a SP
 
 | Pin | Direction | Description |
 |---|---|---|
-| in | input | photodiode cathode, through the bond wire; light pulls current out of it |
+| in | input | photodiode cathode, through the bond wire; light pulls current out of it. The bond pad's plate over a shield on vss_pd and the ESD clamps to vss and vdd_rgc are inside the IP, mirrored on the dummy input |
 | detect | output | CMOS, high while the input current is above the threshold; low until cal_done |
 | sign | output | full-swing comparator output, read by the search logic |
-| cal_done | input | from the search logic; enables detect and the hysteresis |
+| cal_done | input | from the search logic; enables detect and both hysteresis cells |
 | code5 .. code0 | input | offset DAC code from the search logic |
 | half | input | half-LSB cell, taken from the correction while asserted |
 | quarter | input | quarter-LSB cell, taken from the correction while asserted |
@@ -80,12 +80,12 @@ The input noise is an estimate from .noise, taken at the comparator's input and 
 
 | Parameter | Value |
 |---|---|
-| Calibration, reset release to cal_done | 93 clock cycles (930 ns at 100 MHz) |
-| Samples of sign per search bit | 9, majority decides |
+| Calibration, reset release to cal_done | 97 clock cycles (about 966 ns at 100 MHz) |
+| Samples of sign per search bit | 9, 11, 13, 17, 23 and 31 for code bits 5 to 0 and 41 for half, on both clock edges; majority decides |
 | Reset hold after the supply passes 1.71 V | 0.8 us minimum |
 | Detect delay, 10 uA 4 ns pulse | see the electrical table |
 
-The search releases its reset on a clock edge, waits 2 cycles, and then decides seven bits (six code bits and `half`) with the quarter cell on. Each bit takes 12 cycles. Then `quarter` is released, the code steps up by 10 (saturating at 63) and `cal_done` rises 4 cycles later and stays high until the next reset.
+The search releases its reset on a clock edge, waits 2 cycles, and then decides seven bits (six code bits and `half`) with the quarter cell on. The bits take 7, 8, 9, 11, 14, 18 and 23 cycles, so that the votes are longest where the trial lies close to the null and the noise decides. Then `quarter` is released, the code steps up by 10 (saturating at 63) and `cal_done` rises and stays high until the next reset.
 
 ## Typical characteristics
 

@@ -4,7 +4,7 @@ kasor_model.sv describes the channel from the photodiode current to `sign` and `
 
     error = in + noise - OFFSET_A - LSB_A (code - half/2 - quarter/4 - CODE_ZERO) + HYSTERESIS_A detect
 
-ZT_OHM times the error passes two one-pole filters (POLE1_HZ, POLE2_HZ) to the comparator, which flips at TRIP_V (0 V, since the offset is already referred to the input). `sign` follows the comparator after DELAY_NS, the delay of the limiter and output buffer, and `detect` is `sign` gated by `cal_done`. Light is positive, so `sign` rises as the light grows, and a higher code needs more light to trip.
+ZT_OHM times the error passes two one-pole filters (POLE1_HZ, POLE2_HZ) to the comparator, which flips at TRIP_V (0 V, since the offset is already referred to the input), lowered by ZT_OHM x FAST_HYSTERESIS_A while `detect` is high. `sign` follows the comparator after DELAY_NS, the delay of the limiter and output buffer, and `detect` is `sign` gated by `cal_done`. Light is positive, so `sign` rises as the light grows, and a higher code needs more light to trip.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -20,13 +20,14 @@ The model bench takes every parameter from block runs on transistors at its corn
 
 | Parameter | Meaning | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
-| ZT_OHM | transimpedance at the gain-stage output (Ohm) | 3846 | 4455 | 3246 | 4243 |
-| POLE1_HZ | -3 dB frequency of the chain (MHz) | 328 | 256 | 428 | 270 |
-| POLE2_HZ | higher poles, lumped (MHz) | 726 | 582 | 873 | 633 |
+| ZT_OHM | transimpedance at the gain-stage output (Ohm) | 3838 | 4449 | 3236 | 4241 |
+| POLE1_HZ | -3 dB frequency of the chain (MHz) | 327 | 255 | 426 | 269 |
+| POLE2_HZ | higher poles, lumped (MHz) | 727 | 582 | 875 | 633 |
 | OFFSET_A | trip with no correction (uA) | -0.002 | -0.001 | -0.002 | -0.003 |
-| LSB_A | DAC step, input referred (uA) | 0.484 | 0.417 | 0.576 | 0.419 |
-| HYSTERESIS_A | trip lowered while detect is high (uA) | 1.93 | 1.67 | 2.30 | 1.67 |
-| DELAY_NS | limiter and buffer (ns) | 0.99 | 1.15 | 0.88 | 1.22 |
+| LSB_A | DAC step, input referred (uA) | 0.484 | 0.418 | 0.575 | 0.420 |
+| HYSTERESIS_A | trip lowered at the gain stage's input while detect is high (uA) | 0.97 | 0.84 | 1.15 | 0.84 |
+| FAST_HYSTERESIS_A | trip lowered at the comparator while detect is high, input referred (uA) | 1.71 | 1.71 | 1.83 | 1.21 |
+| DELAY_NS | limiter and buffer (ns) | 1.43 | 1.73 | 1.21 | 1.76 |
 | NOISE_A | input noise at the comparator, rms (nA) | 400 | 400 | 400 | 400 |
 
 CODE_ZERO stays at 26.5, the code of no correction with half and quarter off. SEED picks the noise sequence, and NOISE_STEP_NS (1 ns) is how often it is redrawn. STEP_NS is the filters' time step, 10 ps by default.
@@ -53,7 +54,7 @@ Without NOISE_A the model is noiseless. The noise is white and redrawn every 1 n
 `signoff sim signoff/kasor.toml model --corner C` runs scripts/model.py, which simulates the blocks through the corner's models and netlists:
 
 - Trips by operating points: the limiter is balanced at codes 17, 27 and 37 with half on and cal_done low. The trip at code 27 is OFFSET_A, and the slope between 17 and 37 is LSB_A.
-- Hysteresis: with 5 uA over the trip at code 27, the gain stage's output with cal_done high (detect high) less its output with cal_done low, over the DC transimpedance.
+- Hysteresis: with 5 uA over the trip at code 27, the gain stage's output with cal_done high (detect high) less its output with cal_done low, over the DC transimpedance, is HYSTERESIS_A. The light is then swept up through the trip and back down at 1 uA/us with cal_done high; the rising less the falling trip, less HYSTERESIS_A, is FAST_HYSTERESIS_A, the part that acts at the comparator.
 - Small signal at the trip: the AC response to the gain-stage output with the photodiode model and the limiter as load. ZT_OHM is its value at 1 MHz and POLE1_HZ its -3 dB frequency. The higher poles (bond wire, RGC input, limiter input) are lumped into POLE2_HZ, whose time constant makes up the rest of the low-frequency group delay. No pair of real poles with that -3 dB frequency gives as much group delay at any corner, so this keeps the bandwidth and the delay of a slow edge.
 - Limiter and buffer alone, on the bias block and loaded as in the channel: their input steps from the dark level at the threshold code to the 10 uA level, with the pulse's 0.5 ns edge shaped by the two poles. DELAY_NS is the time from the limiter's input crossing its own trip to `detect` at half the supply.
 - NOISE_A: the noise bench's estimate at the comparator, with the 400 nA floor.
