@@ -125,7 +125,29 @@ Every block takes its reference as a current into its own `ib` pin and mirrors i
 
 ### Threshold spread from noise
 
-The threshold rows of the electrical table hold the residual within a quarter of an LSB, as the search does without noise. With the channel's own noise at the input the search decides its last bits with some spread. The model runs (make model-runs, recorded in doc/model-runs.md) ran 2048 calibrations at each corner with 400 nA rms of input noise and found a residual sigma of 0.12 to 0.15 uA. Because the LSB itself sits near the ends of its window at the extreme corners, the threshold then fell under 4 uA in 8.2% of calibrations at ss_hot and 5.8% at ss_cold, and over 6 uA in 5.6% at ff_cold. At tt every calibration stayed within 4.4 to 5.4 uA. This is listed as open. A chip that needs the threshold row at every calibration can run the calibration twice and keep the code that agrees, or compare the code against the previous frame's.
+The threshold rows of the electrical table hold the residual within a quarter of an LSB, as the search does without noise. With noise at the comparator the search decides its last bits with some spread, so it votes longest there (9 samples on the MSB, 41 on `half`). The model runs (make model-runs on commit 1ab2b00, recorded in doc/model-runs.md) ran 2048 calibrations at each corner with 400 nA rms of input noise at the comparator and found a residual sigma of 0.108 to 0.128 uA and no residual over 0.5 uA. Because the LSB itself sits near the ends of its window at the extreme corners, the threshold still fell under 4 uA in 4.4% of calibrations at ss_hot and 3.3% at ss_cold, and over 6 uA in 2.1% at ff_cold. At tt every calibration stayed within 4.45 to 5.19 uA. This is listed as open. A chip that needs the threshold row at every calibration can run the calibration twice and keep the code that agrees, or compare the code against the previous frame's.
+
+### Short pulses and overloads
+
+The shapes bench (`make shapes`, outside CI, run on commit 1ab2b00 at tt, ss_hot and ff_cold, with the aggressor running and no injected noise) drives the calibrated channel with trapezoids of 0.2 ns edges, each width (at half height) on a ladder of 1, 1.1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 5 and 6 times the corner's static threshold, and with 4 ns overloads each followed 100 ns later by a 10 uA, 4 ns pulse. The smallest charge is the lowest step of the ladder that gave an edge, so it is known to the ladder's step.
+
+| Pulse | tt | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|
+| Static threshold | 4.86 | 4.17 | 5.80 | uA |
+| Smallest charge detected, 1 ns | 9.7 | 10.4 | 8.7 | fC |
+| Smallest charge detected, 2 ns | 12.2 | 12.5 | 12.8 | fC |
+| Smallest charge detected, 3 ns | 16.0 | 15.6 | 19.1 | fC |
+| Smallest charge detected, 4 ns | 21.4 | 18.4 | 25.5 | fC |
+| Detect high after a 0.4 pC overload (100 uA, 4 ns) | 6.5 | 7.6 | 5.6 | ns |
+| Detect high after a 4 pC overload (1 mA, 4 ns) | 8.6 | 11.0 | 7.2 | ns |
+| Detect high after a 12 pC overload (3 mA, 4 ns) | 20.2 | 21.5 | 16.1 | ns |
+| Delay of a 10 uA pulse 100 ns after each overload | 2.07 to 2.08 | 2.43 to 2.44 | 1.79 to 1.82 | ns |
+
+Pulses of 3 and 4 ns need little more than the threshold; a 1 ns pulse needs about twice it, since the channel's band of about 330 MHz passes only part of its peak. After an overload of up to 12 pC detect falls within 22 ns, and a 10 uA pulse 100 ns later is detected with the delay of the 10 uA pulse in the electrical table (detect delay), so the dead time after an overload is the time detect stays high.
+
+### Transimpedance on the schematic
+
+The electrical table gives the transimpedance with rgc_pair and gain_stage extracted. On their schematics (`signoff sim signoff/kasor.toml ac --schematic` at each corner, on commit 1ab2b00) it is 71.68 dBOhm at tt, 73.00 at ss_hot, 70.16 at ff_cold and 72.60 at ss_cold, with bandwidths of 346.3, 267.9, 455.0 and 283.3 MHz; against the CI run's extracted figures, the layout takes 4.8 to 6.3% of the bandwidth and moves the transimpedance by under 0.05 dB.
 
 ### Using the model
 
