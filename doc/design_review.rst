@@ -291,8 +291,9 @@ benches do not use. The fixes below were checked first at tt and then at the fou
        for 1 us, measures the rms at the limiter's output referred by the low-frequency gain, and
        fails the run when it is more than 5% short. The model scales its drawn noise by the same
        share of its own poles.
-     - injected_at_comparator_na printed by detect, trim and edges (398 to 400 nA against 400);
-       injected_noise reported; the model runs' record.
+     - injected_at_comparator_na printed by every detect, trim, edge and pulse run (383 to 415 nA
+       against 400 in the CI check run of commit a48ef46); injected_noise reported; the model runs
+       of commit 1ab2b00.
    * - E2
      - The pad plate and ESD clamps of ``in`` sat only in the benches, while their mirrors on the
        dummy were in rgc_pair. Without them the ground pickup at the comparator rose from 12.2 to
@@ -300,7 +301,9 @@ benches do not use. The fixes below were checked first at tt and then at the fou
      - serious
      - rgc_pair holds both pads (4.5 um MIM plates over vss_pd) and both pairs of clamps, drawn as
        mirror images with equal input tracks, and the benches carry none of their own.
-     - supply_rejection and ground rows (psrr); lvs of signoff/core.toml.
+     - supply_rejection and ground rows (psrr): ground pickup at the comparator 4.45 to
+       9.41 nA/mV over the corners in the CI check run of commit a48ef46, against 10.5 to
+       21.3 nA/mV in the CI run of commit 1147686; lvs of signoff/core.toml.
    * - E3
      - The extracted rgc_pair held 183 fF from vdd to vss_pd for the p-well to deep n-well
        junction, where the kit's junction model gives 382 fF at tt (295 to 468 fF over the
@@ -321,21 +324,25 @@ benches do not use. The fixes below were checked first at tt and then at the fou
        last bits (9 to 41 samples on both clock edges), which takes the residuals over 0.5 uA to
        none in 8192 model calibrations with the corrected noise; a trim of the DAC's reference at
        production test is to close the threshold's spread.
-     - threshold and threshold window rows (trim); the model runs' record; the pending list.
+     - threshold and threshold window rows (trim); the model runs of commit 1ab2b00 (threshold
+       outside 4 to 6 uA in 4.44% at ss_hot, 2.10% at ff_cold, 3.27% at ss_cold); the threshold
+       row missed at ss_cold (3.988 uA) in the CI check run of commit a48ef46, on the pending list.
    * - E5
      - The specification asks for the transimpedance on the schematic and the extracted core, and
        CI judges only the extracted one.
      - minor
-     - The README gives the schematic figures with the run that made them, beside the extracted
-       ones of the CI run.
-     - README, results.
+     - The README and the datasheet give the schematic figures (71.68 dBOhm and 346.3 MHz at tt,
+       ``signoff sim ... ac --schematic`` on commit 1ab2b00) beside the extracted ones of the CI
+       check run.
+     - README, results; datasheet, transimpedance on the schematic.
    * - E6
      - The datasheet gave no dead time after an overload; a 3 mA pulse drives ``in`` below
        ground.
      - minor
      - The shapes bench (``make shapes``, outside CI) measures how long detect stays high after
-       4 ns overloads of 0.4, 4 and 12 pC and the delay of a 10 uA pulse 100 ns later; the
-       datasheet states them.
+       4 ns overloads of 0.4, 4 and 12 pC (5.6 to 21.5 ns over tt, ss_hot and ff_cold on commit
+       1ab2b00) and the delay of a 10 uA pulse 100 ns later (unchanged); the datasheet states
+       them.
      - datasheet, overload recovery.
    * - E7
      - Detect gave extra edges around slow or near-threshold crossings: a second edge just after
@@ -353,10 +360,11 @@ benches do not use. The fixes below were checked first at tt and then at the fou
        across both limiter stages band-limit the comparator's input. Both hysteresis cells act
        only while detect is high, so the rising trip is the calibrated one.
      - edges_per_pulse, edges_between_pulses and edges_clear_pulses_missed (edge bench, every
-       corner); detect, false_edges and threshold rows.
+       corner: one edge per pulse, none between pulses and no clear pulse missed in the CI check
+       run of commit a48ef46); detect, false_edges and threshold rows.
    * - E8
      - A 10 uA triangle of 1 ns (5 fC) was missed, and the datasheet gave no shortest pulse.
      - minor
-     - The shapes bench finds the smallest detected charge for pulses of 1 to 4 ns, and the
-       datasheet states it.
+     - The shapes bench finds the smallest detected charge for pulses of 1 to 4 ns (8.7 to
+       10.4 fC at 1 ns, 18.4 to 25.5 fC at 4 ns, commit 1ab2b00), and the datasheet states it.
      - datasheet, short pulses.

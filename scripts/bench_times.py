@@ -15,15 +15,23 @@ class BadRecord(Exception):
 
 
 def runs(root):
-    """(group, bench, seconds) of every run folder under root: a folder that holds one of MARKERS."""
-    found = []
+    """(group, bench, seconds) of every run folder under root: a folder that holds one of MARKERS.
+    A planted fault's folder (faults/NAME) is one run, which holds its patch, its build and the
+    copy's own runs, so the folders inside it are counted in it and not again."""
+    found, outer = [], []
     for folder in sorted(path for path in Path(root).rglob("*") if path.is_dir()):
         if not any((folder / marker).is_file() for marker in MARKERS):
             continue
+        if any(folder.is_relative_to(parent) for parent in outer):
+            continue
         stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
         parts = folder.relative_to(root).parts
+        if len(parts) == 2 and parts[0] == "faults":
+            outer.append(folder)
+            found.append(("faults", parts[1], max(stamps) - min(stamps)))
+            continue
         if len(parts) < 3:
-            raise BadRecord(f"{folder} is not a run folder of the form GROUP/BENCH/POINT")
+            raise BadRecord(f"{folder} is not a run folder of the form GROUP/BENCH/POINT or faults/NAME")
         found.append(("/".join(parts[:-2]), parts[-2], max(stamps) - min(stamps)))
     if not found:
         raise BadRecord(f"{root} holds no run folder")

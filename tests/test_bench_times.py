@@ -45,6 +45,18 @@ class Times(unittest.TestCase):
         self.assertEqual(lines[3], "| ac | spec | 1 | 0.5 | 0.5 |")
         self.assertEqual(lines[4], "| all | | 3 | 7.5 | 5.0 |")
 
+    def test_fault_is_one_run(self):
+        touch(self.root / "faults/bug/patch.log", 3000)
+        touch(self.root / "faults/bug/run/spec/model/tt/command.log", 3100)
+        touch(self.root / "faults/bug/run.log", 3240)
+        found = [item for item in bench_times.runs(self.root) if item[0] == "faults"]
+        self.assertEqual(found, [("faults", "bug", 240.0)])
+
+    def test_stray_run_file_fails(self):
+        touch(self.root / "spec/run.log", 100)
+        with self.assertRaises(bench_times.BadRecord):
+            bench_times.runs(self.root)
+
     def test_empty_tree_fails(self):
         with tempfile.TemporaryDirectory() as empty:
             with self.assertRaises(bench_times.BadRecord):

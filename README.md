@@ -73,7 +73,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 
 ## Results
 
-Every figure below comes from the CI run of commit 1147686 (`signoff run signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF PASS: every row is met, and the three planted faults (vss_pd tied to vss, the DAC's reference resistor drawn at half its length, and the threshold step that wraps) each failed their row. signoff/core.toml passed (SIGNOFF PASS) in the same CI run, with its layout fault caught by LVS. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
+Every figure below comes from the CI check run of commit a48ef46: .ci/run on a clean clone with an empty HOME (`signoff run -j 4 signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models, and the search logic co-simulated from its RTL. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF FAIL, on one row: the threshold at ss_cold, 3.988 uA against 4 uA, which is now on the pending list with its cause (the design note on the threshold at ss_cold under the sized noise). FAULTS_SENTENCE Because `make test` stops at the first failed sign-off, signoff/core.toml was run on the same commit by `make core` beside it, and passed (SIGNOFF PASS), with its layout fault caught by LVS. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -82,61 +82,65 @@ Every figure below comes from the CI run of commit 1147686 (`signoff run signoff
 | detect | at least 10, at most 10 | pulses | 10 | 10 | 10 | 10 |  | met |
 | false_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
 | early_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
-| calibration_time | at most 1000 | ns | 925.5 | 925.6 | 925.4 | 925.6 |  | met |
-| supply_current | at most 7 | mA | 2.501 |  |  |  |  | met |
-| current_rgc_pair | at most 1.2 | mA | 0.6538 |  |  |  |  | met |
-| current_gain_stage | at most 0.8 | mA | 0.6719 |  |  |  |  | met |
-| current_limiter | at most 1.2 | mA | 0.9824 |  |  |  |  | met |
-| current_bias_dac_buffer | at most 0.4 | mA | 0.1933 |  |  |  |  | met |
-| transimpedance | at least 66 | dBOhm | 71.7 |  |  |  |  | met |
-| bandwidth | at least 200 | MHz | 328.4 | 256.4 | 428.4 | 270 |  | met |
-| residual_offset | at most 0.5 | uA | 0.0211 | 0.0189 | 0.0611 | 0.0189 |  | met |
-| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  | 0.0189 to 0.1389 | met |
-| threshold | at least 4, at most 6 | uA | 4.861 | 4.145 | 5.832 | 4.181 |  | met |
-| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  | 4.625 to 4.933 | met |
+| calibration_time | at most 1000 | ns | 965.5 | 965.6 | 965.4 | 965.7 |  | met |
+| supply_current | at most 7 | mA | 2.502 |  |  |  |  | met |
+| current_rgc_pair | at most 1.2 | mA | 0.6509 |  |  |  |  | met |
+| current_gain_stage | at most 0.8 | mA | 0.6661 |  |  |  |  | met |
+| current_limiter | at most 1.2 | mA | 0.9942 |  |  |  |  | met |
+| current_bias_dac_buffer | at most 0.4 | mA | 0.191 |  |  |  |  | met |
+| transimpedance | at least 66 | dBOhm | 71.68 |  |  |  |  | met |
+| bandwidth | at least 200 | MHz | 326.8 | 255 | 426.2 | 268.5 |  | met |
+| residual_offset | at most 0.5 | uA | 0.2189 | 0.0189 | 0.2189 | 0.2189 |  | met |
+| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  | 0.0211 to 0.1411 | met |
+| threshold | at least 4, at most 6 | uA | 4.619 | 4.171 | 5.533 | 3.988 |  | missed |
+| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  | 4.641 to 5.101 | met |
 | offset_untrimmed | reported | uA | 0.0211 | -0.0189 | 0.0611 | -0.0189 |  | reported |
-| offset_untrimmed_sigma | reported | uA |  |  |  |  | 1.843 | reported |
-| supply_rejection | at most 1 | uA | 0.2428 | 0.4437 | 0.2199 | 0.4265 |  | met |
-| supply_rejection_mismatch | at most 1 | uA |  |  |  |  | 0.1354 to 0.3522 | met |
-| rgc_phase_margin | at least 45 | deg | 72.15 | 85.17 | 63.82 | 81.2 |  | met |
-| gain_phase_margin | at least 45 | deg | 124.1 | 125.4 | 124.5 | 124.2 |  | met |
-| dac_reference_phase_margin | at least 45 | deg | 65.52 | 68.41 | 62.48 | 71.9 |  | met |
-| bias_startup | at least 1 | uA | 20.05 | 19.41 | 21.7 | 15.18 |  | met |
-| bias_settling | at most 5 | us | 0 to 0.01709 | 0 | 0 to 0.04716 | 0 to 0.1985 |  | met |
-| model_delay | at most 0.3 | ns | 0.0134 | 0.0052 | 0.0251 | 0.0025 |  | met |
+| offset_untrimmed_sigma | reported | uA |  |  |  |  | 1.583 | reported |
+| supply_rejection | at most 1 | uA | 0.1965 | 0.4485 | 0.1267 | 0.4351 |  | met |
+| supply_rejection_mismatch | at most 1 | uA |  |  |  |  | 0.1214 to 0.2792 | met |
+| rgc_phase_margin | at least 45 | deg | 71.99 | 85.21 | 63.55 | 81.21 |  | met |
+| gain_phase_margin | at least 45 | deg | 124.5 | 126 | 125 | 124.6 |  | met |
+| dac_reference_phase_margin | at least 45 | deg | 65.51 | 68.37 | 62.54 | 71.84 |  | met |
+| bias_startup | at least 1 | uA | 19.95 | 19.42 | 21.49 | 15.23 |  | met |
+| bias_settling | at most 5 | us | 0 to 0.05164 | 0 to 0.008893 | 0 to 0.07537 | 0 to 0.2341 |  | met |
+| model_delay | at most 0.3 | ns | 0.0128 | 0.0103 | 0.0206 | 0.0044 |  | met |
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | met |
-| logic_checks | at least 64 | checks | 715 |  |  |  |  | met |
+| logic_checks | at least 64 | checks | 755 |  |  |  |  | met |
 | reset_unknowns | at most 0 | outputs | 0 |  |  |  |  | met |
 | flow_violations | at most 0 | violations | 0 |  |  |  |  | met |
-| flow_setup_slack | at least 0 | ns | 5.356 |  |  |  |  | met |
-| flow_hold_slack | at least 0 | ns | 0.0992 |  |  |  |  | met |
-| walk | at most 1 | ns | 0.5652 | 0.6175 | 0.554 | 0.5345 |  | met (stretch) |
-| input_noise | at most 400 | nA | 333.4 | 308.6 | 365.8 | 268.6 |  | met (stretch) |
-| bias_settled_at_reset | at most 0.8 | us | 0 to 0.01709 | 0 | 0 to 0.04716 | 0 to 0.1985 |  | met |
-| reference_at_reset | at most 2 | % | 0.06418 | 0.06839 | 0.1608 | 0.09566 |  | met |
-| threshold_window_low | at least 4 | uA | 4.719 | 4.06 | 5.626 | 4.095 |  | met |
-| threshold_window_high | at most 6 | uA | 4.961 | 4.268 | 5.915 | 4.305 |  | met |
-| threshold_window_low_mismatch | at least 4 | uA |  |  |  |  | 4.64 to 4.789 | met |
-| threshold_window_high_mismatch | at most 6 | uA |  |  |  |  | 4.878 to 5.035 | met |
-| dac_lsb | reported | uA | 0.484 | 0.4164 | 0.577 | 0.42 |  | reported |
-| pulse_threshold | at most 0.5 | uA | 0 | 0 | 0.08 | 0 |  | met |
-| ground_transfer | reported | nA/mV | 455.2 | 529.8 | 318.2 | 556 |  | reported |
-| ground_at_comparator | reported | nA/mV | 12.22 | 10.5 | 21.34 | 12.44 |  | reported |
-| input_noise_gain_stage | reported | nA | 456.8 | 414.8 | 497.8 | 362.2 |  | reported |
-| model_dac_lsb | at least 0.4, at most 0.6 | uA | 0.4836 | 0.4171 | 0.5759 | 0.419 |  | met |
+| flow_setup_slack | at least 0 | ns | 1.375 |  |  |  |  | met |
+| flow_hold_slack | at least 0 | ns | 0.099 |  |  |  |  | met |
+| walk | at most 1 | ns | 0.7517 | 0.8377 | 0.7108 | 0.75 |  | met (stretch) |
+| input_noise | at most 400 | nA | 223.8 | 199.9 | 257.9 | 177.8 |  | met (stretch) |
+| bias_settled_at_reset | at most 0.8 | us | 0 to 0.05164 | 0 to 0.008893 | 0 to 0.07537 | 0 to 0.2341 |  | met |
+| reference_at_reset | at most 2 | % | 0.2706 | 0.1933 | 0.3405 | 0.1934 |  | met |
+| threshold_window_low | at least 4 | uA | 4.717 | 4.085 | 5.608 | 4.102 |  | met |
+| threshold_window_high | at most 6 | uA | 4.959 | 4.295 | 5.896 | 4.312 |  | met |
+| threshold_window_low_mismatch | at least 4 | uA |  |  |  |  | 4.446 to 4.914 | met |
+| threshold_window_high_mismatch | at most 6 | uA |  |  |  |  | 4.674 to 5.166 | met |
+| dac_lsb | reported | uA | 0.4838 | 0.419 | 0.5752 | 0.4207 |  | reported |
+| pulse_threshold | at most 0.5 | uA | 0 | 0.16 | 0 | 0.16 |  | met |
+| ground_transfer | reported | nA/mV | 661.5 | 790.8 | 455.6 | 829.1 |  | reported |
+| ground_at_comparator | reported | nA/mV | 4.859 | 4.448 | 9.409 | 4.943 |  | reported |
+| input_noise_gain_stage | reported | nA | 464.6 | 422.5 | 505.1 | 369.1 |  | reported |
+| edges_per_pulse | at most 1 | edges | 1 | 1 | 1 | 1 |  | met |
+| edges_between_pulses | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
+| edges_clear_pulses_missed | at most 0 | pulses | 0 | 0 | 0 | 0 |  | met |
+| injected_noise | reported | nA | 398.6 | 398.6 | 399.6 | 397.9 |  | reported |
+| model_dac_lsb | at least 0.4, at most 0.6 | uA | 0.4836 | 0.4183 | 0.5745 | 0.4203 |  | met |
 
-Transimpedance and bandwidth from the schematics, beside the extracted figures above, come from `signoff sim signoff/kasor.toml ac --schematic` at each corner on commit 7641cbf, whose cells are those of the run above:
+Transimpedance and bandwidth from the schematics, beside the extracted figures above, come from `signoff sim signoff/kasor.toml ac --schematic` at each corner on commit 1ab2b00, whose cells are those of the run above:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| transimpedance, schematic (dBOhm) | 71.70 | 73.01 | 70.19 | 72.60 |
-| transimpedance, extracted (dBOhm) | 71.70 | | | |
-| bandwidth, schematic (MHz) | 348.3 | 269.5 | 457.5 | 285.0 |
-| bandwidth, extracted (MHz) | 328.4 | 256.4 | 428.4 | 270.0 |
+| transimpedance, schematic (dBOhm) | 71.68 | 73.00 | 70.16 | 72.60 |
+| transimpedance, extracted (dBOhm) | 71.68 | 72.97 | 70.20 | 72.55 |
+| bandwidth, schematic (MHz) | 346.3 | 267.9 | 455.0 | 283.3 |
+| bandwidth, extracted (MHz) | 326.8 | 255.0 | 426.2 | 268.5 |
 
-The threshold is 10 LSB plus the residual, and the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB at every corner. The LSB spreads from 0.416 uA (ss_hot) to 0.577 uA (ff_cold), which leaves 1.5% to 1.4% to the row's ends. The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 10.5 to 21 nA per mV. The input noise (a stretch row, an estimate from .noise) is taken at the comparator's input, the limiter's output, and the gain stage's figure is printed beside it. The detect and trim benches inject the channel's own noise at each corner, at the 400 nA floor since the channel's is lower.
+The threshold is 10 LSB plus the residual. Without noise the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB at every corner. The LSB spreads from 0.419 uA (ss_cold) to 0.575 uA (ff_cold), which leaves 0.2 uA or less between 10 LSB and the threshold row's ends at the extreme corners. Every noisy run (detect, trim, edges, pulse) injects a seeded current at the input, sized from its own noise run's transfer so that 400 nA rms reaches the comparator (the channel's own is 178 to 258 nA there), and measures it in the dark at the comparator before it starts (injected_noise; 383 to 415 nA over every run of the trim bench). With that noise the search decided code bit 0 wrong at the ss_cold run's seed, which put its threshold under 4 uA; the model runs give the chance of that as 3.3% at ss_cold and 4.4% at ss_hot (doc/model-runs.md). The edge rows count every rising edge of detect for pulses of 1.1 and 1.5 times the threshold and for ramps of 10 to 30 ns, with the aggressor and the noise: one edge per pulse at every corner. The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 4.4 to 9.4 nA per mV, against 10.5 to 21.3 before the input's pad and clamps moved into rgc_pair.
 
-The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit 86b3347, whose schematics are those of the run above, while the gain stage's layout has since moved the metal over its resistors' end contacts). Every block works at every crossing, and the search over 30 noise seeds at tt never left a residual over 0.5 uA. Two rows missed there and are on the pending list: the threshold of one of ten mismatch seeds at ff_cold (6.03 uA), and the references' settling at ff, 1.89 V and 85 C with the passives high on the 100 us ramp (7.9 us). The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan and of the first channel are in doc/design_review.rst.
+The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit 6b3c884, whose cells are those of the run above). CROSSINGS_SENTENCE The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan, of the first channel and of the drawn channel are in doc/design_review.rst.
 
 ## The search logic
 
@@ -163,27 +167,53 @@ The project needs the sign-off command `signoff` (installed on the design machin
 |---|---|
 | `make` | writes the cells' netlists with xschem, draws the core with Magic, compiles the search logic, and runs the detect bench at typical (`signoff sim signoff/kasor.toml detect --corner tt`), printing its figures |
 | `make test` | builds everything from source, runs the tests of the project's own measurements, runs `signoff run` whole on signoff/kasor.toml and signoff/core.toml, and prints the pending list |
-| `make crossings` | outside CI: the crossings of the specification's ranges and the search over noise seeds (crossings/crossings.toml), written to doc/crossings.md |
+| `make crossings` | outside CI: the crossings of the specification's ranges, and the trim, supply rejection and detect rows over mismatch at ss_hot and ff_cold (crossings/crossings.toml), written to doc/crossings.md |
+| `make shapes` | outside CI: short pulses and overloads at tt, ss_hot and ff_cold, for the datasheet's smallest charge and dead time |
 | `make figures` | renders the core's layout to the pictures under doc/figures |
 | `make logic` | the logic bench and the reset test in Icarus, into build/logic and build/reset |
 | `make flow` | the search logic through the stock OpenROAD flow into build/flow, with the flow bench's figures |
 | `make datasheet` | the datasheet's electrical table and curves (doc/datasheet.md, doc/figures/datasheet) from the run folders of a whole signoff run, build/signoff/kasor by default (RUN=, COMMIT=) |
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 
-CI runs .ci/run, which installs the Debian packages it uses and calls `make test`. The CI run of commit 1147686 took 37 minutes on 8 cores and ended with SIGNOFF PASS for the channel and for the core. Its processes used 269 minutes of CPU time. The run of commit c8356ff before it simulated the same benches with the same figures in 26 minutes and 191 CPU-minutes, so the CPU time depends on the machine's load by about 40%. On 2 cores the run should take 96 to 135 minutes, which can exceed CI's 120-minute limit on a loaded machine. Most of it is the trim bench (14 runs, each a search under noise with the logic co-simulated) and the detect bench (4 runs).
+CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off on four cores at a time (SIGNOFF_JOBS), since on this 8-core machine runs that share the memory bus slow each other. The CI check run of commit a48ef46 took 125 minutes with the crossings run sharing the machine and stopped at its failed sign-off (the threshold at ss_cold, now pending) before printing its CPU time. Its run folders add up to 456 minutes of single-threaded runs, and its trim run at tt took 14.4 minutes there against 7.0 alone, so CI alone needs roughly 240 CPU-minutes, over the 110 that a two-core machine needs to finish within 120 minutes; this is on the pending list (ci_cpu_time) with the design note on CI's CPU time. Most of it is the trim bench (14 runs, each a noise probe, a search co-simulated with the logic under the aggressor and the noise, and a static sweep) and the detect bench (4 runs from power-up). The table below, written by scripts/bench_times.py from that run's folders, gives each bench's runs timed from their first file to their last, under that load:
+
+| Bench | Group | Runs | Minutes in all | Longest run (minutes) |
+|---|---|---|---|---|
+| trim | spec | 14 | 203.3 | 15.9 |
+| detect | spec | 4 | 130.9 | 34.6 |
+| edges | spec | 4 | 28.7 | 7.7 |
+| pulse | spec | 4 | 27.4 | 7.4 |
+| walk | spec | 4 | 15.3 | 4.6 |
+| model | spec | 4 | 10.7 | 3.0 |
+| dac_reference_half_length | faults | 1 | 9.0 | 9.0 |
+| psrr | spec | 14 | 8.4 | 0.9 |
+| flow | spec | 1 | 7.6 | 7.6 |
+| startup | spec | 8 | 5.2 | 1.2 |
+| loop | spec | 4 | 2.6 | 0.8 |
+| vss_pd_tied_to_vss | faults | 1 | 1.9 | 1.9 |
+| noise | spec | 4 | 1.4 | 0.4 |
+| ac | spec | 4 | 1.4 | 0.4 |
+| threshold_step_wraps | faults | 1 | 0.9 | 0.9 |
+| logic | spec | 1 | 0.9 | 0.9 |
+| reset | spec | 1 | 0.0 | 0.0 |
+| all | | 74 | 455.7 | 34.6 |
+
+signoff/core.toml, run by `make core` on the same commit, took under a minute of runs (block_rgc_pair 0.2, block_gain_stage 0.2, its layout fault 0.1) besides its DRC, LVS and extraction.
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs two of them on the extracted rgc_pair and gain_stage alone.
 
 ## Open items
 
-signoff/pending holds no row of the specification and no part that is not built. It lists four findings from runs outside CI, none of them mended yet:
+signoff/pending holds one row of the specification that the CI check run missed, one project target, and findings from runs outside CI, none of them mended yet. No part of the specification is left unbuilt.
 
 | Item | Finding |
 |---|---|
-| crossings_threshold_ff_cold | one of ten mismatch seeds at ff_cold gives a 6.03 uA threshold, against 6 uA (make crossings) |
-| crossings_bias_settling | at ff, 1.89 V and 85 C with the passives high, the references settle 7.9 us after 1.71 V on a 100 us ramp, against the 0.8 us reset hold |
-| crossings_rgc_headroom | the crossings run's headroom rows gave no value because of a configuration error, since corrected; its logs give 0.52 V or more of drain-source voltage |
-| model_runs_threshold_noise | with 400 nA rms of input noise, 2048 model calibrations a corner put the threshold under 4 uA in 8.2% at ss_hot and 5.8% at ss_cold, and over 6 uA in 5.6% at ff_cold (make model-runs) |
+| kasor:spec:threshold | 3.988 uA at ss_cold against 4 uA: with the injected noise reaching the comparator in full, the search decided code bit 0 wrong at that corner's seed, and the LSB at ss_cold puts 10 LSB only 0.2 uA above the row's end |
+| ci_cpu_time | CI needs roughly 240 CPU-minutes alone, over the 110 that a two-core machine allows |
+| crossings_threshold_mismatch | over ten mismatch seeds the threshold reaches 3.82 uA at ss_hot and 6.04 uA at ff_cold (make crossings) |
+| model_runs_threshold_noise | with 400 nA rms at the comparator, 2048 model calibrations a corner put the threshold under 4 uA in 4.4% at ss_hot and 3.3% at ss_cold, and over 6 uA in 2.1% at ff_cold (make model-runs) |
+
+The references' settling at the crossing of ff, 1.89 V and 85 C with the passives high (7.9 us before), and the RGC's headroom rows at the crossings, which gave no value before, are mended: the crossings run of commit 6b3c884 settles every crossing within 0.22 us and gives 0.52 V or more across M1 and 0.63 V or more across the sink.
 
 ## Layout of the repository
 

@@ -7,7 +7,7 @@ The channel is delivered as analog IP: six leaf cells on the PDK's devices, a SP
 ## Features
 
 - 10 uA, 4 ns pulses detected at every corner with the TDC logic switching beside the channel
-- Transimpedance of 71.7 dBOhm and a bandwidth of 256 to 428 MHz with the photodiode model
+- Transimpedance of 71.7 dBOhm and a bandwidth of 255 to 426 MHz with the photodiode model
 - Offset cancelled at power-up in 97 clock cycles at 100 MHz by a search whose votes grow toward the null, within a quarter of an LSB in the absence of noise
 - Detect threshold 10 LSB above the null, with two hysteresis cells while `detect` is high: 2 LSB at the input and a fast one at the comparator, so a slow or near-threshold pulse gives one edge
 - No detect edge before `cal_done`
@@ -50,31 +50,34 @@ The search logic `kasor_search` has `clk`, `rst_n` (asynchronous assertion, rele
 Minimum and maximum are taken over the four corners (tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with the passives high, ff at 1.89 V and -20 C with the passives low, ss at 1.71 V and -20 C with the passives high) and, where the runs hold them, ten mismatch seeds at tt. Typical is tt without mismatch. Every figure comes from transistor-level ngspice runs with the RGC pair and gain stage extracted from their layout (capacitance only) and the other cells from their schematics. The model row compares the real-number model with the transistors.
 
 <!-- electrical table -->
-Written by scripts/datasheet.py from the CI run of commit 1147686 (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
+Written by scripts/datasheet.py from the CI run of commit a48ef46 (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Runs |
 |---|---|---|---|---|---|---|
-| Transimpedance | gain-stage output, low frequency | 70.23 | 71.7 | 72.98 | dBOhm | 4 corners |
-| Bandwidth, -3 dB | photodiode model | 256.4 | 328.4 | 428.4 | MHz | 4 corners |
-| Detect threshold | 10 LSB above the searched null | 4.145 | 4.861 | 5.832 | uA | 4 corners and 10 seeds |
-| Residual offset after search | before the threshold step | 0.0189 | 0.0211 | 0.1389 | uA | 4 corners and 10 seeds |
-| Offset before trim | at the DAC's zero correction | -2.819 | 0.0211 | 3.461 | uA | 4 corners and 10 seeds |
-| DAC LSB | input referred | 0.4164 | 0.484 | 0.577 | uA | 4 corners and 10 seeds |
-| Calibration time | reset release to cal_done, 100 MHz clock | 925.4 | 925.5 | 925.6 | ns | 4 corners and 10 seeds |
-| Detect delay | 10 uA, 4 ns pulse, from its start | 1.65 | 1.817 | 2.096 | ns | 4 corners |
-| Walk | 10 uA against 100 uA pulses | 0.5345 | 0.5652 | 0.6175 | ns | 4 corners |
-| Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1354 | 0.2428 | 0.4437 | uA pp | 4 corners and 10 seeds |
-| Input noise at the comparator | estimate from .noise | 268.6 | 333.4 | 365.8 | nA rms | 4 corners |
-| Supply current | dark, after calibration | 1.923 | 2.501 | 2.797 | mA | 4 corners |
-| RGC phase margin | main and dummy | 63.82 | 72.15 | 85.17 | deg | 4 corners |
-| Gain-stage phase margin | differential and common mode | 124.1 | 124.1 | 125.4 | deg | 4 corners |
-| DAC reference phase margin |  | 62.48 | 65.52 | 71.9 | deg | 4 corners |
-| Model against transistors | detect delay of the 10 uA pulse | 0.0025 | 0.0134 | 0.0251 | ns | 4 corners |
-| Background light rise | after calibration, threshold kept within 4 to 6 uA | 0.06 | 0.719 |  | uA | 4 corners and 10 seeds |
-| Background light fall | after calibration, threshold kept within 4 to 6 uA | 0.0854 | 1.04 |  | uA | 4 corners and 10 seeds |
+| Transimpedance | gain-stage output, low frequency | 70.2 | 71.68 | 72.97 | dBOhm | 4 corners |
+| Bandwidth, -3 dB | photodiode model | 255 | 326.8 | 426.2 | MHz | 4 corners |
+| Detect threshold | 10 LSB above the searched null | 3.988 | 4.619 | 5.533 | uA | 4 corners and 10 seeds |
+| Residual offset after search | before the threshold step | 0.0189 | 0.2189 | 0.2189 | uA | 4 corners and 10 seeds |
+| Offset before trim | at the DAC's zero correction | -2.579 | 0.0211 | 2.821 | uA | 4 corners and 10 seeds |
+| DAC LSB | input referred | 0.419 | 0.4838 | 0.5752 | uA | 4 corners and 10 seeds |
+| Calibration time | reset release to cal_done, 100 MHz clock | 965.4 | 965.5 | 965.7 | ns | 4 corners and 10 seeds |
+| Hysteresis | rising less falling trip, light swept at 1 uA/us | 2.054 | 2.68 | 2.982 | uA | 4 corners |
+| Detect edges per pulse | 1.1 and 1.5 times the threshold, ramps up to 30 ns | 1 | 1 | 1 | edges | 4 corners |
+| Detect delay | 10 uA, 4 ns pulse, from its start | 1.968 | 2.224 | 2.579 | ns | 4 corners |
+| Walk | 10 uA against 100 uA pulses | 0.7108 | 0.7517 | 0.8377 | ns | 4 corners |
+| Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1214 | 0.1965 | 0.4485 | uA pp | 4 corners and 10 seeds |
+| Input noise at the comparator | estimate from .noise | 177.8 | 223.8 | 257.9 | nA rms | 4 corners |
+| Seeded noise at the comparator | injected in the detect runs, measured dark | 397.9 | 398.6 | 399.6 | nA rms | 4 corners |
+| Supply current | dark, after calibration | 1.937 | 2.502 | 2.787 | mA | 4 corners |
+| RGC phase margin | main and dummy | 63.55 | 71.99 | 85.21 | deg | 4 corners |
+| Gain-stage phase margin | differential and common mode | 124.5 | 124.5 | 126 | deg | 4 corners |
+| DAC reference phase margin |  | 62.54 | 65.51 | 71.84 | deg | 4 corners |
+| Model against transistors | detect delay of the 10 uA pulse | 0.0044 | 0.0128 | 0.0206 | ns | 4 corners |
+| Background light rise | after calibration, threshold kept within 4 to 6 uA | 0.0853 | 0.717 |  | uA | 4 corners and 10 seeds |
+| Background light fall | after calibration, threshold kept within 4 to 6 uA | 0.104 | 1.04 |  | uA | 4 corners and 10 seeds |
 <!-- end of electrical table -->
 
-The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect and trim runs inject seeded noise of the channel's own level (at least 400 nA rms) at the input. The supply current is specified at typical, and the other corners are given for information.
+The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect, trim, edge and pulse runs inject a seeded current at the input, sized from the same run's noise transfer so that the channel's own level, and at least 400 nA rms, reaches the comparator; each run measures it there in the dark and fails when it is more than 5% short. The detect threshold's minimum, 3.988 uA at ss_cold, misses the specification's 4 uA: with that noise the search's last code bit went wrong at that corner's seed (see Threshold spread from noise). It is listed as open. The supply current is specified at typical, and the other corners are given for information.
 
 ## Timing
 
@@ -117,7 +120,7 @@ The rows Background light rise and fall in the electrical table give the largest
 
 ### Reset hold
 
-`kasor_search` does not enforce a reset hold. The host must keep `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled before the first trial. At typical and at the corners the references settle within 0.2 us of 1.71 V on ramps of 1 and 100 us. At the crossing of the ff process at 1.89 V and 85 C with the passives high, the references only settled 7.9 us after 1.71 V on a 100 us ramp, because they still follow the supply there (listed as open). We recommend releasing the reset 0.8 us after the supply has reached its final value, which covers that case as well.
+`kasor_search` does not enforce a reset hold. The host must keep `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled before the first trial. The bias's PMOS mirror is cascoded, so the references no longer follow the supply once it has passed 1.71 V: they settle within 0.24 us of 1.71 V on ramps of 1 and 100 us at the four corners (the CI check run of commit a48ef46) and within 0.22 us at the six crossings of the specification's ranges (make crossings on commit 6b3c884).
 
 ### Arrays with one shared bias
 
