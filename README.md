@@ -66,7 +66,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 | Photodiode model | 500 fF with 50 Ohm in series, 4.3 nH bond wire (Q of 20 at 1 GHz) |
 | Detect threshold | 10 LSB above the searched null, 5 uA nominal (4 to 6 uA) |
 | Hysteresis while detect is high | 2 LSB at the gain stage's input and 1.2 to 1.8 uA at the comparator, 2.05 to 2.98 uA in all over the corners (make model-runs on commit 1ab2b00) |
-| DAC LSB, input referred | 0.484 uA at typical, 0.416 to 0.577 uA over the corners |
+| DAC LSB, input referred | 0.484 uA at typical, 0.419 to 0.575 uA over the corners (CI check run of commit a48ef46) |
 | Calibration | 97 clock cycles, about 966 ns from reset release at 100 MHz |
 | Minimum reset hold | 0.8 us after the supply passes 1.71 V |
 | Current budgets at typical | RGC pair 1.2 mA, gain stage 0.8 mA, limiter 1.2 mA, bias with DAC and buffer 0.4 mA |

@@ -53,19 +53,19 @@ The per-corner slacks come from flow/corner_slack.tcl, which ORFS sources after 
 
 ## Results
 
-These figures come from `make flow` in a clean clone of commit 6d56844, with an empty HOME, on 2 cores. The bench run `signoff sim signoff/kasor.toml flow` of the same commit, on one core, gave the same figures, and so did a run on 8 cores.
+These figures come from the flow bench of the CI check run of commit a48ef46 (`signoff run signoff/kasor.toml`, one core, with other runs sharing the machine).
 
 | Result | Value |
 |---|---|
-| Cells (without fill), of which registers | 225, 29 |
-| Taps, clock buffers and inverters, repair buffers | 48, 8, 21 |
-| Cell area | 1,959 um2 (56% of the core) |
-| Worst setup slack, slow / fast | 5.356 / 7.007 ns |
-| Worst hold slack, slow / fast | 0.745 / 0.099 ns |
+| Cells (without fill), of which registers | 293, 33 |
+| Taps, clock buffers and inverters, repair buffers | 48, 8, 23 |
+| Cell area | 2,487 um2 (71% of the core) |
+| Worst setup slack, slow / fast | 1.374 / 2.405 ns |
+| Worst hold slack, slow / fast | 0.735 / 0.099 ns |
 | Routing violations | 0 |
-| Wall time, CPU time | 78 s, 101 s (2 cores) |
+| Wall time, CPU time | 455 s, 432 s (1 core, under load) |
 
-On 8 cores the same run took 113 s of wall time and 368 s of CPU time, most of it in global placement, whose threads gain nothing on a block of this size. Under `signoff sim` it took 110 s.
+The search now samples `sign` on both clock edges. The worst setup path of the slow corner is a recovery check of the falling-edge sample's flop (fall_sample) against the reset synchroniser, which has half a cycle; the logic that sampled on the rising edge only had 5.356 ns of slack there.
 
 ## Not checked here
 
