@@ -73,7 +73,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 
 ## Results
 
-Every figure below comes from the CI check run of commit a48ef46: .ci/run on a clean clone with an empty HOME (`signoff run -j 4 signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models, and the search logic co-simulated from its RTL. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF FAIL, on one row: the threshold at ss_cold, 3.988 uA against 4 uA, which is now on the pending list with its cause (the design note on the threshold at ss_cold under the sized noise). FAULTS_SENTENCE Because `make test` stops at the first failed sign-off, signoff/core.toml was run on the same commit by `make core` beside it, and passed (SIGNOFF PASS), with its layout fault caught by LVS. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
+Every figure below comes from the CI check run of commit a48ef46: .ci/run on a clean clone with an empty HOME (`signoff run -j 4 signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models, and the search logic co-simulated from its RTL. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF FAIL, on one row: the threshold at ss_cold, 3.988 uA against 4 uA, which is now on the pending list with its cause (the design note on the threshold at ss_cold under the sized noise), so the channel is not signed off. The three planted faults (vss_pd tied to vss, the DAC's reference resistor drawn at half its length, and the threshold step that wraps) each failed their row. Because `make test` stops at the first failed sign-off, signoff/core.toml was run on the same commit by `make core` beside it, and passed (SIGNOFF PASS), with its layout fault caught by LVS. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
 |---|---|---|---|---|---|---|---|---|
