@@ -7,10 +7,12 @@ iib vref ib 10u
 x1 inp inn ib cal_done sign detect hold vdd 0 output_buffer
 chold hold 0 20f
 
-* limiter output resistance on each side, differential drive about vcm
+* limiter output resistance on each side, differential drive about vcm. The last step goes 200 mV
+* below the trip: while detect is high, hold pulls the buffer's first stage down (the fast
+* hysteresis, 50 to 100 mV at this input at tt), and a 50 mV step no longer releases detect
 vcm cm 0 {vcm}
 vd d 0 dc 0 pwl(0 -0.1 20n -0.1 21n {trip-0.03} 620n {trip+0.03} 640n {trip+0.03} 641n {trip-0.05}
-+ 800n {trip-0.05} 800.1n {trip+0.05} 850n {trip+0.05} 850.1n {trip-0.05})
++ 800n {trip-0.05} 800.1n {trip+0.05} 850n {trip+0.05} 850.1n {trip-0.2})
 ep sp cm d 0 0.5
 en sn cm d 0 -0.5
 rsp sp inp {rsrc}

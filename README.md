@@ -140,7 +140,7 @@ Transimpedance and bandwidth from the schematics, beside the extracted figures a
 
 The threshold is 10 LSB plus the residual. Without noise the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB at every corner. The LSB spreads from 0.419 uA (ss_cold) to 0.575 uA (ff_cold), which leaves 0.2 uA or less between 10 LSB and the threshold row's ends at the extreme corners. Every noisy run (detect, trim, edges, pulse) injects a seeded current at the input, sized from its own noise run's transfer so that 400 nA rms reaches the comparator (the channel's own is 178 to 258 nA there), and measures it in the dark at the comparator before it starts (injected_noise; 383 to 415 nA over every run of the trim bench). With that noise the search decided code bit 0 wrong at the ss_cold run's seed, which put its threshold under 4 uA; the model runs give the chance of that as 3.3% at ss_cold and 4.4% at ss_hot (doc/model-runs.md). The edge rows count every rising edge of detect for pulses of 1.1 and 1.5 times the threshold and for ramps of 10 to 30 ns, with the aggressor and the noise: one edge per pulse at every corner. The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 4.4 to 9.4 nA per mV, against 10.5 to 21.3 before the input's pad and clamps moved into rgc_pair.
 
-The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit 6b3c884, whose cells are those of the run above). CROSSINGS_SENTENCE The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan, of the first channel and of the drawn channel are in doc/design_review.rst.
+The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit 6b3c884, whose cells are those of the run above). Every block works at every crossing, and the references settle within 0.22 us of 1.71 V at every crossing, where the ff, 1.89 V, 85 C crossing with the passives high took 7.9 us before the bias's PMOS mirror was cascoded. The threshold and its window rows missed over mismatch (3.82 uA at ss_hot and 6.04 uA at ff_cold) and are on the pending list. The output buffer's delay gave no value there, because its block bench's release step no longer cleared the fast hysteresis; the bench is mended and gives 0.81 to 1.14 ns at the six crossings run alone, and that too is on the pending list until the next crossings run. The detect rows over three mismatch seeds at ss_hot and ff_cold gave ten hits and no false edge in every run. The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan, of the first channel and of the drawn channel are in doc/design_review.rst.
 
 ## The search logic
 
@@ -211,6 +211,7 @@ signoff/pending holds one row of the specification that the CI check run missed,
 | kasor:spec:threshold | 3.988 uA at ss_cold against 4 uA: with the injected noise reaching the comparator in full, the search decided code bit 0 wrong at that corner's seed, and the LSB at ss_cold puts 10 LSB only 0.2 uA above the row's end |
 | ci_cpu_time | CI needs roughly 240 CPU-minutes alone, over the 110 that a two-core machine allows |
 | crossings_threshold_mismatch | over ten mismatch seeds the threshold reaches 3.82 uA at ss_hot and 6.04 uA at ff_cold (make crossings) |
+| crossings_buffer_delay | the crossings run gave no value for the buffer's delay, because its block bench's release step no longer cleared the fast hysteresis; the mended bench gives 0.81 to 1.14 ns at the six crossings run alone |
 | model_runs_threshold_noise | with 400 nA rms at the comparator, 2048 model calibrations a corner put the threshold under 4 uA in 4.4% at ss_hot and 3.3% at ss_cold, and over 6 uA in 2.1% at ff_cold (make model-runs) |
 
 The references' settling at the crossing of ff, 1.89 V and 85 C with the passives high (7.9 us before), and the RGC's headroom rows at the crossings, which gave no value before, are mended: the crossings run of commit 6b3c884 settles every crossing within 0.22 us and gives 0.52 V or more across M1 and 0.63 V or more across the sink.
