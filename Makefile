@@ -87,8 +87,8 @@ detect: build
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# Four cores at a time: all eight share one memory bus, and at eight the same simulations take
-# about twice the CPU time; four keeps the CPU time that CI prints near what a two-core machine needs
+# Four cores at a time: with eight runs at once the same simulations took about twice the CPU time
+# on this machine, and four keeps the CPU time that CI prints nearer what a two-core machine needs
 SIGNOFF_JOBS ?= 4
 signoff: build
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)

@@ -175,7 +175,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make datasheet` | the datasheet's electrical table and curves (doc/datasheet.md, doc/figures/datasheet) from the run folders of a whole signoff run, build/signoff/kasor by default (RUN=, COMMIT=) |
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 
-CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off on four cores at a time (SIGNOFF_JOBS), since on this 8-core machine runs that share the memory bus slow each other. The CI check run of commit a48ef46 took 125 minutes with the crossings run sharing the machine and stopped at its failed sign-off (the threshold at ss_cold, now pending) before printing its CPU time. Its run folders add up to 456 minutes of single-threaded runs, and its trim run at tt took 14.4 minutes there against 7.0 alone, so CI alone needs roughly 240 CPU-minutes, over the 110 that a two-core machine needs to finish within 120 minutes; this is on the pending list (ci_cpu_time) with the design note on CI's CPU time. Most of it is the trim bench (14 runs, each a noise probe, a search co-simulated with the logic under the aggressor and the noise, and a static sweep) and the detect bench (4 runs from power-up). The table below, written by scripts/bench_times.py from that run's folders, gives each bench's runs timed from their first file to their last, under that load:
+CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off on four cores at a time (SIGNOFF_JOBS), since runs that share this 8-core machine slow each other (eight at once took about twice the CPU time of the same runs alone). The CI check run of commit a48ef46 took 125 minutes with the crossings run sharing the machine and stopped at its failed sign-off (the threshold at ss_cold, now pending) before printing its CPU time. Its run folders add up to 456 minutes of single-threaded runs, and its trim run at tt took 14.4 minutes there against 7.0 alone, so CI alone needs roughly 240 CPU-minutes, over the 110 that a two-core machine needs to finish within 120 minutes; this is on the pending list (ci_cpu_time) with the design note on CI's CPU time. Most of it is the trim bench (14 runs, each a noise probe, a search co-simulated with the logic under the aggressor and the noise, and a static sweep) and the detect bench (4 runs from power-up). The table below, written by scripts/bench_times.py from that run's folders, gives each bench's runs timed from their first file to their last, under that load:
 
 | Bench | Group | Runs | Minutes in all | Longest run (minutes) |
 |---|---|---|---|---|
