@@ -22,7 +22,7 @@ The front end has a quiet ground of its own, `vss_pd`, bonded beside the photodi
 
 Light pulls current out of `in`, so `out_main` falls. A resistive-feedback differential stage sets the transimpedance (about 71 dBOhm to its outputs). A 62 fF MIM across each feedback resistor limits its band to what a 4 ns pulse needs (about 320 MHz at typical), which keeps the noise and the ground ringing near 600 MHz out of the comparator. A two-stage resistor-loaded limiter adds about 30 dB, and the output buffer's differential to single-ended stage and inverters give a full-swing edge. MIM capacitors across both limiter stages (50 and 100 fF) keep the analog supplies' ringing near 1.5 GHz, which reaches the gain stage's output through the unequal inputs of the main and dummy RGC, from toggling the comparator. `sign` and `detect` come from the same full-swing node, and `detect` is gated low until `cal_done`, so the edge the search calibrates is the edge the TDC sees. Every block is DC coupled, because the search reads the limiter's sign at DC.
 
-The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers two LSB (1 uA) toward the light while `detect` is high. It acts only after the whole chain's delay of about 2 ns, so a second, fast hysteresis sits at the decision itself: one gate after the buffer's full-swing node, `hold` steers 20 uA out of one side of the limiter's first stage and pulls the buffer's first stage down, which lowers the trip by about 1.7 uA at the input within a few hundred picoseconds. Both act only while `detect` is high, and `detect` stays low until calibration ends, so the search and the rising trip that it calibrates are untouched. Together they put the falling trip 2.05 to 2.98 uA below the rising one over the corners (the model runs of doc/model-runs.md), and a pulse that crosses the threshold slowly, or just reaches it, gives one edge.
+The offset DAC steers binary-weighted current sinks between the gain stage's two inputs. Its correction against the light is I_corr = (code - 26.5 - half / 2 - quarter / 4) x LSB, with an LSB of 0.5 uA. A zero offset nulls at code 27 with `half` asserted, and codes 0 to 53 cover plus and minus 13.25 uA with room for the 10 LSB threshold step below code 63. The DAC's unit comes from a VBE forced across a wide res_high_po plus a share of the beta multiplier's PTAT current, which makes it flat in temperature and leaves the resistor's process spread. A hysteresis cell steers two LSB (1 uA) toward the light while `detect` is high. It acts only after the whole chain's delay of about 2 ns, so a second, fast hysteresis sits at the decision itself: one gate after the buffer's full-swing node, `hold` steers 20 uA out of one side of the limiter's first stage and pulls the buffer's first stage down, which lowers the trip by 1.2 to 1.8 uA at the input over the corners within a few hundred picoseconds. Both act only while `detect` is high, and `detect` stays low until calibration ends, so the search and the rising trip that it calibrates are untouched. Together they put the falling trip 2.05 to 2.98 uA below the rising one over the corners (the model runs of doc/model-runs.md), and a pulse that crosses the threshold slowly, or just reaches it, gives one edge.
 
 After `rst_n` rises, `kasor_search` runs a successive-approximation search over seven bits, with the quarter-LSB cell on during every trial: the six code bits MSB first with `half` asserted, then `half` itself as the last bit. The search thus ends within a quarter of an LSB (0.125 uA) of the null. Because the input noise at the comparator is close to an LSB, each bit is a majority vote of synchronised samples of `sign` taken on both clock edges, and the votes grow as the trials close in on the null: 9, 11, 13, 17, 23 and 31 samples for the code bits and 41 for `half`. The search then drops `quarter`, adds 10 to the code (saturating at 63) and asserts `cal_done` 97 cycles after reset release. The threshold is 10 LSB plus the residual, so it lies within a quarter of an LSB of 10 LSB whatever the offset.
 
