@@ -29,12 +29,12 @@ HIT_WINDOW = 10e-9
 # Light added over the trip at the DAC's zero to read the hysteresis, with the chain still linear
 LIGHT_OVER_TRIP = 5e-6
 
-# The light is swept this far either side of the trip, up and back down, with cal_done high, to
-# read the whole hysteresis; the fast part is what the DAC's cell does not account for
-# The sweep's half span covers the slow hysteresis that the DC runs measured, the fast one (under
-# 2 uA at every corner) and 0.5 uA beyond, and never less than 3 uA; 1 uA/us keeps the sweep slow
-# next to the channel's 3 ns response
-SWEEP_SPAN, SWEEP_RATE, FAST_HYSTERESIS_BOUND = 3e-6, 1e-6 / 1e-6, 2.5e-6
+# The light is swept up through the trip and back down with cal_done high, to read the whole
+# hysteresis; the fast part is what the DAC's cell does not account for. The sweep's half span
+# covers the slow hysteresis that the DC runs measured, the fast one (under 2 uA at every corner)
+# and 0.5 uA beyond, and is never less than 3 uA. SWEEP_RATE, 1 uA/us (1 A/s), keeps the sweep slow
+# next to the channel's 3 ns response.
+SWEEP_SPAN, SWEEP_RATE, FAST_HYSTERESIS_BOUND = 3e-6, 1.0, 2.5e-6
 
 STEP_START = 2e-9
 PARAMETER_FILE = "kasor_model_parameters.svh"
@@ -253,11 +253,16 @@ def sweep_span(slow_hysteresis):
     return max(SWEEP_SPAN, slow_hysteresis + FAST_HYSTERESIS_BOUND)
 
 
+def sweep_time(span):
+    """Time of each leg of the sweep, from span under the trip to span over it."""
+    return 2 * span / SWEEP_RATE
+
+
 def sweep_deck(header, netlist, vdd, trip, span):
     """The light swept up through the trip and back down at the DAC's zero with cal_done high, so
     that both hysteresis cells act; sign's rise and fall give the two trips."""
     low, high = trip - span, trip + span
-    sweep_time = 2 * span / SWEEP_RATE
+    leg = sweep_time(span)
     return spice.deck(
         "model: trips up and down with cal_done high", header, netlist,
         spice.project_text("spice/kasor.spice"),
@@ -265,14 +270,14 @@ def sweep_deck(header, netlist, vdd, trip, span):
         ".param supply_tone=0 ground_tone=0 input_tone=0",
         ".csparam supply={vdd}",
         spice.project_text("benches/static.spi"),
-        f"isweep pd_junction 0 dc {low:.6g} pwl(0 {low:.6g} {sweep_time:g} {high:.6g} {2 * sweep_time:g} {low:.6g})",
+        f"isweep pd_junction 0 dc {low:.6g} pwl(0 {low:.6g} {leg:g} {high:.6g} {2 * leg:g} {low:.6g})",
         ".control",
         "save v(sign)",
         f"let code_apply = {CODE_MIDDLE}",
         spice.project_text("benches/apply_code.ctl"),
         "alter vhalf_src = $&supply",
         "alter vcal_done_src = $&supply",
-        f"tran 1n {2 * sweep_time:g} 0 10n",
+        f"tran 1n {2 * leg:g} 0 10n",
         "let level = supply / 2",
         "meas tran t_up when v(sign)=$&level rise=1",
         "meas tran t_down when v(sign)=$&level fall=last",
@@ -283,10 +288,10 @@ def sweep_deck(header, netlist, vdd, trip, span):
 def sweep_trips(found, trip, span):
     """The rising and falling trips of the sweep, in A."""
     require(found, ["t_up", "t_down"], "sweep")
-    sweep_time = 2 * span / SWEEP_RATE
+    leg = sweep_time(span)
     rising = trip - span + SWEEP_RATE * found["t_up"]
-    falling = trip + span - SWEEP_RATE * (found["t_down"] - sweep_time)
-    if not found["t_up"] < sweep_time < found["t_down"] or falling >= rising:
+    falling = trip + span - SWEEP_RATE * (found["t_down"] - leg)
+    if not found["t_up"] < leg < found["t_down"] or falling >= rising:
         raise BadRecord("sign did not rise on the way up and fall on the way down below its rise")
     return rising, falling
 
