@@ -204,12 +204,13 @@ While a block is designed, one bench at one corner is run with `signoff sim sign
 
 ## Open items
 
-signoff/pending holds one row of the specification that the CI check run missed, one project target, and findings from runs outside CI, none of them mended yet. No part of the specification is left unbuilt.
+signoff/pending holds one row of the specification that the CI check run missed, two project targets, and findings from runs outside CI, none of them mended yet. No part of the specification is left unbuilt.
 
 | Item | Finding |
 |---|---|
 | kasor:spec:threshold | 3.988 uA at ss_cold against 4 uA: with the injected noise reaching the comparator in full, the search decided code bit 0 wrong at that corner's seed, and the LSB at ss_cold puts 10 LSB only 0.2 uA above the row's end |
 | ci_cpu_time | CI needs roughly 240 CPU-minutes alone, over the 110 that a two-core machine allows |
+| injected_noise_short | the noise measured at the comparator was 383 to 399.6 nA in several runs, inside the 5% that fails a run but under its 400 nA target |
 | crossings_threshold_mismatch | over ten mismatch seeds the threshold reaches 3.82 uA at ss_hot and 6.04 uA at ff_cold (make crossings) |
 | crossings_buffer_delay | the crossings run gave no value for the buffer's delay, because its block bench's release step no longer cleared the fast hysteresis; the mended bench gives 0.81 to 1.14 ns at the six crossings run alone |
 | model_runs_threshold_noise | with 400 nA rms at the comparator, 2048 model calibrations a corner put the threshold under 4 uA in 4.4% at ss_hot and 3.3% at ss_cold, and over 6 uA in 2.1% at ff_cold (make model-runs) |
