@@ -6,11 +6,12 @@ export PDK_ROOT PDK
 
 BUILD := build
 CONFIG := signoff/kasor.toml
-CELLS := rgc_pair gain_stage offset_dac limiter output_buffer bias
+CELLS := rgc_pair gain_stage offset_dac limiter output_buffer bias supply_damper
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
-CORE := rgc_pair gain_stage
-LVS_NETLISTS := $(CORE:%=$(BUILD)/lvs/%.spice)
+DRAWN := rgc_pair gain_stage offset_dac limiter output_buffer bias supply_damper
+LAYOUT_SCRIPTS := core offset_dac limiter output_buffer bias supply_damper
+LVS_NETLISTS := $(DRAWN:%=$(BUILD)/lvs/%.spice)
 SEARCH := $(BUILD)/rtl/kasor_search_cosim.so
 PYTHON ?= python3
 MODEL_CORNERS := tt ss_hot ff_cold ss_cold
@@ -18,7 +19,7 @@ MODEL_CORNERS := tt ss_hot ff_cold ss_cold
 # xschem needs a folder .xschem under HOME, and CI runs with an empty one
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
 
-.PHONY: all build netlists lvs layout figures rtl logic flow detect unit signoff core crossings model-runs shapes datasheet test clean
+.PHONY: all build netlists lvs layout figures rtl logic flow detect unit signoff core crossings model-runs track-runs shapes datasheet test clean
 
 all: detect
 
@@ -41,11 +42,13 @@ $(BUILD)/lvs/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set lvs_ignore 1; set lvs_netlist 1' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* from $<"; rm -f $@; exit 1; }
 
-# the drawn core, from Magic's device generators
+# the drawn cells, from Magic's device generators, each with its LEF abstract
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl
+	for script in $(LAYOUT_SCRIPTS); do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$$script.tcl || exit 1; \
+	done
 
-# pictures of the drawn core for the README, committed with the script that renders them
+# pictures of the drawn cells for the README, committed with the script that renders them
 figures: layout
 	klayout -zz -r scripts/layout_png.py
 
@@ -87,8 +90,8 @@ detect: build
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# Four cores at a time: with eight runs at once the same simulations took about twice the CPU time
-# on this machine, and four keeps the CPU time that CI prints nearer what a two-core machine needs
+# Four runs at a time, each ngspice run on one thread (signoff's .spiceinit sets num_threads=1); with
+# eight at once the same simulations took about twice the CPU time on this machine
 SIGNOFF_JOBS ?= 4
 signoff: build
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
@@ -116,6 +119,15 @@ model-runs: build
 	    || echo "model bench at $$corner: row missed or run failed"; \
 	done
 	$(PYTHON) scripts/model_runs.py --runs $(BUILD)/model --commit $(BUILD)/model/commit --corners $(MODEL_CORNERS)
+
+# Outside CI: background tracking around the model at each corner's macros in
+# model/kasor_model_corners.svh, recorded in the tracking section of doc/model-runs.md. The commit is
+# marked dirty where the tree has uncommitted changes.
+track-runs:
+	rm -rf $(BUILD)/track
+	mkdir -p $(BUILD)/track
+	echo $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty) > $(BUILD)/track/commit
+	$(PYTHON) scripts/model_runs.py --track --runs $(BUILD)/track --commit $(BUILD)/track/commit --corners $(MODEL_CORNERS)
 
 # Outside CI: short pulses and overloads at three corners, for the datasheet's statements on the
 # smallest charge detected and the time detect stays high after an overload

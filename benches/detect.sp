@@ -5,7 +5,9 @@
 .param vdd=1.8
 .param supply_start=0
 .param ramp=200n
-.param reset_release=1u
+* The reset is released 0.15 ns after a rising clock edge, so the synchroniser first sees it a
+* whole cycle later: the phase that makes calibration take longest.
+.param reset_release=995.2n
 .param pulse_first=2.55u
 .param pulse_period=40n
 .param pulse_count=10
@@ -46,10 +48,10 @@ echo "idd_ma = $&idd_ma"
 * references at reset release against their settled values: the bias (the limiter's copy)
 * and the DAC's unit (its copy into the sink diodes)
 let reference = @m.xdut.xlim.xmb.msky130_fd_pr__nfet_01v8[id]
-meas tran bias_release find reference at=1u
+meas tran bias_release find reference at=$&reset_release
 meas tran bias_settled avg reference from=2.05u to=2.5u
 let reference = @m.xdut.xdac.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran dac_release find reference at=1u
+meas tran dac_release find reference at=$&reset_release
 meas tran dac_settled avg reference from=2.05u to=2.5u
 let first = 100 * abs(bias_release / bias_settled - 1)
 let second = 100 * abs(dac_release / dac_settled - 1)

@@ -6,10 +6,14 @@ rclk clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {vdd})
 rrst rst_src rst_n 50
 
+* tracking request, held low unless a bench alters vtrack_src
+vtrack_src track_src 0 pwl(0 0)
+rtrack track_src track 50
+
 * search logic compiled by Verilator, sign read at half the supply
-abridge_in [clk rst_n sign] [clk_d rst_n_d sign_d] to_logic
+abridge_in [clk rst_n sign track] [clk_d rst_n_d sign_d track_d] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-asearch [clk_d rst_n_d sign_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d quarter_d cal_done_d] search
+asearch [clk_d rst_n_d sign_d track_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d quarter_d cal_done_d] search
 .model search d_cosim simulation="$ROOT/build/rtl/kasor_search_cosim.so" delay=10p
 abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d half_d quarter_d cal_done_d]
 + [code5_l code4_l code3_l code2_l code1_l code0_l half_l quarter_l cal_done_l] to_analog

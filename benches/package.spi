@@ -33,7 +33,9 @@ rgnd gnd_lead 0 0.1
 * It runs on the bench clock through the search, then at 102.5 MHz so that the ten
 * pulses meet ten phases of it a tenth of a period apart.
 vagg_search agg_a 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n {aggressor_cycles})
-vagg_detect agg_src agg_a pulse(0 {vdd} {aggressor_switch} 0.1n 0.1n 4.778n 9.7561n)
+vagg_detect agg_b agg_a pulse(0 {vdd} {aggressor_switch} 0.1n 0.1n 4.778n 9.7561n)
+* bursts of the bench clock that a bench can write into this source, none by default
+vagg_bursts agg_src agg_b pwl(0 0)
 ragg agg_src agg_clk 50
 
 * The 16 inverters share their input, so they are written as the 64 devices of each polarity of

@@ -121,18 +121,3 @@ C {devices/lab_pin.sym} 1620 930 0 1 {name=l69 lab=hold_b}
 C {devices/lab_pin.sym} 1580 960 0 0 {name=l70 lab=hold}
 C {devices/lab_pin.sym} 1620 990 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1620 960 0 1 {name=l72 lab=vss}
-T {band limit ahead of the comparator: the supplies' 1.5 GHz ringing, not the pulse} -40 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CMa W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1270 0 1 {name=l73 lab=mid_p}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l74 lab=mid_n}
-T {25 fF each way, 50 fF across} 40 1294 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=CMb W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1270 0 1 {name=l75 lab=mid_n}
-C {devices/lab_pin.sym} 300 1330 0 1 {name=l76 lab=mid_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=COa W=4.8 L=4.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1270 0 1 {name=l77 lab=outp}
-C {devices/lab_pin.sym} 600 1330 0 1 {name=l78 lab=outn}
-T {50 fF each way, 100 fF across} 640 1294 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=COb W=4.8 L=4.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1270 0 1 {name=l79 lab=outn}
-C {devices/lab_pin.sym} 900 1330 0 1 {name=l80 lab=outp}

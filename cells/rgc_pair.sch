@@ -9,8 +9,9 @@ C {devices/opin.sym} -760 -610 0 0 {name=p2 lab=out_main}
 C {devices/opin.sym} -760 -580 0 0 {name=p3 lab=out_dummy}
 C {devices/ipin.sym} -760 -550 0 0 {name=p4 lab=ib}
 C {devices/iopin.sym} -760 -520 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -760 -490 0 0 {name=p6 lab=vss}
-C {devices/iopin.sym} -760 -460 0 0 {name=p7 lab=vss_pd}
+C {devices/iopin.sym} -760 -490 0 0 {name=p6 lab=well}
+C {devices/iopin.sym} -760 -460 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -760 -430 0 0 {name=p8 lab=vss_pd}
 T {main RGC} -460 -720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -640 0 0 {name=RB_main_a W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -670 0 1 {name=l80 lab=vdd}
@@ -179,5 +180,10 @@ C {devices/lab_pin.sym} 440 170 0 1 {name=l64 lab=vss_pd}
 C {devices/lab_pin.sym} 440 140 0 1 {name=l65 lab=vss_pd}
 T {W 3.15 L 3: 20 uA in, 267 uA in each sink} 530 120 0 0 0.25 0.25 {}
 T {deep n-well} 340 300 0 0 0.4 0.4 {}
-T {junction of the input devices' p-well (1437.5 um2, 157.5 um around) to the deep n-well: 382 fF at tt by the kit's pw2dn model at 1.8 V reverse} 510 370 0 0 0.25 0.25 {}
-T {Magic extracts 183 fF of it, and the channel's netlist adds the rest beside the cell as the kit's diode} 510 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 420 380 0 0 {name=RW W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 350 0 1 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 420 410 0 1 {name=l115 lab=well}
+C {devices/lab_pin.sym} 400 380 0 0 {name=l116 lab=vss}
+T {W 0.35 L 20: about 20 k, puts the well junction's corner near 20 MHz, far below the supplies' 1.5 GHz ringing} 510 360 0 0 0.25 0.25 {}
+T {junction of the input devices' p-well (1437.5 um2, 157.5 um around) on vss_pd to the deep n-well on well: 382 fF at tt by the kit's pw2dn model at 1.8 V reverse} 510 430 0 0 0.25 0.25 {}
+T {Magic extracts 182 fF of it, and the channel's netlist adds the rest beside the cell} 510 460 0 0 0.25 0.25 {}

@@ -368,3 +368,66 @@ benches do not use. The fixes below were checked first at tt and then at the fou
      - The shapes bench finds the smallest detected charge for pulses of 1 to 4 ns (8.7 to
        10.4 fC at 1 ns, 18.4 to 25.5 fC at 4 ns, commit 1ab2b00), and the datasheet states it.
      - datasheet, short pulses.
+
+Findings of the review of the decision repairs
+----------------------------------------------
+
+The channel with its fast hysteresis and the limiter's band limit was reviewed by rerunning CI on a
+clean clone and by held-out runs with slow ramps, pulses near the threshold, short triangles,
+pulse trains and background light at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - MIM capacitors across the limiter's first stage (50 fF) and its outputs (100 fF) put two
+       poles behind the node that the bandwidth row reads. With the extracted core the transfer
+       to the comparator's input fell 3 dB at 155.7 MHz at ss_hot, the walk rose to 0.71 to
+       0.84 ns, and a 10 fC triangle of 2 ns base was missed at tt.
+     - serious
+     - The band limit is gone, and the 1.5 GHz ringing is taken out where it starts. The deep
+       n-well of the RGC pair, whose junction to the input devices' p-well drove the supply's
+       ringing into ``vss_pd``, is fed from vdd through 20 kOhm inside rgc_pair (pin ``well``),
+       and each analog supply has a damper of 10 Ohm and 10 pF (supply_damper). In the dark at
+       ff_cold the ringing at the comparator's input is 14.3 mV rms, against 43.8 with the band
+       limit and 124.5 without either. The model's poles come from the transfer to the
+       comparator's input and its delay is the buffer's alone.
+     - bandwidth_comparator (ac, at least 200 MHz at every corner: 223.1 to 365.8 MHz), edge
+       rows, walk (0.54 to 0.62 ns) and model_delay in the CI check run of commit 88fb75d; the
+       shapes bench before and after in the datasheet; the design note on supply ringing at the
+       comparator through the deep n-well.
+   * - F2
+     - The edge bench started each pulse where the last one's window closed, so a false edge
+       more than 12 ns after a pulse fell into the next window, and with a missed pulse of 1.1
+       times the threshold there every edge row passed.
+     - serious
+     - 20 ns of dark between windows, where every edge is stray. A pulse counts as seen only with
+       an edge in its onset (up to 5 ns after its current ends), and a window whose edges all
+       come later counts its pulse as missed and its edges as stray. The edges are counted at
+       ``detect`` and at the TDC buffer's output, and each row reads the worse.
+     - edges_per_pulse, edges_between_pulses, edges_clear_pulses_missed; tests/test_edges.py
+       with a late false edge and a missed near-threshold pulse.
+   * - F3
+     - The injected noise was sized to exactly 400 nA at the comparator, and the probe's own
+       spread of about 2.3% failed about one run in five of CI by chance and judged the low draws
+       under the target.
+     - moderate
+     - The source is sized 2% over the target, and a run whose probe still reads short is scaled
+       by the shortfall and probed again with the same seed (the design note on injected noise
+       under its target).
+     - injected_noise and injected_at_comparator_na of every noisy run, at or above 400 nA;
+       tests/test_noise.py.
+   * - F4
+     - Calibration was judged with the reset released in the middle of a clock cycle (965.5 ns),
+       while a release just after a clock edge takes about one cycle more, so one added trial
+       cycle could break the 1 us row unseen.
+     - minor
+     - The detect bench releases the reset 0.15 ns after a rising clock edge, the phase that the
+       reset synchroniser makes longest.
+     - calibration_time (970.3 ns at tt in the CI check run of commit 88fb75d).

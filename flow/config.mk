@@ -28,7 +28,7 @@ $(foreach liberty,$(SLOW_LIB_FILES) $(FAST_LIB_FILES),$(if $(wildcard $(liberty)
 export POST_FINAL_REPORT_TCL = $(KASOR_FLOW)/corner_slack.tcl
 
 # Floorplan
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5.52 5.44 64.4 65.28
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 5.52 5.44 94.3 95.2
 
 export NUM_CORES := $(shell nproc)

@@ -5,9 +5,9 @@ create_clock -name clk -period 10.0 [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # Ports
-# sign and rst_n are asynchronous and each enters a two-flop synchroniser, so these delays only
+# sign, track and rst_n are asynchronous and each enters a two-flop synchroniser, so these delays only
 # bound the path into the synchroniser.
-set inputs [get_ports {rst_n sign}]
+set inputs [get_ports {rst_n sign track}]
 set outputs [all_outputs]
 set_input_transition 0.2 [all_inputs]
 set_input_delay -clock clk -max 2.0 $inputs

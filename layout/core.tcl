@@ -114,6 +114,7 @@ namespace eval rgc {
         device rgc_pair_rb sky130_fd_pr__res_high_po_0p69 {w 0.69 l 5.3 guard 0}
         device rgc_pair_rg sky130_fd_pr__res_high_po_2p85 {w 2.85 l 0.51 guard 0}
         device rgc_pair_rpd sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.51 guard 0}
+        device rgc_pair_rw sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20 guard 0}
         device rgc_pair_cpd sky130_fd_pr__cap_mim_m3_1 {w 15.62 l 15.62}
         device rgc_pair_cpad sky130_fd_pr__cap_mim_m3_1 {w 4.5 l 4.5}
 
@@ -275,7 +276,7 @@ namespace eval rgc {
         wire m2 0.4 [expr {$x - 3.165}] [expr {$y + 1.25}] 27.4 [expr {$y + 1.25}]
         via via2 27.4 [expr {$y + 1.25}]
 
-        # deep n-well, its n-well ring on vdd
+        # deep n-well, its n-well ring on well
         rect dnwell -26.385 -8.435 26.385 23.085
         ring -26.085 -8.135 26.085 22.785 nwell 1.0
 
@@ -290,12 +291,21 @@ namespace eval rgc {
         wire m3 0.45 $trunk_boost 9.0 $trunk_boost 41.85
         wire m3 0.45 -$trunk_gate 15.225 -$trunk_gate 26.75
         wire m3 0.45 $trunk_gate 15.225 $trunk_gate 26.75
-        wire m3 0.45 -$trunk_vdd 22.785 -$trunk_vdd 65.9
-        wire m3 0.45 $trunk_vdd 22.785 $trunk_vdd 65.9
-        foreach x [list -$trunk_vdd $trunk_vdd] {
-            via via1 $x 22.785 h
-            via via2 $x 22.785
-        }
+        set esd_vdd 24.0
+        wire m3 0.45 -$trunk_vdd $esd_vdd -$trunk_vdd 65.9
+        wire m3 0.45 $trunk_vdd $esd_vdd $trunk_vdd 65.9
+
+        # The deep n-well takes vdd only through RW, which puts the corner of its junction
+        # to the p-well near 20 MHz, far below the supply's ringing. RW stands on the dummy
+        # side above the ring's corner.
+        set x 26.085
+        set y 37.0
+        place rgc_pair_rw $x $y
+        wire m1 0.25 $x 22.785 $x [expr {$y - 11.0}]
+        rect m1 [expr {$x - 0.2}] [expr {$y + 10.7}] [expr {$x + 0.2}] [expr {$y + 12.05}]
+        via via1 $x [expr {$y + 11.5}]
+        wire m2 0.4 $trunk_vdd [expr {$y + 11.5}] $x [expr {$y + 11.5}]
+        via via2 $trunk_vdd [expr {$y + 11.5}]
 
         # RG group: D A B D, boost ends above, gate ends below
         set y 28.0
@@ -419,14 +429,15 @@ namespace eval rgc {
             wire m3 0.45 $spine -4.5 $spine 9.5
             via via3 $spine 2.4
 
-            # CPAD's bottom plate to the MS ring on vss_pd, MESD_P's ring to the deep n-well's on vdd
+            # CPAD's bottom plate to the MS ring on vss_pd, MESD_P's ring up to the vdd trunk
             place rgc_pair_cpad $x 2.4 $orient
             wire m2 0.4 [expr {$side * $ms_ring}] 4.0 [expr {$side * 38.0}] 4.0
             via via1 [expr {$side * $ms_ring}] 4.0
             via via2 [expr {$side * 38.0}] 4.0
-            wire m2 0.4 [expr {$side * 26.085}] 10.5 [expr {$side * 31.9}] 10.5
-            via via1 [expr {$side * 26.085}] 10.5
             via via1 [expr {$side * 31.9}] 10.5
+            wire m2 0.4 [expr {$side * 31.9}] 10.5 [expr {$side * 31.9}] $esd_vdd
+            wire m2 0.4 [expr {$side * 31.9}] $esd_vdd [expr {$side * $trunk_vdd}] $esd_vdd
+            via via2 [expr {$side * $trunk_vdd}] $esd_vdd
 
             # input bus on metal4 from the pair's trunk to CPAD's top plate
             wire m4 0.5 [expr {$side * $trunk_in}] 2.4 [expr {$side * 33.6}] 2.4
@@ -444,6 +455,7 @@ namespace eval rgc {
         pin out_dummy m2 20.6 $low
         pin ib m2 0 -10.8
         pin vdd m3 0 65.9
+        pin well m1 26.085 23.9
         pin vss m1 -41.6 40.0
         pin vss_pd m1 -$ms_ring 0
     }
@@ -508,6 +520,7 @@ namespace eval gain {
     proc pin {name layer x y} {
         set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         label $name c $layer
+        port make
     }
 
     proc draw_gain_stage {} {
@@ -762,6 +775,11 @@ if {[catch {
     foreach cell {rgc_pair gain_stage} {
         load $cell
         gds write build/layout/$cell.gds
+
+        # the abstract spans all that is drawn, wells and implants included
+        select top cell
+        property FIXED_BBOX [box values]
+        lef write build/layout/$cell.lef -hide
     }
 } problem]} {
     puts stderr "core: $problem"

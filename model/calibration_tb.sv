@@ -43,13 +43,13 @@ module calibration_tb #(
         real ready;
 
         kasor_search search (
-            .clk(clk), .rst_n(rst_n), .sign(sign),
+            .clk(clk), .rst_n(rst_n), .sign(sign), .track(1'b0),
             .code(code), .half(half), .quarter(quarter), .cal_done(cal_done)
         );
 
         kasor_model #(`KASOR_MODEL_PARAMETERS, .NOISE_A(`KASOR_MODEL_NOISE_A),
                       .SEED(FIRST_SEED + lane), .STEP_NS(STEP_NS)) channel (
-            .in(in), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
+            .in(in), .trim(5'(`KASOR_MODEL_TRIM)), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
             .sign(sign), .detect(detect)
         );
 

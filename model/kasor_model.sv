@@ -4,28 +4,32 @@
 // passes through the transimpedance and its two poles to the comparator, whose sign reaches the
 // pins after the fixed delay of the limiter and buffer. detect is sign gated by cal_done, and
 // while detect is high two hysteresis cells lower the trip, one at the input and a fast one at the
-// comparator. Currents are in amperes, times in ns.
+// comparator. The DAC's trim scales its LSB and its hysteresis cell together. Currents are in
+// amperes, times in ns.
 // The defaults are the model bench's figures at tt.
 
 `timescale 1ns / 1ps
 
 module kasor_model #(
     parameter real ZT_OHM = 3846.0,        // transimpedance at the gain-stage output
-    parameter real POLE1_HZ = 328.0e6,     // -3 dB frequency of the chain
+    parameter real POLE1_HZ = 328.0e6,     // -3 dB frequency to the comparator's input
     parameter real POLE2_HZ = 726.0e6,     // higher poles, lumped by their group delay
     parameter real OFFSET_A = 0.0,         // input current at which sign rises with no correction
-    parameter real LSB_A = 0.484e-6,       // DAC step, input referred
+    parameter real LSB_A = 0.484e-6,       // DAC step, input referred, at trim TRIM_REF
     parameter real CODE_ZERO = 26.5,       // code of no correction with half and quarter off
-    parameter real HYSTERESIS_A = 0.97e-6, // trip lowered at the input while detect is high
+    parameter real HYSTERESIS_A = 0.97e-6, // trip lowered at the input while detect is high, at TRIM_REF
     parameter real FAST_HYSTERESIS_A = 1.2e-6, // and at the comparator, input referred
     parameter real TRIP_V = 0.0,           // comparator trip at the gain-stage output
-    parameter real DELAY_NS = 0.99,        // limiter and buffer, gain-stage crossing to pin
+    parameter real DELAY_NS = 0.99,        // buffer, comparator-input crossing to pin
     parameter real NOISE_A = 0.0,          // input-referred noise at the comparator, rms
     parameter real NOISE_STEP_NS = 1.0,
     parameter int SEED = 1,
-    parameter real STEP_NS = 0.01
+    parameter real STEP_NS = 0.01,
+    parameter int TRIM_BASE = 53,          // fixed diode units of the DAC's reference
+    parameter int TRIM_REF = 16            // trim code at which LSB_A and HYSTERESIS_A hold
 ) (
     input  real        in,
+    input  logic [4:0] trim,
     input  logic [5:0] code,
     input  logic       half,
     input  logic       quarter,
@@ -40,6 +44,7 @@ module kasor_model #(
     localparam real DECAY1 = $exp(-2.0 * PI * POLE1_HZ * STEP_NS * 1.0e-9);
     localparam real DECAY2 = $exp(-2.0 * PI * POLE2_HZ * STEP_NS * 1.0e-9);
 
+    real trim_scale;
     real correction;
     real error;
     real noise;
@@ -50,10 +55,18 @@ module kasor_model #(
     logic decision;
     int seed;
 
+    // Trim: each code adds a diode unit to the reference, which lowers the unit current. An
+    // unknown trim is taken as TRIM_REF, so that a bench that leaves the pins open sees the
+    // corner's own LSB.
+    always @* begin
+        if ($isunknown(trim)) trim_scale = 1.0;
+        else trim_scale = $itor(TRIM_BASE + TRIM_REF) / $itor(TRIM_BASE + trim);
+    end
+
     // DAC: the half and quarter cells take from the correction
     always @* begin
-        correction = LSB_A * ($itor(code) - (half === 1'b1 ? 0.5 : 0.0)
-                              - (quarter === 1'b1 ? 0.25 : 0.0) - CODE_ZERO);
+        correction = LSB_A * trim_scale * ($itor(code) - (half === 1'b1 ? 0.5 : 0.0)
+                                           - (quarter === 1'b1 ? 0.25 : 0.0) - CODE_ZERO);
     end
 
     // Variance gain of the two poles for noise held over NOISE_STEP_NS, averaged over the place
@@ -117,7 +130,8 @@ module kasor_model #(
         decision = 1'b0;
         forever begin
             #(STEP_NS);
-            error = in + noise - OFFSET_A - correction + (detect === 1'b1 ? HYSTERESIS_A : 0.0);
+            error = in + noise - OFFSET_A - correction
+                    + (detect === 1'b1 ? HYSTERESIS_A * trim_scale : 0.0);
             first = DECAY1 * first + (1.0 - DECAY1) * ZT_OHM * error;
             gain_out = DECAY2 * gain_out + (1.0 - DECAY2) * first;
             decision = gain_out > TRIP_V - (detect === 1'b1 ? ZT_OHM * FAST_HYSTERESIS_A : 0.0);

@@ -29,7 +29,7 @@ module noise_tb #(
         .ZT_OHM(ZT_OHM), .POLE1_HZ(POLE1_HZ), .POLE2_HZ(POLE2_HZ), .OFFSET_A(0.0),
         .NOISE_A(NOISE_A), .SEED(SEED), .STEP_NS(STEP_NS)
     ) channel (
-        .in(in), .code(6'd27), .half(1'b1), .quarter(1'b0), .cal_done(1'b0),
+        .in(in), .trim(5'd16), .code(6'd27), .half(1'b1), .quarter(1'b0), .cal_done(1'b0),
         .sign(sign), .detect(detect)
     );
 

@@ -24,7 +24,7 @@ module pulse_tb;
     int wave;
 
     kasor_model #(`KASOR_MODEL_PARAMETERS) channel (
-        .in(in), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
+        .in(in), .trim(5'(`KASOR_MODEL_TRIM)), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
         .sign(sign), .detect(detect)
     );
 

@@ -20,12 +20,22 @@ TABLE_END = "<!-- end of electrical table -->"
 # label, condition, bench, figure printed by it, unit, scale to the unit
 ELECTRICAL = [
     ("Transimpedance", "gain-stage output, low frequency", "ac", "zt_dbohm", "dBOhm", 1),
-    ("Bandwidth, -3 dB", "photodiode model", "ac", "bw_mhz", "MHz", 1),
-    ("Detect threshold", "10 LSB above the searched null", "trim", "threshold_ua", "uA", 1),
+    ("Bandwidth, -3 dB", "photodiode model, gain-stage output", "ac", "bw_mhz", "MHz", 1),
+    ("Bandwidth at the comparator, -3 dB", "photodiode model, lim_p less lim_n", "ac", "bw_comparator_mhz", "MHz", 1),
+    ("Trim code", "chosen at 27 C and 1.8 V, trip nearest 5.0 uA", "trim", "trim_code", "", 1),
+    ("Trip at the tester", "10 LSB above a noiseless null, 27 C, chosen trim", "trim", "tester_trip_ua", "uA", 1),
+    ("DAC LSB before trim", "reset trim code 16, input referred", "model", "lsb_ua", "uA", 1),
+    ("Threshold step before trim", "10 LSB at the reset trim code 16", "model", "lsb_ua", "uA", 10),
+    ("DAC LSB after trim", "at the tester's trim code, input referred", "trim", "lsb_ua", "uA", 1),
+    ("Detect threshold", "10 LSB above the searched null, trimmed", "trim", "threshold_ua", "uA", 1),
+    ("Threshold window low", "10 LSB less a quarter LSB, trimmed", "trim", "threshold_low_ua", "uA", 1),
+    ("Threshold window high", "10 LSB plus a quarter LSB, trimmed", "trim", "threshold_high_ua", "uA", 1),
     ("Residual offset after search", "before the threshold step", "trim", "residual_ua", "uA", 1),
-    ("Offset before trim", "at the DAC's zero correction", "trim", "offset_ua", "uA", 1),
-    ("DAC LSB", "input referred", "trim", "lsb_ua", "uA", 1),
-    ("Calibration time", "reset release to cal_done, 100 MHz clock", "trim", "cal_time_ns", "ns", 1),
+    ("Offset before calibration", "at the DAC's zero correction", "trim", "offset_ua", "uA", 1),
+    ("Calibration time", "reset release to cal_done, 100 MHz clock, worst phase", "detect", "cal_time_ns", "ns", 1),
+    ("Threshold after tracking", "2 uA background step, five 200 ns windows 1 us apart", "track",
+     "threshold_ua", "uA", 1),
+    ("Pulses detected after tracking", "ten 10 uA, 4 ns pulses over the background", "track", "hits", "pulses", 1),
     ("Hysteresis", "rising less falling trip, light swept at 1 uA/us", "model", "hysteresis_total_ua", "uA", 1),
     ("Detect edges per pulse", "1.1 and 1.5 times the threshold, ramps up to 30 ns", "edges", "edges_most", "edges", 1),
     ("Detect delay", "10 uA, 4 ns pulse, from its start", "detect", "delay_ns", "ns", 1),
@@ -111,7 +121,7 @@ def electrical_table(run):
         lines.append(f"| {label} | {condition} | {low:.4g} | {typical:.4g} | {high:.4g} | {unit} | {places_text(places)} |")
     trim = collect(run, "trim")
     (rise, rise_typical), (fall, fall_typical) = background_steps(trim)
-    condition = "after calibration, threshold kept within 4 to 6 uA"
+    condition = "after calibration without tracking, threshold kept within 4 to 6 uA"
     lines.append(f"| Background light rise | {condition} | {rise:.3g} | {rise_typical:.3g} |  | uA | {places_text(trim)} |")
     lines.append(f"| Background light fall | {condition} | {fall:.3g} | {fall_typical:.3g} |  | uA | {places_text(trim)} |")
     return "\n".join(lines)
@@ -161,8 +171,12 @@ def plots(run, out, caption):
     # transimpedance
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        frequency, zt = read_columns(Path(run) / "spec/ac" / corner / "zt.txt")
-        axes.semilogx(frequency, [20 * math.log10(value) for value in zt], label=corner)
+        frequency, zt, _, comparator = read_columns(Path(run) / "spec/ac" / corner / "zt.txt", 4)
+        line, = axes.semilogx(frequency, [20 * math.log10(value) for value in zt], label=corner)
+        # the comparator's input, shifted by its own low-frequency gain so the two fall together
+        shift = 20 * math.log10(zt[0] / comparator[0])
+        axes.semilogx(frequency, [20 * math.log10(value) + shift for value in comparator], linestyle="--",
+                      color=line.get_color())
     axes.set(xlabel="Frequency (Hz)", ylabel="Transimpedance (dBOhm)", ylim=(40, 80))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
@@ -209,6 +223,9 @@ def plots(run, out, caption):
     threshold.legend(fontsize=7)
     threshold.axhline(4.0, color="red", linewidth=0.8)
     threshold.axhline(6.0, color="red", linewidth=0.8)
+    # the project's rows on the trimmed window
+    threshold.axhline(4.5, color="red", linewidth=0.8, linestyle="--")
+    threshold.axhline(5.5, color="red", linewidth=0.8, linestyle="--")
     threshold.set(ylabel="Threshold (uA)", ylim=(3.5, 6.5))
     residual.plot(positions, [trim[place]["residual_ua"] for place in order], "o")
     residual.axhline(0.5, color="red", linewidth=0.8)

@@ -1,7 +1,7 @@
-# Renders the drawn core to small PNGs for the README, with the kit's layer colours.
+# Renders the drawn cells to small PNGs for the README, with the kit's layer colours.
 # Run in KLayout's batch mode from the project's root after `make layout`:
 #   klayout -zz -r scripts/layout_png.py
-# It writes doc/figures/layout_rgc_pair.png and doc/figures/layout_gain_stage.png.
+# It writes doc/figures/layout_CELL.png for each drawn cell.
 
 import os
 import struct
@@ -25,7 +25,7 @@ def note(path, text):
         stream.write(data[:header_end] + chunk + data[header_end:])
 
 
-for cell in ("rgc_pair", "gain_stage"):
+for cell in ("rgc_pair", "gain_stage", "offset_dac", "limiter", "output_buffer", "bias", "supply_damper"):
     source = os.path.join("build", "layout", f"{cell}.gds")
     if not os.path.exists(source):
         raise SystemExit(f"layout_png: {source} is missing; run make layout first")

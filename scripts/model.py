@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import spice
+import trim
 from detect_edges import read_vectors, rising_edges
 from spice import BadRecord
 
@@ -39,10 +40,15 @@ SWEEP_SPAN, SWEEP_RATE, FAST_HYSTERESIS_BOUND = 3e-6, 1.0, 2.5e-6
 STEP_START = 2e-9
 PARAMETER_FILE = "kasor_model_parameters.svh"
 
+# The DAC's LSB goes as 1 / (TRIM_BASE + trim), from its fixed and switched diode units. The model
+# takes the LSB and the hysteresis cell at the trim register's reset code and scales them itself.
+TRIM_BASE = 53
 
-def dc_deck(header, netlist, vdd):
+
+def dc_deck(header, netlist, vdd, trim_code):
     """Trip currents at three codes by balancing the limiter, the AC response at the DAC's zero,
-    and the hysteresis from the gain stage's linear output with detect high and low."""
+    and the hysteresis from the gain stage's linear output with detect high and low, all at the
+    trim register's reset code; then the trips at the low and high codes at trim_code."""
     lines = [
         spice.project_text("spice/kasor.spice"),
         f".param vdd={vdd}",
@@ -70,6 +76,8 @@ def dc_deck(header, netlist, vdd):
         "ac dec 50 1meg 10g",
         "let response = v(xdut.gain_p) - v(xdut.gain_n)",
         "wrdata ac.txt response",
+        "let response = v(xdut.lim_p) - v(xdut.lim_n)",
+        "wrdata ac_comparator.txt response",
 
         # hysteresis
         f"let light = balance_current + {LIGHT_OVER_TRIP:g}",
@@ -83,8 +91,21 @@ def dc_deck(header, netlist, vdd):
         "let detect_out = v(detect)",
         "echo \"gain_lit_detect = $&gain_out\"",
         "echo \"detect_lit = $&detect_out\"",
-        ".endc",
+
+        # the trips again at the tester's trim, cal_done low
+        "alter vcal_done_src = 0",
+        "setplot const",
+        f"let trim_apply = {trim_code}",
+        spice.project_text("benches/apply_trim.ctl"),
     ]
+    for code in (CODE_LOW, CODE_HIGH):
+        lines += [
+            f"let code_apply = {code}",
+            spice.project_text("benches/apply_code.ctl"),
+            spice.project_text("benches/balance.ctl"),
+            f"echo \"trimmed_trip{code} = $&balance_current\"",
+        ]
+    lines.append(".endc")
     return spice.deck("model: trips, small signal and hysteresis", header, netlist, *lines)
 
 
@@ -159,15 +180,15 @@ def step_deck(header, netlist, vdd, cm, low, high, tau1, tau2):
         "echo \"limiter_trip = $&trip\"",
 
         f"tran 5p {STEP_START + 8e-9:g}",
-        "let input = v(gain_p) - v(gain_n)",
+        "let input = v(lim_p) - v(lim_n)",
         "wrdata step.txt input v(detect)",
         ".endc",
     )
 
 
-def channel_deck(header, netlist, vdd):
-    """The whole channel on steady supplies at the threshold code of its own static search,
-    cal_done high, quarter off and no noise, with one 10 uA pulse."""
+def channel_deck(header, netlist, vdd, trim_code):
+    """The whole channel on steady supplies, trimmed, at the threshold code of its own static
+    search, cal_done high, quarter off and no noise, with one 10 uA pulse."""
     return spice.deck(
         "model: the channel's detect delay", header, netlist,
         spice.project_text("spice/kasor.spice"),
@@ -175,6 +196,7 @@ def channel_deck(header, netlist, vdd):
         ".param supply_tone=0 ground_tone=0 input_tone=0",
         ".csparam supply={vdd}",
         spice.project_text("benches/static.spi"),
+        *spice.trim_line(trim_code),
         f"ipulse pd_junction 0 pulse(0 {PULSE_A:g} {PULSE_START:g} {PULSE_EDGE:g} {PULSE_EDGE:g} 3.5n 1)",
         ".control",
         "save v(sign) v(detect)",
@@ -304,11 +326,16 @@ def hysteresis(found):
     return (found["gain_lit_detect"] - found["gain_lit"]) / transimpedance
 
 
-def lsb(found):
-    return (found[f"trip{CODE_HIGH}"] - found[f"trip{CODE_LOW}"]) / (CODE_HIGH - CODE_LOW)
+def lsb(found, prefix="trip"):
+    return (found[f"{prefix}{CODE_HIGH}"] - found[f"{prefix}{CODE_LOW}"]) / (CODE_HIGH - CODE_LOW)
 
 
-def parameter_text(corner, parameters, noise):
+def trimmed(value, trim_code):
+    """A DAC quantity taken at the trim register's reset code, scaled to trim_code."""
+    return value * (TRIM_BASE + trim.TRIM_RESET) / (TRIM_BASE + trim_code)
+
+
+def parameter_text(corner, parameters, noise, trim_code):
     lines = [f"// Written by scripts/model.py from the block runs at corner {corner}",
              "`define KASOR_MODEL_PARAMETERS \\"]
     names = list(parameters)
@@ -316,6 +343,7 @@ def parameter_text(corner, parameters, noise):
         lines.append(f"    .{name}({parameters[name]:.6g}){',' if name != names[-1] else ''} \\")
     lines[-1] = lines[-1].rstrip(" \\")
     lines.append(f"`define KASOR_MODEL_NOISE_A {noise:.6g}")
+    lines.append(f"`define KASOR_MODEL_TRIM {trim_code}")
     return "\n".join(lines) + "\n"
 
 
@@ -354,30 +382,36 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         level = vdd / 2
 
-        # offset, DAC step, hysteresis and small signal
-        found = simulate(dc_deck(header, netlist, vdd), folder, "dc")
+        # the tester's trim, then offset, DAC step, hysteresis and small signal
+        trim_code, _ = trim.tester_trim(header, netlist, folder)
+        found = simulate(dc_deck(header, netlist, vdd, trim_code), folder, "dc")
         require(found, [f"trip{CODE_LOW}", f"trip{CODE_HIGH}", f"trip{CODE_MIDDLE}", "gain_at_trip",
-                        "gain_cm", "gain_lit", "gain_lit_detect", "detect_lit"], "dc")
+                        "gain_cm", "gain_lit", "gain_lit_detect", "detect_lit",
+                        f"trimmed_trip{CODE_LOW}", f"trimmed_trip{CODE_HIGH}"], "dc")
         if found["detect_lit"] < level:
             raise BadRecord(f"detect stayed low {LIGHT_OVER_TRIP * 1e6:g} uA over the trip with cal_done high")
         offset = found[f"trip{CODE_MIDDLE}"]
-        step = lsb(found)
-        if step <= 0:
+        step, trimmed_step = lsb(found), lsb(found, "trimmed_trip")
+        if step <= 0 or trimmed_step <= 0:
             raise BadRecord("the trip does not rise with the code")
         hysteresis_current = hysteresis(found)
         span = sweep_span(hysteresis_current)
         rising, falling = sweep_trips(simulate(sweep_deck(header, netlist, vdd, offset, span), folder, "sweep"),
                                       offset, span)
         fast_hysteresis = rising - falling - hysteresis_current
-        transimpedance, bandwidth, group_delay, tau1, tau2 = poles(*read_ac(folder / "ac.txt"))
+        # The step into the limiter is shaped by the front end's poles, while the model's own
+        # poles are those to the comparator's input, with the limiter's in them, and its delay is
+        # the buffer's from the crossing there.
+        transimpedance, _, _, front1, front2 = poles(*read_ac(folder / "ac.txt"))
+        comparator_gain, bandwidth, group_delay, tau1, tau2 = poles(*read_ac(folder / "ac_comparator.txt"))
 
         # limiter and buffer from the dark level at the threshold to the pulse's level
-        threshold = THRESHOLD_STEP * step
+        threshold = THRESHOLD_STEP * trimmed_step
         low, high = -transimpedance * threshold, transimpedance * (PULSE_A - threshold)
-        limiter = simulate(step_deck(header, netlist, vdd, found["gain_cm"], low, high, tau1, tau2), folder, "step")
+        limiter = simulate(step_deck(header, netlist, vdd, found["gain_cm"], low, high, front1, front2), folder, "step")
         require(limiter, ["limiter_trip"], "step")
-        times, (limiter_in, limiter_out) = read_vectors(folder / "step.txt", 2)
-        crossing = first_rise(times, limiter_in, limiter["limiter_trip"], STEP_START)
+        times, (comparator_in, limiter_out) = read_vectors(folder / "step.txt", 2)
+        crossing = first_rise(times, comparator_in, 0.0, STEP_START)
         limiter_delay = first_rise(times, limiter_out, level, crossing) - crossing
 
         noise = spice.input_noise(header, netlist, vdd, folder)
@@ -390,8 +424,10 @@ def main():
             "HYSTERESIS_A": hysteresis_current,
             "FAST_HYSTERESIS_A": fast_hysteresis,
             "DELAY_NS": limiter_delay * 1e9,
+            "TRIM_BASE": TRIM_BASE,
+            "TRIM_REF": trim.TRIM_RESET,
         }
-        (folder / PARAMETER_FILE).write_text(parameter_text(corner, parameters, spice.noise_target(noise)))
+        (folder / PARAMETER_FILE).write_text(parameter_text(corner, parameters, spice.noise_target(noise), trim_code))
 
         # the model's delay
         model = run_model(folder)
@@ -401,7 +437,7 @@ def main():
                                  model["pulse_start_ns"] * 1e-9) - model["pulse_start_ns"] * 1e-9
 
         # the transistors' delay
-        channel = simulate(channel_deck(header, netlist, vdd), folder, "channel")
+        channel = simulate(channel_deck(header, netlist, vdd, trim_code), folder, "channel")
         require(channel, ["transistor_code", "transistor_half"], "channel")
         times, (detect,) = read_vectors(folder / "channel.txt", 1)
         transistor_delay = first_rise(times, detect, level, PULSE_START) - PULSE_START
@@ -413,16 +449,19 @@ def main():
     print(f"model_delay_ns = {model_delay * 1e9:.4f}")
     print(f"transistor_delay_ns = {transistor_delay * 1e9:.4f}")
     print(f"zt_dbohm = {20 * math.log10(transimpedance):.3f}")
-    print(f"bw_mhz = {bandwidth / 1e6:.2f}")
+    print(f"bw_comparator_mhz = {bandwidth / 1e6:.2f}")
     print(f"group_delay_ns = {group_delay * 1e9:.4f}")
     print(f"pole1_mhz = {parameters['POLE1_HZ'] / 1e6:.2f}")
     print(f"pole2_mhz = {parameters['POLE2_HZ'] / 1e6:.2f}")
     print(f"offset_ua = {offset * 1e6:.4f}")
     print(f"lsb_ua = {step * 1e6:.4f}")
+    print(f"trim_code = {trim_code}")
+    print(f"trimmed_lsb_ua = {trimmed_step * 1e6:.4f}")
+    print(f"model_trimmed_lsb_ua = {trimmed(step, trim_code) * 1e6:.4f}")
     print(f"hysteresis_ua = {hysteresis_current * 1e6:.4f}")
     print(f"fast_hysteresis_ua = {fast_hysteresis * 1e6:.4f}")
     print(f"hysteresis_total_ua = {(rising - falling) * 1e6:.4f}")
-    print(f"limiter_delay_ns = {limiter_delay * 1e9:.4f}")
+    print(f"buffer_delay_ns = {limiter_delay * 1e9:.4f}")
     print(f"noise_na = {noise * 1e9:.4g}")
     print(f"model_code = {model['model_code']:.0f}")
     print(f"model_half = {model['model_half']:.0f}")

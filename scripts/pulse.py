@@ -23,7 +23,7 @@ def static_deck(header, netlist, vdd):
         ".param supply_tone=0 ground_tone=0 input_tone=0",
         ".csparam supply={vdd}",
         spice.project_text("benches/static.spi"),
-        f"iramp pd_junction 0 dc 0 pwl(0 {trim.RAMP_FROM:g} {trim.RAMP_TIME:g} {trim.RAMP_TO:g})",
+        trim.ramp_source(trim.THRESHOLD_RAMP),
         ".control",
         "save v(sign)",
         spice.project_text("benches/search.ctl"),
@@ -34,7 +34,7 @@ def static_deck(header, netlist, vdd):
         "echo \"code = $&search_code\"",
         "echo \"half = $&search_half\"",
         "echo \"threshold_code = $&code_apply\"",
-        f"tran 1n {trim.RAMP_TIME:g} 0 20n",
+        f"tran 1n {trim.ramp_time(trim.THRESHOLD_RAMP):g} 0 20n",
         "wrdata sweep.txt v(sign)",
         ".endc",
     )
@@ -56,9 +56,11 @@ def pwl(amplitudes, starts):
     return " ".join(points)
 
 
-def package_deck(title, header, netlist, vdd, code, half, sources, stop, wave):
+def package_deck(title, header, netlist, vdd, code, half, sources, stop, wave, extra=()):
     """The channel in its package at a code set from the bench, cal_done high, the aggressor at
-    102.5 MHz throughout and the given input sources; detect and cal_done written to wave."""
+    102.5 MHz throughout and the given input sources; detect, cal_done and the extra vectors
+    written to wave."""
+    vectors = " ".join(("v(detect)", "v(cal_done)") + tuple(extra))
     return spice.deck(
         title, header, netlist,
         spice.project_text("spice/kasor.spice"),
@@ -73,7 +75,7 @@ def package_deck(title, header, netlist, vdd, code, half, sources, stop, wave):
         *sources,
         spice.project_text("benches/codes.spi"),
         ".control",
-        "save v(detect) v(cal_done)",
+        f"save {vectors}",
         f"let code_apply = {code}",
         spice.project_text("benches/apply_code.ctl"),
         f"let volts = supply * {half}",
@@ -81,7 +83,7 @@ def package_deck(title, header, netlist, vdd, code, half, sources, stop, wave):
         "alter vcal_done_src = $&supply",
         spice.project_text("benches/transient.ctl"),
         f"tran 50p {stop:.4g} 0 50p",
-        f"wrdata {wave} v(detect) v(cal_done)",
+        f"wrdata {wave} {vectors}",
         ".endc",
     )
 
@@ -112,7 +114,7 @@ def main():
         if not {"threshold_code", "half"} <= set(found):
             raise BadRecord("the static search printed no code")
         level = vdd / 2
-        static = trim.trip_current(*trim.read_sweep(folder / "sweep.txt"), level)
+        static = trim.trip_current(*trim.read_sweep(folder / "sweep.txt", trim.THRESHOLD_RAMP), level)
         amplitudes, starts = ladder(static)
         code, half = int(found["threshold_code"]), int(found["half"])
         spice.run(ladder_deck(header, netlist, vdd, code, half, amplitudes, starts), folder, "ladder")

@@ -57,7 +57,7 @@ def main():
         if not {"threshold_code", "half"} <= set(found):
             raise BadRecord("the static search printed no code")
         level = vdd / 2
-        threshold = trim.trip_current(*trim.read_sweep(folder / "sweep.txt"), level)
+        threshold = trim.trip_current(*trim.read_sweep(folder / "sweep.txt", trim.THRESHOLD_RAMP), level)
         overloads, ladder, corners, stop = schedule(threshold)
         source = "ishapes pd_junction 0 pwl(" + " ".join(f"{t:.6g} {i:.4g}" for t, i in corners) + ")"
         spice.run(pulse.package_deck("shapes: short pulses and overloads", header, netlist, vdd,

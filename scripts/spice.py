@@ -13,9 +13,15 @@ NOISE_FLOOR = 400e-9
 NOISE_STEP = 1e-9
 
 # The probe of the injected noise: a microsecond holds about a thousand independent samples at the
-# comparator's bandwidth, so its rms is known to about 2%, well inside the shortfall that fails
+# comparator's bandwidth, so its rms is known to a few percent (390 to 431 nA over ten seeds at tt
+# for a 400 nA target), inside the shortfall that fails. The source is sized 2% over the target,
+# which puts the runs without a seed of their own over it; where a seed's draws still read short,
+# the source is scaled up by the shortfall, with 1% over, and probed again with the same seed, so
+# that every run is judged at or above its target.
 INJECTED_SHORTFALL = 0.05
 PROBE_SETTLE, PROBE_WINDOW = 50e-9, 1e-6
+NOISE_MARGIN = 1.02
+RESCALE_MARGIN = 1.01
 
 
 class BadRecord(Exception):
@@ -64,17 +70,67 @@ def deck(title, header, netlist, *parts):
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', *parts, ".end", ""])
 
 
-def run(text, folder, name):
-    """Runs a deck in folder and returns its log; any ngspice error fails."""
+# A transient that stops on a time step too small is run once more with its largest step cut to
+# RETRY_STEP of what it was; the first deck and log are kept beside the second, the run prints the
+# step it took (NAME_retry_max_step_ps), and a second stop fails. The edge bench at ff_cold stopped
+# so 2.5 ns after a pulse's end with the aggressor running, and ran through at a 40 ps step (see the
+# note on the edge bench's time step).
+RETRY_STEP = 0.8
+TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(word):
+    """A number as ngspice reads it, with a scale letter or none."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)", word.lower())
+    if not match:
+        raise BadRecord(f"{word} is not a number that this script can read")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def smaller_step(text):
+    """(deck, largest step in s) with the largest step of its one transient cut to RETRY_STEP, or
+    None."""
+    lines = TRAN_LINE.findall(text)
+    if len(lines) != 1:
+        return None
+    step, stop, start, largest = lines[0]
+    cut = float(f"{spice_number(largest) * RETRY_STEP:.4g}")
+    return TRAN_LINE.sub(f"tran {step} {stop} {start} {cut:g}", text), cut
+
+
+def ngspice(text, folder, name):
+    """(return code, log) of one ngspice run of a deck in folder."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
+    return done.returncode, log
+
+
+def failures(code, log):
     errors = [line for line in log.splitlines()
               if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-    if done.returncode or errors:
-        raise BadRecord(f"ngspice failed on {name}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    return errors or ([f"exit code {code}"] if code else [])
+
+
+def run(text, folder, name):
+    """Runs a deck in folder and returns its log; any ngspice error fails."""
+    code, log = ngspice(text, folder, name)
+    errors = failures(code, log)
+    retry = smaller_step(text) if any("timestep too small" in line.lower() for line in errors) else None
+    if retry is not None:
+        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.first.log")
+        (Path(folder) / f"{name}.sp").rename(Path(folder) / f"{name}.first.sp")
+        (Path(folder) / f"{name}.retry.txt").write_text(
+            f"{errors[0].strip()}\nrun again with its largest step cut to {RETRY_STEP:g} of it\n")
+        deck_again, largest = retry
+        code, log = ngspice(deck_again, folder, name)
+        print(f"{name}_retry_max_step_ps = {largest * 1e12:.4g}")
+        errors = failures(code, log)
+    if errors:
+        raise BadRecord(f"ngspice failed on {name}: {errors[0]}")
     return log
 
 
@@ -88,10 +144,17 @@ def values(log):
     return found
 
 
-def input_noise(header, netlist, vdd, folder):
+def trim_line(trim):
+    """The deck line that sets the trim register, placed after the channel's front end; none keeps
+    its reset code."""
+    return [] if trim is None else [f".param trim_code={trim}"]
+
+
+def input_noise(header, netlist, vdd, folder, trim=None):
     """The channel's input noise at the comparator, in A rms, from the noise bench at this corner.
     The run also leaves the comparator's transfer in transfer.txt, for noise_source."""
-    found = values(run(deck("input noise", header, netlist, bench_body("benches/noise.sp", vdd)), folder, "noise"))
+    params = {} if trim is None else {"trim_code": trim}
+    found = values(run(deck("input noise", header, netlist, bench_body("benches/noise.sp", vdd, **params)), folder, "noise"))
     if "in_rms_na" not in found:
         raise BadRecord("the noise run printed no in_rms_na")
     return found["in_rms_na"] * 1e-9
@@ -152,7 +215,7 @@ def noise_source(folder, target):
     return target / held_noise_share(*read_transfer(Path(folder) / "transfer.txt"))
 
 
-def probe_deck(header, netlist, vdd, sigma, seed=None):
+def probe_deck(header, netlist, vdd, sigma, seed=None, trim=None):
     """The channel at its static null, dark, with the seeded source and no aggressor: the rms at
     the comparator's input over PROBE_WINDOW, referred by the low-frequency gain."""
     start, stop = PROBE_SETTLE, PROBE_SETTLE + PROBE_WINDOW
@@ -163,6 +226,7 @@ def probe_deck(header, netlist, vdd, sigma, seed=None):
         ".param supply_tone=0 ground_tone=0 input_tone=1",
         ".csparam supply={vdd}",
         project_text("benches/static.spi"),
+        *trim_line(trim),
         f"inoise pd_junction 0 dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)",
         ".control",
         "save v(sign) v(xdut.lim_p) v(xdut.lim_n)",
@@ -193,14 +257,19 @@ def injected_at_comparator(found):
     return math.sqrt(rms * rms - mean * mean) / low
 
 
-def injected_noise(header, netlist, vdd, folder, noise, seed=None):
+def injected_noise(header, netlist, vdd, folder, noise, seed=None, trim=None):
     """Sizes the seeded source for this corner and measures what reaches the comparator.
 
-    Returns the target, the source's sigma and the measured rms at the comparator, all in A; a
-    measured rms more than INJECTED_SHORTFALL under the target fails."""
+    Returns the target, the source's sigma and the measured rms at the comparator, all in A. A
+    first probe that reads under the target scales the source and probes again; a measured rms more
+    than INJECTED_SHORTFALL under the target still fails."""
     target = noise_target(noise)
-    sigma = noise_source(folder, target)
-    measured = injected_at_comparator(values(run(probe_deck(header, netlist, vdd, sigma, seed), folder, "probe")))
+    sigma = noise_source(folder, target * NOISE_MARGIN)
+    measured = injected_at_comparator(values(run(probe_deck(header, netlist, vdd, sigma, seed, trim), folder, "probe")))
+    if measured < target:
+        sigma *= RESCALE_MARGIN * target / measured
+        measured = injected_at_comparator(
+            values(run(probe_deck(header, netlist, vdd, sigma, seed, trim), folder, "probe_rescaled")))
     if measured < (1 - INJECTED_SHORTFALL) * target:
         raise BadRecord(f"the injected noise reaches the comparator at {measured * 1e9:.4g} nA rms, "
                         f"short of its {target * 1e9:.4g} nA target")

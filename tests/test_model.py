@@ -128,8 +128,15 @@ class Delays(unittest.TestCase):
 
 class Trips(unittest.TestCase):
     def test_lsb(self):
-        found = {"trip17": -4.8e-6, "trip37": 4.88e-6}
+        found = {"trip17": -4.8e-6, "trip37": 4.88e-6, "trimmed_trip17": -5.0e-6, "trimmed_trip37": 5.0e-6}
         self.assertAlmostEqual(model.lsb(found) * 1e6, 0.484, places=9)
+        self.assertAlmostEqual(model.lsb(found, "trimmed_trip") * 1e6, 0.5, places=9)
+
+    def test_trim_scales_against_the_code(self):
+        # 53 fixed and 16 switched units at the reset code; 10 more units take the LSB down by 69 / 79
+        self.assertAlmostEqual(model.trimmed(0.5e-6, 16) * 1e6, 0.5, places=12)
+        self.assertAlmostEqual(model.trimmed(0.5e-6, 26) * 1e6, 0.5 * 69 / 79, places=12)
+        self.assertAlmostEqual(model.trimmed(0.5e-6, 0) * 1e6, 0.5 * 69 / 53, places=12)
 
     def test_hysteresis(self):
         found = {"gain_at_trip": -0.4e-3, "gain_lit": 18.83e-3, "gain_lit_detect": 26.522e-3}
@@ -175,12 +182,13 @@ class SweepTrips(unittest.TestCase):
 
 class Parameters(unittest.TestCase):
     def test_macro(self):
-        text = model.parameter_text("tt", {"ZT_OHM": 3846.0, "LSB_A": 0.484e-6, "DELAY_NS": 0.99}, 400e-9)
+        text = model.parameter_text("tt", {"ZT_OHM": 3846.0, "LSB_A": 0.484e-6, "DELAY_NS": 0.99}, 400e-9, 14)
         lines = text.splitlines()
         self.assertIn("scripts/model.py", lines[0])
         self.assertEqual(lines[1], "`define KASOR_MODEL_PARAMETERS \\")
         self.assertEqual(lines[2:5], ["    .ZT_OHM(3846), \\", "    .LSB_A(4.84e-07), \\", "    .DELAY_NS(0.99)"])
         self.assertEqual(lines[5], "`define KASOR_MODEL_NOISE_A 4e-07")
+        self.assertEqual(lines[6], "`define KASOR_MODEL_TRIM 14")
 
 
 class Noise(unittest.TestCase):

@@ -79,5 +79,50 @@ class Probe(unittest.TestCase):
         self.assertEqual(spice.noise_target(450e-9), 450e-9)
 
 
+class Sizing(unittest.TestCase):
+    """injected_noise with the simulator replaced by a linear channel whose probe reads a given
+    share of what the source was sized for, as a seed's draws do."""
+
+    def sized(self, share):
+        decks = []
+        original = (spice.noise_source, spice.probe_deck, spice.run, spice.values)
+        spice.noise_source = lambda folder, target: target * 2.0
+        spice.probe_deck = lambda header, netlist, vdd, sigma, seed, trim: sigma
+        spice.run = lambda sigma, folder, name: decks.append(name) or sigma
+        spice.values = lambda sigma: {"probe_low_ohm": 1.0, "probe_mean": 0.0, "probe_rms": sigma / 2.0 * share}
+        try:
+            return spice.injected_noise("", "", 1.8, ".", 300e-9), decks
+        finally:
+            spice.noise_source, spice.probe_deck, spice.run, spice.values = original
+
+    def test_margin_without_a_second_probe(self):
+        (target, sigma, measured), decks = self.sized(1.0)
+        self.assertEqual(decks, ["probe"])
+        self.assertAlmostEqual(measured / target, spice.NOISE_MARGIN)
+
+    def test_short_draws_are_scaled_and_probed_again(self):
+        (target, sigma, measured), decks = self.sized(0.95)
+        self.assertEqual(decks, ["probe", "probe_rescaled"])
+        self.assertAlmostEqual(measured / target, spice.RESCALE_MARGIN)
+        self.assertGreaterEqual(measured, target)
+
+    def test_still_short_after_the_second_probe_fails(self):
+        # a probe that reads far under what it was sized for fails whatever the scaling
+        original = spice.values
+        reads = iter([0.5, 0.01])
+        try:
+            with self.assertRaises(BadRecord):
+                decks = []
+                saved = (spice.noise_source, spice.probe_deck, spice.run)
+                spice.noise_source = lambda folder, target: target
+                spice.probe_deck = lambda header, netlist, vdd, sigma, seed, trim: sigma
+                spice.run = lambda sigma, folder, name: decks.append(name) or sigma
+                spice.values = lambda sigma: {"probe_low_ohm": 1.0, "probe_mean": 0.0, "probe_rms": 400e-9 * next(reads)}
+                spice.injected_noise("", "", 1.8, ".", 300e-9)
+        finally:
+            spice.noise_source, spice.probe_deck, spice.run = saved
+            spice.values = original
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -84,6 +84,35 @@ class ThresholdWindow(unittest.TestCase):
             trim.threshold_window(0.0, 1e-6, 63, 63)
 
 
+class TesterTrim(unittest.TestCase):
+    LOG = ("trim_boundary = 12\n"
+           "tester_trim = 11\ntester_trip = 5.12e-06\n"
+           "tester_trim = 12\ntester_trip = 4.93E-06\n")
+
+    def test_trips_in_order(self):
+        self.assertEqual(trim.tester_trips(self.LOG), [(11, 5.12e-6), (12, 4.93e-6)])
+
+    def test_nearest_in_both_orders(self):
+        self.assertEqual(trim.nearest_trim([(11, 5.12e-6), (12, 4.93e-6)]), (12, 4.93e-6))
+        self.assertEqual(trim.nearest_trim([(12, 4.93e-6), (11, 5.12e-6)]), (12, 4.93e-6))
+        self.assertEqual(trim.nearest_trim([(11, 5.05e-6), (12, 4.8e-6)]), (11, 5.05e-6))
+
+    def test_tie_takes_the_lower_code(self):
+        self.assertEqual(trim.nearest_trim([(12, -1.0), (11, 1.0)], target=0.0), (11, 1.0))
+
+    def test_no_trips_fail(self):
+        with self.assertRaises(spice.BadRecord):
+            trim.tester_trips("trim_boundary = 12\n")
+
+    def test_trip_without_code_fails(self):
+        with self.assertRaises(spice.BadRecord):
+            trim.tester_trips("tester_trip = 4.9e-06\n")
+
+    def test_garbled_trip_fails(self):
+        with self.assertRaises(spice.BadRecord):
+            trim.tester_trips("tester_trim = 11\ntester_trip = failed\n")
+
+
 class StaticSearch(unittest.TestCase):
     """benches/search.ctl and worse.ctl on an ideal comparator, in ngspice."""
 
@@ -106,6 +135,21 @@ class StaticSearch(unittest.TestCase):
         for offset, setting in cases:
             with self.subTest(offset=offset):
                 self.assertEqual(self.run_case(offset)[0], setting)
+
+    def test_near_search_matches_the_search(self):
+        # the offset moves after a first search, and the search from its last result must land
+        # where a whole new search does, up or down, at the range's ends and across the half cell
+        cases = ((0.0, 0.3), (0.0, -0.3), (3.3, 1.0), (1.0, 3.3), (-13.1, -13.3), (-13.3, -12.0),
+                 (12.0, 20.0), (20.0, 12.0), (-20.0, 5.0), (0.2, -0.6), (0.0, 0.0))
+        text = (HERE / "cases" / "search" / "near.sp").read_text().replace("ROOT", str(ROOT))
+        for first, second in cases:
+            with self.subTest(first=first, second=second), tempfile.TemporaryDirectory() as folder:
+                deck = Path(folder) / "near.sp"
+                deck.write_text(text.replace("FIRST_UA", repr(first)).replace("SECOND_UA", repr(second)))
+                done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+                found = spice.values(done.stdout)
+                self.assertIn("near_code", found, done.stdout[-2000:])
+                self.assertEqual((found["near_code"], found["near_half"]), (found["static_code"], found["static_half"]))
 
     def test_worse_and_least_in_both_orders(self):
         self.assertEqual(self.run_case(0.0, 1.0, 2.5)[1:], (2.5, 1.0))

@@ -34,6 +34,19 @@ rch ch half 500
 rcq cq quarter 500
 rcy cy hyst 500
 
+* trim pins, static, at the middle code (trim4 alone)
+.param trim_middle = 16
+vt4 tr4 0 dc {vdd * (floor(trim_middle / 16) - 2 * floor(trim_middle / 32))}
+vt3 tr3 0 dc {vdd * (floor(trim_middle / 8) - 2 * floor(trim_middle / 16))}
+vt2 tr2 0 dc {vdd * (floor(trim_middle / 4) - 2 * floor(trim_middle / 8))}
+vt1 tr1 0 dc {vdd * (floor(trim_middle / 2) - 2 * floor(trim_middle / 4))}
+vt0 tr0 0 dc {vdd * (trim_middle - 2 * floor(trim_middle / 2))}
+rt4 tr4 trim4 500
+rt3 tr3 trim3 500
+rt2 tr2 trim2 500
+rt1 tr1 trim1 500
+rt0 tr0 trim0 500
+
 * outputs held at the gain-stage input level by ammeters, or loaded as the gain-stage inputs
 vop outp loadp dc 0
 von outn loadn dc 0
@@ -47,7 +60,8 @@ isn loadn 0 dc 0.27m
 clp loadp 0 60f
 cln loadn 0 60f
 
-x1 code5 code4 code3 code2 code1 code0 half quarter hyst outp outn ib vdd_dac 0 offset_dac
+x1 code5 code4 code3 code2 code1 code0 half quarter hyst trim4 trim3 trim2 trim1 trim0 outp outn ib vdd_dac 0
++ offset_dac
 
 * 0.5 uA kick sunk from the R2 node at 300 ns, to show how the reference loop recovers
 ikick x1.x 0 dc 0 pulse(0 0.5u 300n 1n 1n 150n 1u)
@@ -175,6 +189,86 @@ let isum_ua = mean(isum) * 1e6
 let isum_spread_na = (maximum(isum) - minimum(isum)) * 1e9
 echo "isum_ua = $&isum_ua"
 echo "isum_spread_na = $&isum_spread_na"
+
+* LSB at every trim code, from codes 0 and 63 with the small cells off
+let trim_dc4 = @vt4[dc]
+let trim_dc3 = @vt3[dc]
+let trim_dc2 = @vt2[dc]
+let trim_dc1 = @vt1[dc]
+let trim_dc0 = @vt0[dc]
+let trim_middle = (16 * trim_dc4 + 8 * trim_dc3 + 4 * trim_dc2 + 2 * trim_dc1 + trim_dc0) / $vh
+let lsb_trim = vector(32)
+let icode0 = 0
+let switch_drop_mv = 0
+let trim = 0
+while trim < 32
+  let rest = trim
+  let k = 4
+  while k >= 0
+    let bitv[k] = floor(rest / 2^k)
+    let rest = rest - bitv[k] * 2^k
+    let k = k - 1
+  end
+  alter vt0 dc = bitv[0] * $vh
+  alter vt1 dc = bitv[1] * $vh
+  alter vt2 dc = bitv[2] * $vh
+  alter vt3 dc = bitv[3] * $vh
+  alter vt4 dc = bitv[4] * $vh
+  alter vc0 dc = 0
+  alter vc1 dc = 0
+  alter vc2 dc = 0
+  alter vc3 dc = 0
+  alter vc4 dc = 0
+  alter vc5 dc = 0
+  op
+  let icode0 = i(vop) - i(von)
+  alter vc0 dc = $vh
+  alter vc1 dc = $vh
+  alter vc2 dc = $vh
+  alter vc3 dc = $vh
+  alter vc4 dc = $vh
+  alter vc5 dc = $vh
+  op
+  let lsb_trim[trim] = (i(vop) - i(von) - icode0) / 63 * 1e6
+  * drop across MWT4 with every group on
+  if trim = 31
+    let switch_drop_mv = (v(x1.ng) - v(x1.dt4)) * 1000
+  end
+  let trim = trim + 1
+end
+
+* back to the middle code
+setplot const
+alter vt4 dc = trim_dc4
+alter vt3 dc = trim_dc3
+alter vt2 dc = trim_dc2
+alter vt1 dc = trim_dc1
+alter vt0 dc = trim_dc0
+
+* largest step and the code nearest 0.5 uA
+let trim_step_max_pct = 0
+let trim_best = 0
+let trim = 0
+while trim < 32
+  let value = lsb_trim[trim]
+  echo "lsb_trim{$&trim}_ua = $&value"
+  if abs(value - 0.5) < abs(lsb_trim[trim_best] - 0.5)
+    let trim_best = trim
+  end
+  if trim > 0
+    let step = abs(value / lsb_trim[trim - 1] - 1) * 100
+    if step > trim_step_max_pct
+      let trim_step_max_pct = step
+    end
+  end
+  let trim = trim + 1
+end
+let lsb_best_ua = lsb_trim[trim_best]
+echo "trim_middle = $&trim_middle"
+echo "trim_best = $&trim_best"
+echo "lsb_best_ua = $&lsb_best_ua"
+echo "trim_step_max_pct = $&trim_step_max_pct"
+echo "switch_drop_mv = $&switch_drop_mv"
 
 * MSB settling into the gain-stage input nets: release the hold, step 31 to 32 at 50 ns and back at 150 ns.
 * The same run carries the reference kick.

@@ -18,7 +18,7 @@ vsense bond_sense in dc 0
 lbond_pd vss_pd bond_pd 4.3n
 rbond_pd bond_pd 0 1.35
 
-x1 in out_main out_dummy ib vdd 0 vss_pd rgc_pair
+x1 in out_main out_dummy ib vdd rgc_well 0 vss_pd rgc_pair
 
 * gain-stage input and wire
 cload_main out_main 0 40f

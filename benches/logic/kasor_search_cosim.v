@@ -4,14 +4,14 @@
 `timescale 1ns / 1ps
 
 module kasor_search_cosim (
-    input  wire [2:0] in,
+    input  wire [3:0] in,
     output wire [8:0] out
 );
     wire [5:0] code;
     wire half, quarter, cal_done;
 
     kasor_search search (
-        .clk(in[2]), .rst_n(in[1]), .sign(in[0]),
+        .clk(in[3]), .rst_n(in[2]), .sign(in[1]), .track(in[0]),
         .code(code), .half(half), .quarter(quarter), .cal_done(cal_done)
     );
 

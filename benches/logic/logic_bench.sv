@@ -7,6 +7,7 @@ module logic_bench;
     // DAC transfer, set here so that the expected codes do not follow the model's defaults
     localparam real LSB_A = 0.484e-6;
     localparam real CODE_ZERO = 26.5;
+    localparam logic [4:0] TRIM = 5'd16;
 
     localparam real NOISE_A = 400.0e-9;
     localparam int NOISE_SEED = 13;
@@ -22,11 +23,12 @@ module logic_bench;
     // A band this wide leaves the reference comparator low at every trial
     localparam real NEVER_HIGH = 1.0e6;
 
-    typedef enum {CLEAN, NOISY, FORCED_X, FORCED_Z, BALANCE_X, VOTES} source_t;
+    typedef enum {CLEAN, NOISY, FORCED_X, FORCED_Z, BALANCE_X, VOTES, TRACK_VOTES} source_t;
 
     logic clk = 1'b0;
     logic rst_n;
     logic sign;
+    logic track = 1'b0;
     logic [5:0] code;
     logic half;
     logic quarter;
@@ -37,20 +39,22 @@ module logic_bench;
     source_t source = CLEAN;
     real offset_a = 0.0;
     real light_a = 0.0;
+    real background_a = 0.0;
+    real ramp_a_per_ns = 0.0;
     real channel_in = 0.0;
     real null_code = CODE_ZERO;
 
     always #5 clk = !clk;
 
     kasor_search dut (
-        .clk(clk), .rst_n(rst_n), .sign(sign),
+        .clk(clk), .rst_n(rst_n), .sign(sign), .track(track),
         .code(code), .half(half), .quarter(quarter), .cal_done(cal_done)
     );
 
     kasor_model #(
         .OFFSET_A(0.0), .LSB_A(LSB_A), .CODE_ZERO(CODE_ZERO), .TRIP_V(0.0), .NOISE_A(0.0)
     ) clean (
-        .in(channel_in), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
+        .in(channel_in), .trim(TRIM), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
         .sign(sign_clean), .detect(detect_clean)
     );
 
@@ -58,7 +62,7 @@ module logic_bench;
         .OFFSET_A(0.0), .LSB_A(LSB_A), .CODE_ZERO(CODE_ZERO), .TRIP_V(0.0), .NOISE_A(NOISE_A),
         .NOISE_STEP_NS(1.0), .SEED(NOISE_SEED)
     ) noisy (
-        .in(channel_in), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
+        .in(channel_in), .trim(TRIM), .code(code), .half(half), .quarter(quarter), .cal_done(cal_done),
         .sign(sign_noisy), .detect(detect_noisy)
     );
 
@@ -163,6 +167,22 @@ module logic_bench;
     always @(posedge clk) #2.5 vote_sign = vote_level(2 * released_edges + 1);
     always @(negedge clk) #2.5 vote_sign = vote_level(2 * released_edges + 2);
 
+    // Tracking votes: sign driven sample by sample in a window, with window_edge the window's last
+    // rising edge. Half edge 2e is edge e and 2e + 1 the falling edge after it, so the 21 samples of
+    // the vote are half edges 9 to 29. The first track_highs of them read high, and every other
+    // edge reads against the majority.
+    logic track_vote_sign = 1'b0;
+    int window_edge = 0;
+    int track_highs = 0;
+
+    function automatic logic track_vote_level(input int half_edge);
+        if (half_edge >= 9 && half_edge <= 29) return half_edge - 9 < track_highs;
+        return 2 * track_highs < 21;
+    endfunction
+
+    always @(posedge clk) #2.5 track_vote_sign = track_vote_level(2 * window_edge + 1);
+    always @(negedge clk) #2.5 track_vote_sign = track_vote_level(2 * window_edge + 2);
+
     // Sign into the search
     always @* begin
         case (source)
@@ -176,24 +196,29 @@ module logic_bench;
                 else sign = sign_clean;
             end
             VOTES: sign = vote_sign;
+            TRACK_VOTES: sign = track_vote_sign;
             default: sign = 1'bx;
         endcase
     end
 
-    // Channel input: the offset is applied as a steady input current
-    always @(offset_a or light_a) channel_in = light_a - offset_a;
+    // Channel input: the offset is applied as a steady input current, and the background light
+    // follows its ramp in 1 ns steps
+    always @(offset_a or light_a or background_a) channel_in = light_a + background_a - offset_a;
+
+    always #1 if (ramp_a_per_ns != 0.0) background_a = background_a + ramp_a_per_ns;
 
     // Monitors
     int unknown_outputs = 0;
     int early_detects = 0;
     int detect_edges = 0;
     bit watching = 1'b0;
+    bit tracking = 1'b0;
     logic [5:0] searched_code;
     logic searched_half;
 
     always @(negedge clk) begin
         if (watching && unknown({code, half, quarter, cal_done})) unknown_outputs++;
-        if (quarter === 1'b1) begin
+        if (quarter === 1'b1 && !tracking) begin
             searched_code = code;
             searched_half = half;
         end
@@ -523,6 +548,410 @@ module logic_bench;
         end_case();
     endtask
 
+    // Tracking reference. The null is a level L = 4 code - 2 half - quarter in quarter LSBs, held
+    // within the DAC's range, and the threshold lies 40 quarters above it. A window is timed from
+    // the first rising edge that samples track high (edge 1).
+    localparam int NULL_BOTTOM = -3;
+    localparam int NULL_TOP = 252;
+    localparam int THRESHOLD_QUARTERS = 40;
+    localparam int TRACK_SAMPLES = 21;
+    localparam int WINDOW_START_EDGE = 3;
+    localparam int WINDOW_DECISION_EDGE = 16;
+    localparam int WINDOW_MOVE_EDGE = 18;
+    localparam int WINDOW_CYCLES = 20;
+    localparam int WINDOW_LIMIT_CYCLES = 20;
+    localparam int HIGH_EDGES = 24;
+    localparam int PERIOD_EDGES = 30;
+    localparam int TOP_RANK = 5;
+
+    // Two LSB of background per window, a window every PERIOD_EDGES cycles
+    localparam real RAMP_A_PER_NS = 2.0 * LSB_A / (PERIOD_EDGES * 10.0);
+
+    int ref_null;
+    int ref_rank;
+    bit ref_up;
+    bit ref_moved;
+    bit window_open = 1'b0;
+    int window_detects = 0;
+    realtime window_end = -1.0;
+
+    always @(posedge detect_clean) if (window_open) window_detects++;
+    always @(posedge detect_noisy) if (window_open) window_detects++;
+
+    function automatic int step_quarters(input int rank);
+        int table_quarters[TOP_RANK+1] = '{1, 2, 4, 8, 8, 12};
+        return table_quarters[rank];
+    endfunction
+
+    // Code, half and quarter of a level: the code rounds the level up, and the cells take the rest
+    function automatic logic [7:0] setting(input int level);
+        int setting_code;
+        int rest;
+        setting_code = (level + 3) / 4;
+        rest = 4 * setting_code - level;
+        if (setting_code > TOP_CODE) setting_code = TOP_CODE;
+        return {setting_code[5:0], rest >= 2, rest % 2 == 1};
+    endfunction
+
+    // The step law, from the count of high samples of a vote
+    function automatic int rank_after(input int rank, input int highs);
+        bit up;
+        int dissent;
+        up = 2 * highs > TRACK_SAMPLES;
+        dissent = up ? TRACK_SAMPLES - highs : highs;
+        if (!ref_moved || up != ref_up) return 0;
+        if (dissent >= 7) return rank > 2 ? rank - 2 : 0;
+        if (dissent == 0) return rank < TOP_RANK ? rank + 1 : TOP_RANK;
+        if (dissent == 1) return rank;
+        return rank > 0 ? rank - 1 : 0;
+    endfunction
+
+    function automatic int clamp_null(input int level);
+        if (level < NULL_BOTTOM) return NULL_BOTTOM;
+        if (level > NULL_TOP) return NULL_TOP;
+        return level;
+    endfunction
+
+    // Balance of the channel in quarter LSBs, with the background it sees now
+    function automatic real balance_quarters();
+        return 4.0 * (null_code + background_a / LSB_A);
+    endfunction
+
+    task automatic start_reference();
+        ref_null = 4 * searched_code - 2 * searched_half;
+        ref_rank = 0;
+        ref_up = 1'b0;
+        ref_moved = 1'b0;
+    endtask
+
+    // One window. track rises 3 ns before edge 1 and is sampled low from edge fall_edge, or from
+    // edge HIGH_EDGES + 1 where fall_edge is 0. With first_edge 3, track is already high and the
+    // window opens on the next rising edge. The expected outputs after every edge come from the
+    // reference, whose vote counts the sign that the bench itself samples on the same edges as
+    // the search.
+    task automatic run_window(input int fall_edge, input int first_edge);
+        int highs;
+        int rank;
+        int moved;
+        int abort_edge;
+        int fell_at;
+        int rose_at;
+        int mismatches;
+        int detect_highs;
+        int unknown_before;
+        int detects_before;
+        bit expected_cal_done;
+        logic [7:0] expected_setting;
+        string first_miss;
+
+        unknown_before = unknown_outputs;
+        detects_before = window_detects;
+        abort_edge = fall_edge > 0 && fall_edge + 2 <= WINDOW_CYCLES + 1 ? fall_edge + 2 : 0;
+        highs = 0;
+        rank = ref_rank;
+        moved = ref_null;
+        fell_at = 0;
+        rose_at = 0;
+        mismatches = 0;
+        detect_highs = 0;
+        first_miss = "";
+
+        // A window that follows another at once starts where that one ended
+        if (first_edge == 1) begin
+            if ($realtime != window_end) begin
+                @(negedge clk);
+                #2;
+            end
+            track = 1'b1;
+        end
+
+        for (int e = first_edge; e <= PERIOD_EDGES; e++) begin
+            @(posedge clk);
+            window_edge = e;
+            if (e >= WINDOW_START_EDGE + 2 && e <= WINDOW_DECISION_EDGE - 2 && sign === 1'b1) highs++;
+
+            if (e < WINDOW_START_EDGE || (abort_edge != 0 && e >= abort_edge)) begin
+                expected_setting = setting(ref_null + THRESHOLD_QUARTERS);
+                expected_cal_done = 1'b1;
+            end else if (e < WINDOW_MOVE_EDGE) begin
+                expected_setting = setting(ref_null);
+                expected_cal_done = 1'b0;
+            end else begin
+                expected_setting = setting(moved + THRESHOLD_QUARTERS);
+                expected_cal_done = e > WINDOW_CYCLES;
+            end
+            window_open = !expected_cal_done;
+
+            #1;
+            if ({code, half, quarter, cal_done} !== {expected_setting, expected_cal_done}) begin
+                if (mismatches == 0)
+                    first_miss = $sformatf("edge %0d: code %0d half %b quarter %b cal_done %b, expected %0d %b %b %b",
+                                           e, code, half, quarter, cal_done, expected_setting[7:2],
+                                           expected_setting[1], expected_setting[0], expected_cal_done);
+                mismatches++;
+            end
+            if (cal_done === 1'b0 && fell_at == 0) fell_at = e;
+            if (cal_done === 1'b1 && fell_at != 0 && rose_at == 0) rose_at = e;
+            if (!expected_cal_done && (detect_clean !== 1'b0 || detect_noisy !== 1'b0)) detect_highs++;
+
+            @(negedge clk);
+            if (e >= WINDOW_START_EDGE + 1 && e <= WINDOW_DECISION_EDGE - 2 && sign === 1'b1) highs++;
+            if (e == WINDOW_DECISION_EDGE - 2) begin
+                rank = rank_after(ref_rank, highs);
+                moved = clamp_null(ref_null + (2 * highs > TRACK_SAMPLES ? 1 : -1) * step_quarters(rank));
+            end
+            #2;
+            if (e + 1 == fall_edge || e == HIGH_EDGES) track = 1'b0;
+        end
+        window_open = 1'b0;
+        window_end = $realtime;
+        window_edge = 0;
+
+        check(mismatches == 0, $sformatf("%0d edges off the reference, first at %s", mismatches, first_miss));
+        if (abort_edge == 0) begin
+            check(fell_at == WINDOW_START_EDGE && rose_at - 1 == WINDOW_CYCLES && rose_at - 1 <= WINDOW_LIMIT_CYCLES,
+                  $sformatf("cal_done low from edge %0d to edge %0d, expected a window of %0d cycles",
+                            fell_at, rose_at, WINDOW_CYCLES));
+            ref_null = moved;
+            ref_rank = rank;
+            ref_up = 2 * highs > TRACK_SAMPLES;
+            ref_moved = 1'b1;
+        end else begin
+            check(fell_at == WINDOW_START_EDGE && rose_at == abort_edge,
+                  $sformatf("cal_done low from edge %0d to edge %0d, expected back at edge %0d",
+                            fell_at, rose_at, abort_edge));
+        end
+        check(detect_highs == 0 && window_detects == detects_before,
+              $sformatf("detect high at %0d edges of the window, %0d rising edges", detect_highs,
+                        window_detects - detects_before));
+        check(unknown_outputs == unknown_before,
+              $sformatf("%0d cycles with an unknown output", unknown_outputs - unknown_before));
+    endtask
+
+    // Calibration ahead of the tracking cases, checked as run_case checks it
+    task automatic calibrate_for_tracking(input real null_at, input source_t from);
+        real threshold;
+        int cycles;
+        bit timed_out;
+
+        assert_reset();
+        tracking = 1'b0;
+        ramp_a_per_ns = 0.0;
+        source = from;
+        set_null(null_at);
+        calibrate(cycles, timed_out);
+        check_timing(cycles, timed_out);
+        if (from == CLEAN)
+            check_search(null_at + background_a / LSB_A, 0.0, inside_range(null_at + background_a / LSB_A),
+                         threshold);
+        tracking = 1'b1;
+        start_reference();
+        check({code, half, quarter} === setting(ref_null + THRESHOLD_QUARTERS),
+              $sformatf("code %0d half %b quarter %b after calibration, not the threshold of null %0d",
+                        code, half, quarter, ref_null));
+    endtask
+
+    task automatic end_tracking();
+        track = 1'b0;
+        ramp_a_per_ns = 0.0;
+        background_a = 0.0;
+        repeat (4) @(posedge clk);
+        tracking = 1'b0;
+        source = CLEAN;
+        end_case();
+    endtask
+
+    // Background step or ramp, with windows before and after. After a step the null must come
+    // within a quarter LSB of balance by window settle_windows, and overshoot it by no more than
+    // overshoot_quarters. Over the last three windows of a ramp it must stay within lag_quarters of
+    // balance, since the first windows of a ramp are the catch-up from rest and a reversal on the
+    // ramp costs another catch-up. After the last window it must lie within settle_quarters.
+    task automatic run_tracking_case(input string name, input real null_at, input source_t from,
+                                     input real step_a, input real ramp_per_ns, input int ramp_windows,
+                                     input int windows, input int settle_windows,
+                                     input real overshoot_quarters, input real lag_quarters,
+                                     input real settle_quarters);
+        real error;
+        real worst_lag;
+        real overshoot;
+        int settled_at;
+
+        begin_case(name);
+        background_a = 0.0;
+        calibrate_for_tracking(null_at, from);
+        repeat (2) run_window(0, 1);
+        background_a = step_a;
+        ramp_a_per_ns = ramp_per_ns;
+        worst_lag = 0.0;
+        overshoot = 0.0;
+        settled_at = 0;
+        for (int w = 1; w <= ramp_windows + windows; w++) begin
+            if (w == ramp_windows + 1) ramp_a_per_ns = 0.0;
+            run_window(0, 1);
+            error = ref_null - balance_quarters();
+            $display("%s: window %0d, null %0d, %.2f quarters from balance", case_name, w, ref_null, error);
+            if (w > ramp_windows - 3 && w <= ramp_windows && abs_real(error) > worst_lag) worst_lag = abs_real(error);
+            if ((step_a > 0.0 ? error : -error) > overshoot) overshoot = step_a > 0.0 ? error : -error;
+            if (settled_at == 0 && abs_real(error) <= 1.0) settled_at = w;
+        end
+        if (ramp_windows > 0) begin
+            check(worst_lag <= lag_quarters,
+                  $sformatf("null %.2f quarters from balance on the ramp, over %.2f", worst_lag, lag_quarters));
+        end else begin
+            check(settled_at > 0 && settled_at <= settle_windows,
+                  $sformatf("null within a quarter LSB of balance from window %0d, expected by window %0d",
+                            settled_at, settle_windows));
+            check(overshoot <= overshoot_quarters,
+                  $sformatf("overshoot of %.2f quarters, over %.2f", overshoot, overshoot_quarters));
+        end
+        check(abs_real(error) <= settle_quarters,
+              $sformatf("null %.2f quarters from balance after the last window, over %.2f", error,
+                        settle_quarters));
+        end_tracking();
+    endtask
+
+    // Background beyond an end of the DAC's range: the null must stop there
+    task automatic run_saturation_case(input string name, input real null_at, input real calibration_a,
+                                       input real background_after_a, input int expected_null);
+        begin_case(name);
+        background_a = calibration_a;
+        calibrate_for_tracking(null_at, CLEAN);
+        background_a = background_after_a;
+        repeat (12) run_window(0, 1);
+        check(ref_null == expected_null,
+              $sformatf("null %0d after 12 windows, expected the end of the range at %0d", ref_null,
+                        expected_null));
+        end_tracking();
+    endtask
+
+    // track high from before reset release: the search runs as without it, cal_done rises on the
+    // 97th edge, and the first window opens on the next edge
+    task automatic run_track_in_search_case(input string name, input real null_at);
+        real threshold;
+        int cycles;
+        bit timed_out;
+
+        begin_case(name);
+        assert_reset();
+        tracking = 1'b0;
+        source = CLEAN;
+        set_null(null_at);
+        track = 1'b1;
+        calibrate(cycles, timed_out);
+        check_timing(cycles, timed_out);
+        check_search(null_at, 0.0, inside_range(null_at), threshold);
+        tracking = 1'b1;
+        start_reference();
+        run_window(0, WINDOW_START_EDGE);
+        background_a = 1.0e-6;
+        repeat (2) run_window(0, 1);
+        end_tracking();
+    endtask
+
+    // Reset partway through a window, then a new calibration and windows from a fresh reference
+    task automatic run_track_reset_case(input string name, input real first_null, input int reset_edge,
+                                        input real second_null);
+        begin_case(name);
+        background_a = 0.0;
+        calibrate_for_tracking(first_null, CLEAN);
+        background_a = 1.5e-6;
+        run_window(0, 1);
+        @(negedge clk);
+        #2 track = 1'b1;
+        repeat (reset_edge) @(posedge clk);
+        #3 rst_n = 1'b0;
+        #1 check_reset_values("at once");
+        track = 1'b0;
+        repeat (5) @(posedge clk);
+        #1 check_reset_values("with reset held");
+        background_a = 0.0;
+        calibrate_for_tracking_released(second_null);
+        background_a = -1.0e-6;
+        repeat (3) run_window(0, 1);
+        end_tracking();
+    endtask
+
+    // Release from a reset that is already asserted, with the checks of calibrate_for_tracking
+    task automatic calibrate_for_tracking_released(input real null_at);
+        real threshold;
+        int cycles;
+        bit timed_out;
+
+        tracking = 1'b0;
+        source = CLEAN;
+        set_null(null_at);
+        calibrate(cycles, timed_out);
+        check_timing(cycles, timed_out);
+        check_search(null_at, 0.0, inside_range(null_at), threshold);
+        tracking = 1'b1;
+        start_reference();
+    endtask
+
+    // track falling before cal_done is back: no step, threshold and cal_done back at once. Sampled
+    // low from edge 20 on, track falls after a complete window.
+    int fall_edges[9] = '{2, 6, 14, 15, 16, 17, 18, 19, 20};
+
+    task automatic run_early_fall_case(input string name, input real null_at);
+        begin_case(name);
+        background_a = 0.0;
+        calibrate_for_tracking(null_at, CLEAN);
+        background_a = 1.2e-6;
+        foreach (fall_edges[i]) begin
+            run_window(fall_edges[i], 1);
+            $display("%s: track sampled low from edge %0d, null %0d", case_name, fall_edges[i], ref_null);
+        end
+        run_window(0, 1);
+        end_tracking();
+    endtask
+
+    // Votes driven by the bench, one count of highs a window, across the classes of the step law:
+    // unanimous, one dissent, two and six dissents, near balance at 7 and 14 highs, reversals
+    int vote_counts[20] = '{21, 21, 21, 20, 21, 19, 21, 15, 21, 14, 21, 7, 0, 0, 1, 7, 10, 11, 13, 21};
+    int vote_ranks[20] = '{0, 1, 2, 2, 3, 2, 3, 2, 3, 1, 2, 0, 1, 2, 2, 0, 0, 0, 0, 1};
+
+    task automatic run_track_votes_case(input string name, input real null_at);
+        begin_case(name);
+        background_a = 0.0;
+        calibrate_for_tracking(null_at, CLEAN);
+        source = TRACK_VOTES;
+        foreach (vote_counts[i]) begin
+            track_highs = vote_counts[i];
+            run_window(0, 1);
+            check(ref_rank == vote_ranks[i],
+                  $sformatf("window %0d of %0d highs: reference rank %0d, expected %0d", i + 1, track_highs,
+                            ref_rank, vote_ranks[i]));
+        end
+        end_tracking();
+    endtask
+
+    // Noisy channel at rest: the null must stay within limit_quarters of balance at every window
+    task automatic run_noisy_balance_case(input string name, input real null_at, input int windows,
+                                          input real limit_quarters);
+        real error;
+        real worst;
+        int lowest;
+        int highest;
+
+        begin_case(name);
+        background_a = 0.0;
+        calibrate_for_tracking(null_at, NOISY);
+        worst = 0.0;
+        lowest = ref_null;
+        highest = ref_null;
+        for (int w = 0; w < windows; w++) begin
+            run_window(0, 1);
+            error = ref_null - balance_quarters();
+            if (abs_real(error) > worst) worst = abs_real(error);
+            if (ref_null < lowest) lowest = ref_null;
+            if (ref_null > highest) highest = ref_null;
+        end
+        $display("%s: null from %0d to %0d quarters over %0d windows, balance %.2f", case_name, lowest, highest,
+                 windows, balance_quarters());
+        check(worst <= limit_quarters,
+              $sformatf("null %.2f quarters from balance at rest, over %.2f", worst, limit_quarters));
+        end_tracking();
+    endtask
+
     // Cases
     real sweep[$] = '{-6.0, -0.9, -0.5, 0.2, 0.8, 3.4, 7.2, 7.8, 12.6, 15.2, 15.8, 20.3, 24.4, 26.5,
                       29.2, 29.8, 31.5, 33.6, 38.2, 38.8, 44.4, 47.6, 52.2, 53.2, 53.8, 55.3,
@@ -567,6 +996,21 @@ module logic_bench;
 
         run_light_case("light_through_search", 20.0e-6);
         run_pulse_case("zero_offset");
+
+        run_tracking_case("track_step_up", 20.3, CLEAN, 2.0e-6, 0.0, 0, 12, 8, 8.0, 0.0, 1.0);
+        run_tracking_case("track_step_down", 33.6, CLEAN, -2.0e-6, 0.0, 0, 12, 8, 8.0, 0.0, 1.0);
+        run_tracking_case("track_ramp_up", 15.2, CLEAN, 0.0, RAMP_A_PER_NS, 10, 10, 0, 0.0, 24.0, 1.0);
+        run_tracking_case("track_ramp_down", 38.2, CLEAN, 0.0, -RAMP_A_PER_NS, 10, 10, 0, 0.0, 24.0, 1.0);
+        run_saturation_case("track_saturates_top", 55.3, 0.0, 6.0e-6, NULL_TOP);
+        run_saturation_case("track_saturates_bottom", -5.4, 3.0e-6, 0.0, NULL_BOTTOM);
+        run_track_in_search_case("track_during_search", 44.4);
+        run_track_reset_case("reset_during_tracking", 12.6, 9, 47.6);
+        run_early_fall_case("track_falls_early", 26.5);
+        run_track_votes_case("track_votes", 26.5);
+        run_tracking_case("noisy_track_step_up", 26.5, NOISY, 2.0e-6, 0.0, 0, 12, 8, 4.0, 0.0, 2.0);
+        run_tracking_case("noisy_track_step_down", 29.8, NOISY, -2.0e-6, 0.0, 0, 12, 8, 4.0, 0.0, 2.0);
+        run_tracking_case("noisy_track_ramp_up", 15.2, NOISY, 0.0, RAMP_A_PER_NS, 10, 10, 0, 0.0, 24.0, 2.0);
+        run_noisy_balance_case("noisy_track_at_rest", 33.2, 16, 2.0);
 
         if (failed_list.size() == 0) begin
             $display("every case passed");

@@ -7,5 +7,8 @@
     .LSB_A(5e-07), \
     .HYSTERESIS_A(2e-06), \
     .FAST_HYSTERESIS_A(1.5e-06), \
-    .DELAY_NS(1)
+    .DELAY_NS(1), \
+    .TRIM_BASE(53), \
+    .TRIM_REF(16)
 `define KASOR_MODEL_NOISE_A 4e-07
+`define KASOR_MODEL_TRIM 26

@@ -1,12 +1,10 @@
 # Kasor at the crossings
 
-This file is written by scripts/crossings_doc.py from the run of `make crossings` (`signoff run crossings/crossings.toml`) on commit 6b3c884. Do not edit it by hand.
+This file is written by scripts/crossings_doc.py from the run of `make crossings` (`signoff run crossings/crossings.toml`) on commit f6fdcfa. Do not edit it by hand.
 
-The run takes each block's shortest bench to the crossings that the specification's ranges allow beyond the four corners of the lock, and repeats the trim and supply rejection rows over ten mismatch seeds at ss_hot and ff_cold and the detect rows over three. The search's failure fraction under noise is in the model runs (doc/model-runs.md). Its verdict was `SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`.
+The run takes each block's shortest bench to the crossings that the specification's ranges allow beyond the four corners of the lock, and repeats the trim and supply rejection rows over ten mismatch seeds at ss_hot and ff_cold and the detect rows over three. The search's failure fraction under noise is in the model runs (doc/model-runs.md). Its verdict was `SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`.
 
-Rows missed: threshold_mismatch, threshold_window_low_mismatch, threshold_window_high_mismatch. Each is on the pending list or mended, as the README says.
-
-Rows that gave no value in this run, and so are not in the table: buffer_delay.
+No row was missed.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold_high_supply | ff_hot_low_supply | ss_passives_low_hot | ss_passives_low_cold | ff_passives_high_cold | ff_passives_high_hot | 10 samples at ss_hot | 10 samples at ff_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -16,14 +14,18 @@ Rows that gave no value in this run, and so are not in the table: buffer_delay.
 | rgc_input_resistance | reported | Ohm |  |  |  | 107 | 137.8 | 167 | 145 | 93.47 | 117.9 |  |  | reported |
 | gain_stage_bandwidth | at least 200 | MHz |  |  |  | 267.7 | 401.5 | 411.1 | 430.1 | 261.4 | 250.5 |  |  | met |
 | gain_stage_phase_margin | at least 45 | deg |  |  |  | 110.4 | 126.3 | 128.6 | 122.4 | 109.3 | 112.8 |  |  | met |
-| dac_lsb | at least 0.41, at most 0.585 | uA |  |  |  | 0.4231 | 0.5707 | 0.5785 | 0.5778 | 0.4178 | 0.4156 |  |  | met |
+| dac_lsb | at least 0.41, at most 0.585 | uA |  |  |  | 0.4231 | 0.5707 | 0.5786 | 0.5778 | 0.4179 | 0.4156 |  |  | met |
+| dac_trim_step | at most 2.5 | % | 1.838 | 1.838 | 1.837 | 1.836 | 1.838 | 1.839 | 1.839 | 1.835 | 1.836 |  |  | met |
+| dac_trimmed_lsb | at least 0.4875, at most 0.5125 | uA | 0.4973 | 0.4959 | 0.5019 | 0.5026 | 0.499 | 0.4995 | 0.4989 | 0.4963 | 0.5022 |  |  | met |
+| dac_trim_code | at least 3, at most 28 | code | 14 | 5 | 26 | 5 | 26 | 27 | 27 | 5 | 4 |  |  | met |
 | limiter_bandwidth | reported | MHz |  |  |  | 231.4 | 358.7 | 339.7 | 352 | 255.8 | 236.4 |  |  | reported |
-| bias_startup | at least 1 | uA |  |  |  | 15.31 to 15.31 | 27.03 | 27.43 | 21.67 | 15.12 | 19.27 |  |  | met |
-| bias_settled_at_reset | at most 0.8 | us |  |  |  | 0 to 0.2052 | 0 | 0 | 0 to 0.2188 | 0 to 0.08625 | 0 |  |  | met |
-| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  |  |  |  |  |  | 0.0189 to 0.1811 | 0.0211 to 0.2189 | met |
-| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  |  |  |  |  |  | 3.821 to 4.421 | 5.556 to 6.041 | missed |
-| threshold_window_low_mismatch | at least 4 | uA |  |  |  |  |  |  |  |  |  | 3.861 to 4.232 | 5.319 to 5.828 | missed |
-| threshold_window_high_mismatch | at most 6 | uA |  |  |  |  |  |  |  |  |  | 4.059 to 4.449 | 5.591 to 6.127 | missed |
-| supply_rejection_mismatch | at most 1 | uA |  |  |  |  |  |  |  |  |  | 0.354 to 0.5581 | 0.1169 to 0.2053 | met |
+| buffer_delay | reported | ns |  |  |  | 0.9763 | 0.8443 | 1.052 | 1.136 | 0.8132 | 0.8398 |  |  | reported |
+| bias_startup | at least 1 | uA |  |  |  | 15.31 | 27.03 | 27.43 | 21.67 | 15.12 | 19.27 |  |  | met |
+| bias_settled_at_reset | at most 0.8 | us |  |  |  | 0 to 0.2052 | 0 | 0 | 0 to 0.2187 | 0 to 0.08625 | 0 |  |  | met |
+| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  |  |  |  |  |  | 0.0211 to 0.1789 | 0.0189 to 0.2589 | met |
+| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  |  |  |  |  |  | 4.861 to 5.101 | 4.741 to 5.261 | met |
+| threshold_window_low_mismatch | at least 4.5 | uA |  |  |  |  |  |  |  |  |  | 4.719 to 5.031 | 4.778 to 4.992 | met |
+| threshold_window_high_mismatch | at most 5.5 | uA |  |  |  |  |  |  |  |  |  | 4.961 to 5.289 | 5.023 to 5.248 | met |
+| supply_rejection_mismatch | at most 1 | uA |  |  |  |  |  |  |  |  |  | 0.3568 to 0.6028 | 0.1205 to 0.2264 | met |
 | detect_mismatch | at least 10, at most 10 | pulses |  |  |  |  |  |  |  |  |  | 10 | 10 | met |
 | false_edges_mismatch | at most 0 | edges |  |  |  |  |  |  |  |  |  | 0 | 0 | met |

@@ -1,19 +1,22 @@
 # Kasor photodiode receiver channel
 
-Kasor is the receiver channel of one pixel of a direct time-of-flight sensor on SKY130. It takes the current pulse of a photodiode, 10 uA for 4 ns, and gives the time-to-digital converter (TDC) a 1.8 V CMOS edge about 2 ns later. A regulated-cascode input pair with a matched dummy keeps the input fast and turns supply and ground noise into common mode. At power-up the channel runs a successive-approximation search on its own offset with the input dark, and then places its detect threshold 10 DAC steps (5 uA nominal) above the null it found.
+Kasor is the receiver channel of one pixel of a direct time-of-flight sensor on SKY130. It takes the current pulse of a photodiode, 10 uA for 4 ns, and gives the time-to-digital converter (TDC) a 1.8 V CMOS edge about 2 ns later. A regulated-cascode input pair with a matched dummy keeps the input fast and turns supply and ground noise into common mode. At power-up the channel runs a successive-approximation search on its own offset with the input dark, and then places its detect threshold 10 DAC steps (5 uA nominal) above the null it found. A five-bit trim of the DAC's unit, set once at production test, takes out the resistor's process spread from that step, and short tracking windows between laser shots keep the null under the background light as it changes.
 
-The channel is delivered as analog IP: six leaf cells on the PDK's devices, a SPICE hierarchy, the search logic `kasor_search` in synthesisable SystemVerilog, and a real-number model of the channel for the chip's own testbenches (model/README.md).
+The channel is delivered as analog IP: seven leaf cells on the PDK's devices, a SPICE hierarchy, the search logic `kasor_search` in synthesisable SystemVerilog, and a real-number model of the channel for the chip's own testbenches (model/README.md).
 
 ## Features
 
 - 10 uA, 4 ns pulses detected at every corner with the TDC logic switching beside the channel
 - Transimpedance of 71.7 dBOhm and a bandwidth of 255 to 426 MHz with the photodiode model
 - Offset cancelled at power-up in 97 clock cycles at 100 MHz by a search whose votes grow toward the null, within a quarter of an LSB in the absence of noise
+- Threshold trimmed at production test: a five-bit trim of the DAC's unit in steps of under 1.9%, chosen at 27 C against a 5.0 uA reference current, holds the threshold window within 4.5 to 5.5 uA at every corner
+- Background tracking: each assertion of `track` between laser shots moves the null one step toward the background light in 20 clock cycles, with `detect` held low
 - Detect threshold 10 LSB above the null, with two hysteresis cells while `detect` is high: 2 LSB at the input and a fast one at the comparator, so a slow or near-threshold pulse gives one edge
 - No detect edge before `cal_done`
-- Separate quiet ground `vss_pd` for the input devices, bonded beside the photodiode's anode
+- Separate quiet ground `vss_pd` for the input devices, bonded beside the photodiode's anode, with their deep n-well fed through 20 kOhm so that the supply's ringing stays out of it
+- A damper of 10 Ohm and 10 pF on each analog supply inside the IP, against the package's 1 nH and 10 pF resonance
 - 2.5 mA from 1.8 V at typical
-- Core (RGC pair and gain stage) drawn in common centroid and simulated from its extracted layout
+- Every cell drawn in Magic with matched rows, common-centroid arrays and dummies, with a LEF abstract of each; the core (RGC pair and gain stage) is simulated from its extracted layout and the other cells from their schematics
 
 ## Pins
 
@@ -26,11 +29,27 @@ The channel is delivered as analog IP: six leaf cells on the PDK's devices, a SP
 | code5 .. code0 | input | offset DAC code from the search logic |
 | half | input | half-LSB cell, taken from the correction while asserted |
 | quarter | input | quarter-LSB cell, taken from the correction while asserted |
+| trim4 .. trim0 | input | trim of the DAC's unit, set once at production test from the chip's registers; LSB = LSB(0) x 53 / (53 + trim), code 16, the middle of the range, is the reset value |
 | vdd_rgc, vdd_gain, vdd_lim, vdd_aux | supply | RGC pair, gain stage, limiter, and bias with DAC and output buffer |
 | vss | ground | on-chip ground |
 | vss_pd | ground | quiet ground of the input devices and the dummy's capacitor |
 
-The search logic `kasor_search` has `clk`, `rst_n` (asynchronous assertion, released on a clock edge), `sign`, and the outputs `code[5:0]`, `half`, `quarter` and `cal_done`, which drive the channel's pins of the same names.
+The search logic `kasor_search` has `clk`, `rst_n` (asynchronous assertion, released on a clock edge), `sign`, `track` (high for a tracking window between laser shots, low otherwise), and the outputs `code[5:0]`, `half`, `quarter` and `cal_done`, which drive the channel's pins of the same names.
+
+## Layout
+
+The cells are delivered as GDS and LEF abstracts (build/layout/, from `make layout`), each with its ports on metal in the top cell. The sizes below are the LEF abstracts' boxes, which take in the wells and implants. The channel's area is that of its cells, before the routing between them.
+
+| Cell | Size (um) | Area (um2) | Instances |
+|---|---|---|---|
+| rgc_pair | 83.4 x 78.3 | 6537 | 1 |
+| gain_stage | 40.4 x 65.7 | 2655 | 1 |
+| offset_dac | 270.9 x 189.4 | 51305 | 1 |
+| limiter | 35.8 x 38.2 | 1366 | 1 |
+| output_buffer | 21.1 x 31.0 | 654 | 1 |
+| bias | 63.5 x 51.4 | 3259 | 1 |
+| supply_damper | 45.1 x 51.2 | 2311 | 4 |
+| channel, cells only | | 75021 | |
 
 ## Operating conditions
 
@@ -50,45 +69,59 @@ The search logic `kasor_search` has `clk`, `rst_n` (asynchronous assertion, rele
 Minimum and maximum are taken over the four corners (tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with the passives high, ff at 1.89 V and -20 C with the passives low, ss at 1.71 V and -20 C with the passives high) and, where the runs hold them, ten mismatch seeds at tt. Typical is tt without mismatch. Every figure comes from transistor-level ngspice runs with the RGC pair and gain stage extracted from their layout (capacitance only) and the other cells from their schematics. The model row compares the real-number model with the transistors.
 
 <!-- electrical table -->
-Written by scripts/datasheet.py from the CI run of commit a48ef46 (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
+Written by scripts/datasheet.py from the CI run of commit f6fdcfa (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Runs |
 |---|---|---|---|---|---|---|
 | Transimpedance | gain-stage output, low frequency | 70.2 | 71.68 | 72.97 | dBOhm | 4 corners |
 | Bandwidth, -3 dB | photodiode model | 255 | 326.8 | 426.2 | MHz | 4 corners |
-| Detect threshold | 10 LSB above the searched null | 3.988 | 4.619 | 5.533 | uA | 4 corners and 10 seeds |
-| Residual offset after search | before the threshold step | 0.0189 | 0.2189 | 0.2189 | uA | 4 corners and 10 seeds |
-| Offset before trim | at the DAC's zero correction | -2.579 | 0.0211 | 2.821 | uA | 4 corners and 10 seeds |
-| DAC LSB | input referred | 0.419 | 0.4838 | 0.5752 | uA | 4 corners and 10 seeds |
+| Trim code | chosen at 27 C and 1.8 V, trip nearest 5.0 uA | 5 | 14 | 27 |  | 4 corners and 10 seeds |
+| Trip at the tester | 10 LSB above a noiseless null, 27 C, chosen trim | 4.929 | 4.978 | 5.049 | uA | 4 corners and 10 seeds |
+| DAC LSB before trim | reset trim code 16, input referred | 0.4183 | 0.4836 | 0.5745 | uA | 4 corners |
+| Threshold step before trim | 10 LSB at the reset trim code 16 | 4.183 | 4.836 | 5.745 | uA | 4 corners |
+| DAC LSB after trim | at the tester's trim code, input referred | 0.494 | 0.5 | 0.5154 | uA | 4 corners and 10 seeds |
+| Detect threshold | 10 LSB above the searched null, trimmed | 4.761 | 5.021 | 5.361 | uA | 4 corners and 10 seeds |
+| Threshold window low | 10 LSB less a quarter LSB, trimmed | 4.817 | 4.875 | 5.025 | uA | 4 corners and 10 seeds |
+| Threshold window high | 10 LSB plus a quarter LSB, trimmed | 5.064 | 5.125 | 5.283 | uA | 4 corners and 10 seeds |
+| Residual offset after search | before the threshold step | 0.0189 | 0.0211 | 0.3389 | uA | 4 corners and 10 seeds |
+| Offset before calibration | at the DAC's zero correction | -3.377 | 0.0211 | 2.973 | uA | 4 corners and 10 seeds |
 | Calibration time | reset release to cal_done, 100 MHz clock | 965.4 | 965.5 | 965.7 | ns | 4 corners and 10 seeds |
-| Hysteresis | rising less falling trip, light swept at 1 uA/us | 2.054 | 2.68 | 2.982 | uA | 4 corners |
+| Threshold after tracking | 2 uA background step, five 200 ns windows 1 us apart | 5.061 | 5.081 | 5.121 | uA | 4 corners |
+| Pulses detected after tracking | ten 10 uA, 4 ns pulses over the background | 10 | 10 | 10 | pulses | 4 corners |
+| Hysteresis | rising less falling trip, light swept at 1 uA/us | 2.054 | 2.676 | 2.982 | uA | 4 corners |
 | Detect edges per pulse | 1.1 and 1.5 times the threshold, ramps up to 30 ns | 1 | 1 | 1 | edges | 4 corners |
-| Detect delay | 10 uA, 4 ns pulse, from its start | 1.968 | 2.224 | 2.579 | ns | 4 corners |
+| Detect delay | 10 uA, 4 ns pulse, from its start | 1.993 | 2.239 | 2.63 | ns | 4 corners |
 | Walk | 10 uA against 100 uA pulses | 0.7108 | 0.7517 | 0.8377 | ns | 4 corners |
-| Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1214 | 0.1965 | 0.4485 | uA pp | 4 corners and 10 seeds |
+| Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1262 | 0.2008 | 0.4527 | uA pp | 4 corners and 10 seeds |
 | Input noise at the comparator | estimate from .noise | 177.8 | 223.8 | 257.9 | nA rms | 4 corners |
-| Seeded noise at the comparator | injected in the detect runs, measured dark | 397.9 | 398.6 | 399.6 | nA rms | 4 corners |
-| Supply current | dark, after calibration | 1.937 | 2.502 | 2.787 | mA | 4 corners |
+| Seeded noise at the comparator | injected in the detect runs, measured dark | 406.6 | 407.7 | 408.2 | nA rms | 4 corners |
+| Supply current | dark, after calibration | 1.947 | 2.513 | 2.8 | mA | 4 corners |
 | RGC phase margin | main and dummy | 63.55 | 71.99 | 85.21 | deg | 4 corners |
 | Gain-stage phase margin | differential and common mode | 124.5 | 124.5 | 126 | deg | 4 corners |
-| DAC reference phase margin |  | 62.54 | 65.51 | 71.84 | deg | 4 corners |
-| Model against transistors | detect delay of the 10 uA pulse | 0.0044 | 0.0128 | 0.0206 | ns | 4 corners |
-| Background light rise | after calibration, threshold kept within 4 to 6 uA | 0.0853 | 0.717 |  | uA | 4 corners and 10 seeds |
-| Background light fall | after calibration, threshold kept within 4 to 6 uA | 0.104 | 1.04 |  | uA | 4 corners and 10 seeds |
+| DAC reference phase margin |  | 59.12 | 61.79 | 67.88 | deg | 4 corners |
+| Model against transistors | detect delay of the 10 uA pulse | 0.0133 | 0.0168 | 0.0179 | ns | 4 corners |
+| Background light rise | after calibration without tracking, threshold kept within 4 to 6 uA | 0.817 | 0.875 |  | uA | 4 corners and 10 seeds |
+| Background light fall | after calibration without tracking, threshold kept within 4 to 6 uA | 0.717 | 0.875 |  | uA | 4 corners and 10 seeds |
 <!-- end of electrical table -->
 
-The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect, trim, edge and pulse runs inject a seeded current at the input, sized from the same run's noise transfer so that the channel's own level, and at least 400 nA rms, reaches the comparator; each run measures it there in the dark and fails when it is more than 5% short. The detect threshold's minimum, 3.988 uA at ss_cold, misses the specification's 4 uA: with that noise the search's last code bit went wrong at that corner's seed (see Threshold spread from noise). It is listed as open. The supply current is specified at typical, and the other corners are given for information.
+The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect, trim, edge, pulse and tracking runs inject a seeded current at the input, sized from the same run's noise transfer so that the channel's own level, and at least 400 nA rms, reaches the comparator with 2% to spare; each run measures it there in the dark, scales the source up and measures again where a seed's draws read under the target, and fails when it is still more than 5% short. Every run of the table was judged at or above its target.
+
+The trim rows come from the trim bench, which chooses the trim code as a production tester would (see Trim at production test) and then runs the search and the threshold at the corner's own temperature and supply with that code; the rows DAC LSB before trim and Threshold step before trim are the model bench's, at the trim register's reset code. The detect, edge, pulse and walk runs keep the reset code 16, and the tracking runs use the tester's code. The supply current is specified at typical, and the other corners are given for information.
 
 ## Timing
 
 | Parameter | Value |
 |---|---|
-| Calibration, reset release to cal_done | 97 clock cycles (about 966 ns at 100 MHz) |
+| Calibration, reset release to cal_done | 97 clock cycles after the first clock edge that sees the release (970.3 ns at 100 MHz at the worst phase, release just after an edge) |
 | Samples of sign per search bit | 9, 11, 13, 17, 23 and 31 for code bits 5 to 0 and 41 for half, on both clock edges; majority decides |
 | Reset hold after the supply passes 1.71 V | 0.8 us minimum |
+| Tracking window, first clock edge that samples track high to cal_done | 20 clock cycles (200 ns at 100 MHz), of which 13 vote on 21 samples of sign |
+| track high, for a window that moves the null | at least 20 clock cycles; once per window, whatever longer |
 | Detect delay, 10 uA 4 ns pulse | see the electrical table |
 
-The search releases its reset on a clock edge, waits 2 cycles, and then decides seven bits (six code bits and `half`) with the quarter cell on. The bits take 7, 8, 9, 11, 14, 18 and 23 cycles, so that the votes are longest where the trial lies close to the null and the noise decides. Then `quarter` is released, the code steps up by 10 (saturating at 63) and `cal_done` rises and stays high until the next reset.
+The search releases its reset on a clock edge, waits 2 cycles, and then decides seven bits (six code bits and `half`) with the quarter cell on. The bits take 7, 8, 9, 11, 14, 18 and 23 cycles, so that the votes are longest where the trial lies close to the null and the noise decides. Then `quarter` is released, the code steps up by 10 (saturating at 63) and `cal_done` rises and stays high until the next reset or tracking window.
+
+A tracking window opens on the first clock edge that samples `track` high after its two-flop synchroniser, that is two edges after `track` rises. `cal_done` falls there, which holds `detect` low and takes both hysteresis cells off, and the code returns to the null with the quarter cell on, as in the search's trials. Thirteen cycles vote on 21 samples of `sign` on both clock edges, one cycle moves the null by a step toward balance, and the remaining four set the threshold above the new null and let the DAC settle before `cal_done` rises on the 20th edge. The step is a quarter LSB after calibration and after each reversal of direction, and grows to 2, 4, 8, 8 and at most 12 quarter LSB while the votes stay unanimous, so a step of background light of 2 uA is followed in five windows. A window that `track` ends early puts the old threshold back at once without a step, and one assertion of `track` moves the null once however long it lasts. While `track` stays low the search and its reset behave as without it.
 
 ## Typical characteristics
 
@@ -98,7 +131,7 @@ Each curve below was drawn by scripts/datasheet.py from the run folders of the C
 
 ![Detect and cal_done at tt, ten 10 uA pulses after calibration](figures/datasheet/detect_waveform.png)
 
-![Threshold with its residual window, and residual offset, over corners and seeds](figures/datasheet/threshold_residual.png)
+![Trimmed threshold with its residual window (dashed: the window rows, 4.5 to 5.5 uA), and residual offset, over corners and seeds](figures/datasheet/threshold_residual.png)
 
 ![Input-referred pickup of 20 mV tones on the supply and on the on-chip ground](figures/datasheet/supply_rejection.png)
 
@@ -112,15 +145,36 @@ The core as drawn, rgc_pair and gain_stage:
 
 ## Application notes
 
+### Trim at production test
+
+The DAC's LSB comes from a VBE across a res_high_po, so before trim it follows the resistor's process spread (the rows DAC LSB before trim and Threshold step before trim). The trim pins `trim4..trim0` scale the LSB by 53 / (53 + trim), and the code is chosen once per part at production test and held in the chip's registers:
+
+1. Hold the die at 27 C with every supply at 1.8 V, `cal_done` low and the input dark.
+2. At a trial trim code, find the null by bisection on `sign` over the six code bits and then the half cell, with the quarter cell on, as the search does but from the tester's own code registers and without the channel's noise averaged in a vote (the tester may average `sign` itself). Step the code 10 above the null, saturating at 63.
+3. Apply the reference current of 5.0 uA at `in` and read `sign`. A high `sign` means the trip lies below 5.0 uA, so the next trial code is lower; a low one, higher. Bisect the trim code over 0 to 31 this way to the first code whose trip lies below 5.0 uA.
+4. At that code and the one below it, measure the trip (the input current that brings the limiter to balance) and keep the code whose trip lies nearer 5.0 uA. One code moves the trip by 1.2 to 1.9%, so the kept trip lies within about 0.05 uA of 5.0 uA.
+
+The trim bench of the sign-off does the same on the transistors at each corner's process and passives (rows Trim code and Trip at the tester), then runs the search and the threshold at the corner's own temperature and supply with that code. The trim code must never be left at 0, which gives the largest LSB (1.30 times the LSB at code 16).
+
+| Threshold | Before trim (code 16) | After trim (tester's code) |
+|---|---|---|
+| DAC LSB over the corners | 0.418 to 0.575 uA | 0.494 to 0.501 uA |
+| Threshold over the corners | 3.988 to 5.533 uA | 4.761 to 5.021 uA |
+| Threshold over ten seeds at tt | 4.641 to 5.101 uA | 4.781 to 5.361 uA |
+| Residual window (10 LSB less and plus a quarter LSB), corners and seeds | 4.085 to 5.896 uA | 4.817 to 5.283 uA |
+| Trim code chosen | | 5 to 27 over the corners, 11 to 19 over the seeds |
+
+The before-trim column is the CI check run of commit a48ef46, whose channel had the LSB of trim code 16 and no trim pins, except its LSB row, which is the model bench's at code 16 in the CI check run of commit f6fdcfa; the after-trim column is the CI check run of commit f6fdcfa. Over the corners the trimmed threshold still moves by its residual and by the LSB's drift from 27 C to the corner's temperature and supply, under 2%.
+
 ### Background light
 
-The channel is DC coupled and calibrated once, after reset. The search nulls whatever DC current is at the input during calibration, so steady background light is cancelled along with the offset, as long as offset and background together stay within the DAC's range (codes 0 to 53, plus and minus 13.25 LSB around the zero-offset null). Background light that changes after calibration moves the threshold one for one. More light lowers the threshold, and less light raises it.
+The channel is DC coupled. The search nulls whatever DC current is at the input during calibration, so steady background light is cancelled along with the offset, as long as offset and background together stay within the DAC's range (codes 0 to 53, plus and minus 13.25 LSB around the zero-offset null). Background light that changes after calibration moves the threshold one for one: more light lowers it, and less light raises it. Without tracking, the rows Background light rise and fall in the electrical table give the largest change that keeps the threshold within the specification's 4 to 6 uA.
 
-The rows Background light rise and fall in the electrical table give the largest change that keeps the threshold within the specification's 4 to 6 uA, with the residual anywhere in the window the search allows. At typical the channel tolerates a rise of several hundred nA, but at the extreme corners the margin is under 0.1 uA. A chip that sees changing background light should therefore recalibrate (assert `rst_n` for one clock and wait for `cal_done`) whenever the light may have moved, for example once per frame. A calibration takes under 1 us.
+With tracking, the chip asserts `track` between laser shots, for at least 20 clock cycles each time, while no return is expected; `detect` is low through each window. Each window moves the null one step, a quarter LSB after a reversal and up to 12 quarters while the light keeps moving one way, so a window every microsecond follows a step of 2 uA within five windows (rows Threshold after tracking and Pulses detected after tracking). A ramp of light is followed with a lag of about a noise sigma plus the ramp's change between windows. With a window every microsecond, the model runs (make track-runs on commit f6fdcfa, doc/model-runs.md: 100 us records of a triangle of light between 0 and 20 uA, four noise seeds a corner) keep the threshold within 4 to 6 uA at every sample up to 0.2 uA/us at tt, ss_hot and ss_cold and 0.1 uA/us at ff_cold; at 0.3 uA/us 0.9 to 3.1% of samples lie outside, and at 1 uA/us about half. The tracked rate scales with the window rate, so a chip that sees faster changes asserts `track` more often than every microsecond, which the 20-cycle window allows.
 
 ### Reset hold
 
-`kasor_search` does not enforce a reset hold. The host must keep `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled before the first trial. The bias's PMOS mirror is cascoded, so the references no longer follow the supply once it has passed 1.71 V: they settle within 0.24 us of 1.71 V on ramps of 1 and 100 us at the four corners (the CI check run of commit a48ef46) and within 0.22 us at the six crossings of the specification's ranges (make crossings on commit 6b3c884).
+`kasor_search` does not enforce a reset hold. The host must keep `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled before the first trial. The bias's PMOS mirror is cascoded, so the references no longer follow the supply once it has passed 1.71 V: they settle within 0.24 us of 1.71 V on ramps of 1 and 100 us at the four corners (the CI check run of commit f6fdcfa) and within 0.22 us at the six crossings of the specification's ranges (make crossings on commit f6fdcfa).
 
 ### Arrays with one shared bias
 
@@ -128,25 +182,27 @@ Every block takes its reference as a current into its own `ib` pin and mirrors i
 
 ### Threshold spread from noise
 
-The threshold rows of the electrical table hold the residual within a quarter of an LSB, as the search does without noise. With noise at the comparator the search decides its last bits with some spread, so it votes longest there (9 samples on the MSB, 41 on `half`). The model runs (make model-runs on commit 1ab2b00, recorded in doc/model-runs.md) ran 2048 calibrations at each corner with 400 nA rms of input noise at the comparator and found a residual sigma of 0.108 to 0.128 uA and no residual over 0.5 uA. Because the LSB itself sits near the ends of its window at the extreme corners, the threshold still fell under 4 uA in 4.4% of calibrations at ss_hot and 3.3% at ss_cold, and over 6 uA in 2.1% at ff_cold. At tt every calibration stayed within 4.45 to 5.19 uA. This is listed as open. A chip that needs the threshold row at every calibration can run the calibration twice and keep the code that agrees, or compare the code against the previous frame's.
+The window rows of the electrical table hold the residual within a quarter of an LSB, as the search does without noise. With noise at the comparator the search decides its last bits with some spread, so it votes longest there (9 samples on the MSB, 41 on `half`). The model runs (make model-runs on commit f6fdcfa, recorded in doc/model-runs.md) ran 2048 calibrations at each corner, at that corner's trim code, with 400 nA rms of input noise at the comparator, and found a residual sigma of 0.112 to 0.124 uA, no residual over 0.5 uA, and every threshold within 4.54 to 5.44 uA: none outside the specification's 4 to 6 uA at any corner. Before the trim the same runs (commit 1ab2b00) put 3.3 to 4.4% of calibrations under 4 uA at ss_cold and ss_hot and 2.1% over 6 uA at ff_cold.
 
 ### Short pulses and overloads
 
-The shapes bench (`make shapes`, outside CI, run on commit 1ab2b00 at tt, ss_hot and ff_cold, with the aggressor running and no injected noise) drives the calibrated channel with trapezoids of 0.2 ns edges, each width (at half height) on a ladder of 1, 1.1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 5 and 6 times the corner's static threshold, and with 4 ns overloads each followed 100 ns later by a 10 uA, 4 ns pulse. The smallest charge is the lowest step of the ladder that gave an edge, so it is known to the ladder's step.
+The shapes bench (`make shapes`, outside CI, run on commit 8d646c7 at tt, ss_hot and ff_cold, with the aggressor running and no injected noise) drives the calibrated channel with trapezoids of 0.2 ns edges, each width (at half height) on a ladder of 1, 1.1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 5 and 6 times the corner's static threshold, and with 4 ns overloads each followed 100 ns later by a 10 uA, 4 ns pulse. The smallest charge is the lowest step of the ladder that gave an edge, so it is known to the ladder's step.
 
 | Pulse | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| Static threshold | 4.86 | 4.17 | 5.80 | uA |
-| Smallest charge detected, 1 ns | 9.7 | 10.4 | 8.7 | fC |
-| Smallest charge detected, 2 ns | 12.2 | 12.5 | 12.8 | fC |
-| Smallest charge detected, 3 ns | 16.0 | 15.6 | 19.1 | fC |
-| Smallest charge detected, 4 ns | 21.4 | 18.4 | 25.5 | fC |
-| Detect high after a 0.4 pC overload (100 uA, 4 ns) | 6.5 | 7.6 | 5.6 | ns |
-| Detect high after a 4 pC overload (1 mA, 4 ns) | 8.6 | 11.0 | 7.2 | ns |
-| Detect high after a 12 pC overload (3 mA, 4 ns) | 20.2 | 21.5 | 16.1 | ns |
-| Delay of a 10 uA pulse 100 ns after each overload | 2.07 to 2.08 | 2.43 to 2.44 | 1.79 to 1.82 | ns |
+| Static threshold | 4.86 | 4.16 | 5.80 | uA |
+| Smallest charge detected, 1 ns | 7.3 | 7.3 | 8.7 | fC |
+| Smallest charge detected, 2 ns | 10.7 | 10.4 | 12.8 | fC |
+| Smallest charge detected, 3 ns | 16.0 | 13.7 | 19.1 | fC |
+| Smallest charge detected, 4 ns | 21.4 | 18.3 | 25.5 | fC |
+| Detect high after a 0.4 pC overload (100 uA, 4 ns) | 6.1 | 7.1 | 5.4 | ns |
+| Detect high after a 4 pC overload (1 mA, 4 ns) | 8.2 | 10.0 | 6.9 | ns |
+| Detect high after a 12 pC overload (3 mA, 4 ns) | 17.5 | 18.6 | 14.0 | ns |
+| Delay of a 10 uA pulse 100 ns after each overload | 1.66 to 1.68 | 1.91 to 1.92 | 1.50 to 1.52 | ns |
 
-Pulses of 3 and 4 ns need little more than the threshold; a 1 ns pulse needs about twice it, since the channel's band of about 330 MHz passes only part of its peak. After an overload of up to 12 pC detect falls within 22 ns, and a 10 uA pulse 100 ns later is detected with the delay of the 10 uA pulse in the electrical table (detect delay), so the dead time after an overload is the time detect stays high.
+Pulses of 3 and 4 ns need little more than the threshold, and a 1 ns pulse needs about one and a half times it, since the channel's band at the comparator (223 to 366 MHz) passes only part of its peak. After an overload of up to 12 pC detect falls within 19 ns, and a 10 uA pulse 100 ns later is detected with the delay of the 10 uA pulse in the electrical table (detect delay), so the dead time after an overload is the time detect stays high.
+
+The same bench on commit a1826a2, whose limiter carried capacitors across both stages as a band limit (156 MHz at the comparator at ss_hot), needed 9.7, 10.4 and 8.7 fC for 1 ns and 12.1, 12.5 and 12.8 fC for 2 ns at tt, ss_hot and ff_cold, and delayed the 10 uA pulse by 2.07, 2.43 and 1.79 ns. The walk bench (`signoff sim signoff/kasor.toml walk`) gave 0.71 to 0.84 ns of walk on that commit and 0.54 to 0.62 ns on commit 8d646c7.
 
 ### Transimpedance on the schematic
 

@@ -16,13 +16,13 @@ flow/constraint.sdc holds the following.
 | Item | Value |
 |---|---|
 | Clock `clk` | 10 ns (100 MHz), uncertainty 0.2 ns for setup and hold |
-| Input delay of `rst_n` and `sign` | 0.2 ns min, 2.0 ns max |
+| Input delay of `rst_n`, `sign` and `track` | 0.2 ns min, 2.0 ns max |
 | Output delay of `code[5:0]`, `half`, `quarter`, `cal_done` | 0.0 ns min, 2.0 ns max |
 | Input transition, every input | 0.2 ns |
 | Output load | 10 fF |
 | Derate | 0.95 early, 1.05 late, on cell and net delays |
 
-`sign` and `rst_n` are asynchronous to the clock. Each enters a two-flop synchroniser, so their delays only bound the path into it. The derate is set in the SDC, and ORFS writes it into the SDC of every stage, so the final report (6_1_fill.sdc) times with it.
+`sign`, `track` and `rst_n` are asynchronous to the clock. Each enters a two-flop synchroniser, so their delays only bound the path into it. The derate is set in the SDC, and ORFS writes it into the SDC of every stage, so the final report (6_1_fill.sdc) times with it.
 
 ## Corners
 
@@ -37,7 +37,7 @@ The kit has no ss view between 1.60 V and 1.76 V, so the slow corner is somewhat
 
 ## Floorplan
 
-The die is 70 x 70 um and the core is 58.88 x 59.84 um, about 5 um inside the die. After synthesis the logic takes 1,660 um2, and the placed design fills 56% of the core with taps, clock buffers and repair buffers.
+The die is 100 x 100 um and the core is 88.78 x 89.76 um, about 5 um inside the die. After synthesis the logic takes 4,392 um2, and the placed design fills 63% of the core with taps, clock buffers and repair buffers. The tracking logic (the null and its step, the vote's classes and the window's states) nearly tripled the area of the search alone, which overfilled the earlier 70 x 70 um die.
 
 ## Figures
 
@@ -53,17 +53,20 @@ The per-corner slacks come from flow/corner_slack.tcl, which ORFS sources after 
 
 ## Results
 
-These figures come from the flow bench of the CI check run of commit a48ef46 (`signoff run signoff/kasor.toml`, one core, with other runs sharing the machine).
+These figures come from the flow bench of the CI check run of commit f6fdcfa (`signoff run signoff/kasor.toml`, one core, with three other sign-off runs sharing the machine), read from the flow's final report (6_report.json).
 
 | Result | Value |
 |---|---|
-| Cells (without fill), of which registers | 293, 33 |
-| Taps, clock buffers and inverters, repair buffers | 48, 8, 23 |
-| Cell area | 2,487 um2 (71% of the core) |
-| Worst setup slack, slow / fast | 1.374 / 2.405 ns |
-| Worst hold slack, slow / fast | 0.735 / 0.099 ns |
+| Die, core | 100 x 100 um, 7,969 um2 |
+| Cells (without fill), of which registers | 622, 65 |
+| Taps, clock buffers and inverters, repair buffers | 105, 16, 39 |
+| Cell area | 5,039 um2 (63% of the core) |
+| Worst setup slack, slow / fast | 0.918 / 2.430 ns |
+| Worst hold slack, slow / fast | 0.769 / 0.102 ns |
 | Routing violations | 0 |
-| Wall time, CPU time | 455 s, 432 s (1 core, under load) |
+| Wall time, CPU time | 224 s, 224 s (1 core) |
+
+The tracking mode (the `track` input, its synchroniser, the null and its moved copy, the step's rank and the vote's classes) roughly doubled the block; the die grew from 70 x 70 um to 100 x 100 um for it (doc/notes, the tracking logic on the search's die). The worst setup path of the slow corner now ends at the register of the moved null, which keeps the tracking step out of the path into the code (doc/notes, the tracking step in the path into the code).
 
 The search now samples `sign` on both clock edges. The worst setup path of the slow corner is a recovery check of the falling-edge sample's flop (fall_sample) against the reset synchroniser, which has half a cycle; the logic that sampled on the rising edge only had 5.356 ns of slack there.
 

@@ -12,7 +12,7 @@ The block bench now takes ib_dac from the bias cell. R2 went up to 149 k (W 0.69
 
 ## Centring
 
-The threshold is 10 LSB plus a residual within a quarter LSB, so the 4 to 6 uA row holds while the LSB stays within 0.410 to 0.585 uA, a ratio of 1.427. What is left after the fix is the resistor's spread with the bias's steeper share in it, a ratio of 1.38 from the lowest to the highest LSB over the corners and crossings. With 0.50 uA at tt, ff_cold would come out near 0.595 uA and take the threshold over 6 uA. We therefore put the typical LSB at 0.483 uA, which leaves 1.8 % to the top of the range and 1.4 % to the bottom. Mismatch is only run at tt, where both limits are 17 % or more away.
+The threshold is 10 LSB plus a residual within a quarter LSB, so the 4 to 6 uA row holds while the LSB stays within 0.410 to 0.585 uA, a ratio of 1.427. What is left after the fix is the resistor's spread with the bias's steeper share in it, a ratio of 1.38 from the lowest to the highest LSB over the corners and crossings. With 0.50 uA at tt, ff_cold would come out near 0.595 uA and take the threshold over 6 uA. We therefore put the typical LSB at 0.483 uA, which leaves 1.8 % to the top of the range and 1.4 % to the bottom. Mismatch is only run at tt, where both limits are 17 % or more away. With the trim, 0.483 uA is the LSB at code 16, and a trimmed part sits within 1 % of 0.5 uA (see the note on the trim).
 
 R2's width matters here. The kit moves the poly width with the transistor corner (0.011 um wider at ss, narrower at ff), which works against the sheet resistance at the corners and with it at the crossings. At W 0.69 the extremes of the corners and of the crossings come out nearly equal.
 

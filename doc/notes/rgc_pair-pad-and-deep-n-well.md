@@ -57,3 +57,7 @@ The psrr bench at each corner, before (pad and ESD of `in` in the benches) and a
 Ground figures are in nA/mV, supply rejection in uA against its limit of 1 uA. At the null the pickup rose by 2.7 to 3.5 nA/mV. Its peak lies between 0.9 and 2 GHz, where the main input's photodiode and bond wire differ from the dummy's on-chip model, and what changed there is `in`'s own wiring, which now equals in_dummy's (7.4 fF more to vss, 7.0 fF to vdd and 2.8 fF to vss_pd). The old imbalance seems to have offset part of that difference. At the decision point the pickup fell by 7.7 to 10.3 nA/mV at every corner, so the worst of the two is lower everywhere. With the kit's junction the figures at the null rise by another 0.4 to 5.9 nA/mV.
 
 The transimpedance at tt is unchanged at 71.7 dBOhm, with 328.9 MHz of bandwidth, and the block bench gives 119.8 Ohm of input resistance at tt.
+
+## The well on its own resistor
+
+The edge bench in the package later showed that the tie to vdd_rgc is the main path of the supplies' 1.5 GHz ringing into the comparator once the limiter is no longer band-limited, because the package's supply moves against `vss_pd` while the psrr bench's ideal sources do not. The well's ring is now the net `well`, fed from vdd through a 20 kOhm resistor inside the cell, and the missing part of the junction sits from vss_pd to that net (see the design note on supply ringing at the comparator through the deep n-well).

@@ -11,3 +11,5 @@ The generator draws the xhrpoly body 0.16 um shorter than L, and Magic's extract
 ## Fix
 
 The four resistors were moved to L 0.51 in the schematic. With the kit's model this raised RG from 198.3 to 199.4 Ohm and each RPD from 100.2 to 100.7 Ohm, so the pair of RPD moved from 50.1 to 50.4 Ohm. Both changes are about 0.6%. The layout (layout/rgc_pair.tcl) draws them at L 0.51, and they pass both rule decks and match the schematic in LVS.
+
+The same limit met RS of offset_dac (res_high_po W 2.85 L 0.5) when the DAC was drawn, and it was moved to L 0.51 in the schematic and the layout in the same way.
