@@ -90,9 +90,11 @@ detect: build
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# Four runs at a time, each ngspice run on one thread (signoff's .spiceinit sets num_threads=1); with
-# eight at once the same simulations took about twice the CPU time on this machine
-SIGNOFF_JOBS ?= 4
+# Two runs at a time, as a two-core machine runs them, each ngspice run on one thread (signoff's
+# .spiceinit sets num_threads=1). Runs that share the machine slow each other: the trim bench at tt
+# took 3.0 minutes alone and 3.8 beside one detect run, and with eight at once about twice the CPU
+# time, so fewer runs at a time cost less CPU time
+SIGNOFF_JOBS ?= 2
 signoff: build
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 

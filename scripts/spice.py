@@ -20,6 +20,12 @@ NOISE_STEP = 1e-9
 # that every run is judged at or above its target.
 INJECTED_SHORTFALL = 0.05
 PROBE_SETTLE, PROBE_WINDOW = 50e-9, 1e-6
+# The probe steps at most 200 ps, five steps for each 1 ns hold of the source and more than ten a
+# period of the comparator's bandwidth: against 100 ps it read 0.3% more at tt with the same draws
+# (51.81 against 51.65 mV) in five eighths of the time. The probe must read PROBE_STEP_ERROR over
+# the target, so that the benches' finer steps still see the target.
+PROBE_STEP = 200e-12
+PROBE_STEP_ERROR = 0.005
 NOISE_MARGIN = 1.02
 RESCALE_MARGIN = 1.01
 
@@ -236,7 +242,7 @@ def probe_deck(header, netlist, vdd, sigma, seed=None, trim=None):
         "echo \"probe_low_ohm = $&probe_low\"",
         *([f"setseed {seed}"] if seed is not None else []),
         "option klu",
-        f"tran 100p {stop:g} 0 100p",
+        f"tran {PROBE_STEP:g} {stop:g} 0 {PROBE_STEP:g}",
         "let probe = v(xdut.lim_p) - v(xdut.lim_n)",
         f"meas tran probe_mean avg probe from={start:g} to={stop:g}",
         f"meas tran probe_rms rms probe from={start:g} to={stop:g}",
@@ -261,13 +267,14 @@ def injected_noise(header, netlist, vdd, folder, noise, seed=None, trim=None):
     """Sizes the seeded source for this corner and measures what reaches the comparator.
 
     Returns the target, the source's sigma and the measured rms at the comparator, all in A. A
-    first probe that reads under the target scales the source and probes again; a measured rms more
-    than INJECTED_SHORTFALL under the target still fails."""
+    first probe that reads under the target, with the probe's step error over it, scales the source
+    and probes again; a measured rms more than INJECTED_SHORTFALL under the target still fails."""
     target = noise_target(noise)
     sigma = noise_source(folder, target * NOISE_MARGIN)
     measured = injected_at_comparator(values(run(probe_deck(header, netlist, vdd, sigma, seed, trim), folder, "probe")))
-    if measured < target:
-        sigma *= RESCALE_MARGIN * target / measured
+    floor = target * (1 + PROBE_STEP_ERROR)
+    if measured < floor:
+        sigma *= RESCALE_MARGIN * floor / measured
         measured = injected_at_comparator(
             values(run(probe_deck(header, netlist, vdd, sigma, seed, trim), folder, "probe_rescaled")))
     if measured < (1 - INJECTED_SHORTFALL) * target:

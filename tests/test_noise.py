@@ -103,7 +103,7 @@ class Sizing(unittest.TestCase):
     def test_short_draws_are_scaled_and_probed_again(self):
         (target, sigma, measured), decks = self.sized(0.95)
         self.assertEqual(decks, ["probe", "probe_rescaled"])
-        self.assertAlmostEqual(measured / target, spice.RESCALE_MARGIN)
+        self.assertAlmostEqual(measured / target, spice.RESCALE_MARGIN * (1 + spice.PROBE_STEP_ERROR))
         self.assertGreaterEqual(measured, target)
 
     def test_still_short_after_the_second_probe_fails(self):
