@@ -23,11 +23,19 @@
 .include $ROOT/benches/channel.spi
 
 .control
+save v(xdut.lim_p) v(xdut.lim_n)
 save v(detect) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(quarter)
 save i(vrgc_src) i(vgain_src) i(vlim_src) i(vaux_src)
 save @m.xdut.xlim.xmb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
 .include $ROOT/benches/transient.ctl
-tran 50p 2.97u 0 50p
+tran 50p 2.97u 0 100p
+
+* the comparator's input in the dark, 10 LSB under its trip, with the aggressor and the noise on it
+let comparator = v(xdut.lim_p) - v(xdut.lim_n)
+meas tran comparator_mean avg comparator from=2.05u to=2.5u
+meas tran comparator_rms rms comparator from=2.05u to=2.5u
+let comparator_ac_mv = 1000 * sqrt(comparator_rms * comparator_rms - comparator_mean * comparator_mean)
+echo "dark_comparator_rms_mv = $&comparator_ac_mv"
 
 * idle currents in the dark after calibration, before the first pulse
 meas tran i_rgc avg i(vrgc_src) from=2.05u to=2.5u

@@ -31,4 +31,6 @@ export POST_FINAL_REPORT_TCL = $(KASOR_FLOW)/corner_slack.tcl
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 5.52 5.44 94.3 95.2
 
-export NUM_CORES := $(shell nproc)
+# One thread, as each sign-off run has one core: the block is small, and on 8 threads the flow took
+# 8.4 CPU-minutes against 4.6 on one, with the same routed result and slacks
+export NUM_CORES := 1

@@ -31,4 +31,4 @@ fi
 
 # In a command substitution, times would see no children
 times >"$work/flow.times"
-echo "flow: $(( $(date +%s) - start )) s on $(nproc) cores; CPU time, user and system: $(tail -n 1 "$work/flow.times")"
+echo "flow: $(( $(date +%s) - start )) s on one thread; CPU time, user and system: $(tail -n 1 "$work/flow.times")"

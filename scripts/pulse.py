@@ -82,7 +82,7 @@ def package_deck(title, header, netlist, vdd, code, half, sources, stop, wave, e
         "alter vhalf_src = $&volts",
         "alter vcal_done_src = $&supply",
         spice.project_text("benches/transient.ctl"),
-        f"tran 50p {stop:.4g} 0 50p",
+        f"tran 50p {stop:.4g} 0 100p",
         f"wrdata {wave} {vectors}",
         ".endc",
     )

@@ -60,7 +60,7 @@ def transient_deck(header, netlist, vdd, noise, noise_seed=None, trim=None):
         "save v(cal_done) v(half) v(quarter) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)",
         spice.project_text("benches/transient.ctl"),
         *([f"setseed {noise_seed}"] if noise_seed is not None else []),
-        f"tran 50p {STOP} 0 50p",
+        f"tran 50p {STOP} 0 100p",
         "let level = supply / 2",
         "meas tran t_quarter when v(quarter)=$&level fall=1",
         "meas tran t_ready when v(cal_done)=$&level rise=1",

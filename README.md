@@ -245,7 +245,7 @@ signoff/pending holds one finding of a run outside CI, not mended yet (the backg
 
 | Item | Finding |
 |---|---|
-| model_runs_tracking_rate | with a tracking window every microsecond, the model runs keep the threshold above a ramp of background light within 4 to 6 uA up to 0.2 uA/us at tt, ss_hot and ss_cold and 0.1 uA/us at ff_cold (make track-runs); faster ramps need windows more often |
+| model_runs_tracking_rate | with a tracking window every microsecond, the model runs keep the threshold above a ramp of background light within 4 to 6 uA up to 0.1 uA/us at every corner (make track-runs on commit def0fc3); faster ramps need windows more often |
 
 The threshold at ss_cold under the full injected noise, its spread over mismatch at the crossings and in the model runs, the injected noise that some runs measured under its target, the output buffer's delay at the crossings and CI's CPU time, listed here before, are mended: the trim, the noise's sizing with its second probe, the mended buffer bench and the measured CPU time, each in the CI check run of commit f6fdcfa or the runs outside CI on that commit.
 

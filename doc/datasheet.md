@@ -170,7 +170,7 @@ The before-trim column is the CI check run of commit a48ef46, whose channel had 
 
 The channel is DC coupled. The search nulls whatever DC current is at the input during calibration, so steady background light is cancelled along with the offset, as long as offset and background together stay within the DAC's range (codes 0 to 53, plus and minus 13.25 LSB around the zero-offset null). Background light that changes after calibration moves the threshold one for one: more light lowers it, and less light raises it. Without tracking, the rows Background light rise and fall in the electrical table give the largest change that keeps the threshold within the specification's 4 to 6 uA.
 
-With tracking, the chip asserts `track` between laser shots, for at least 20 clock cycles each time, while no return is expected; `detect` is low through each window. Each window moves the null one step, a quarter LSB after a reversal and up to 12 quarters while the light keeps moving one way, so a window every microsecond follows a step of 2 uA within five windows (rows Threshold after tracking and Pulses detected after tracking). A ramp of light is followed with a lag of about a noise sigma plus the ramp's change between windows. With a window every microsecond, the model runs (make track-runs on commit f6fdcfa, doc/model-runs.md: 100 us records of a triangle of light between 0 and 20 uA, four noise seeds a corner) keep the threshold within 4 to 6 uA at every sample up to 0.2 uA/us at tt, ss_hot and ss_cold and 0.1 uA/us at ff_cold; at 0.3 uA/us 0.9 to 3.1% of samples lie outside, and at 1 uA/us about half. The tracked rate scales with the window rate, so a chip that sees faster changes asserts `track` more often than every microsecond, which the 20-cycle window allows.
+With tracking, the chip asserts `track` between laser shots, for at least 20 clock cycles each time, while no return is expected; `detect` is low through each window. Each window moves the null one step, a quarter LSB after a reversal and up to 12 quarters while the light keeps moving one way, so a window every microsecond follows a step of 2 uA within five windows (rows Threshold after tracking and Pulses detected after tracking). A ramp of light is followed with a lag of about a noise sigma plus the ramp's change between windows. With a window every microsecond, the model runs (make track-runs on commit def0fc3, doc/model-runs.md: 100 us records of a triangle of light between 0 and 20 uA, four noise seeds a corner) keep the threshold within 4 to 6 uA at every sample up to 0.1 uA/us at every corner; at 0.2 uA/us up to 0.45% of the samples of one direction of light lie outside, at 0.3 uA/us up to 2.5%, and at 1 uA/us about half. The tracked rate scales with the window rate, so a chip that sees faster changes asserts `track` more often than every microsecond, which the 20-cycle window allows.
 
 ### Reset hold
 
@@ -182,27 +182,27 @@ Every block takes its reference as a current into its own `ib` pin and mirrors i
 
 ### Threshold spread from noise
 
-The window rows of the electrical table hold the residual within a quarter of an LSB, as the search does without noise. With noise at the comparator the search decides its last bits with some spread, so it votes longest there (9 samples on the MSB, 41 on `half`). The model runs (make model-runs on commit f6fdcfa, recorded in doc/model-runs.md) ran 2048 calibrations at each corner, at that corner's trim code, with 400 nA rms of input noise at the comparator, and found a residual sigma of 0.112 to 0.124 uA, no residual over 0.5 uA, and every threshold within 4.54 to 5.44 uA: none outside the specification's 4 to 6 uA at any corner. Before the trim the same runs (commit 1ab2b00) put 3.3 to 4.4% of calibrations under 4 uA at ss_cold and ss_hot and 2.1% over 6 uA at ff_cold.
+The window rows of the electrical table hold the residual within a quarter of an LSB, as the search does without noise. With noise at the comparator the search decides its last bits with some spread, so it votes longest there (9 samples on the MSB, 41 on `half`). The model runs (make model-runs on commit 36765c1, recorded in doc/model-runs.md) ran 2048 calibrations at each corner, at that corner's trim code, with 400 nA rms of input noise at the comparator, and found a residual sigma of 0.114 to 0.121 uA, no residual over 0.5 uA, and every threshold within 4.56 to 5.39 uA: none outside the specification's 4 to 6 uA at any corner. Before the trim the same runs (commit 1ab2b00) put 3.3 to 4.4% of calibrations under 4 uA at ss_cold and ss_hot and 2.1% over 6 uA at ff_cold.
 
 ### Short pulses and overloads
 
-The shapes bench (`make shapes`, outside CI, run on commit 8d646c7 at tt, ss_hot and ff_cold, with the aggressor running and no injected noise) drives the calibrated channel with trapezoids of 0.2 ns edges, each width (at half height) on a ladder of 1, 1.1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 5 and 6 times the corner's static threshold, and with 4 ns overloads each followed 100 ns later by a 10 uA, 4 ns pulse. The smallest charge is the lowest step of the ladder that gave an edge, so it is known to the ladder's step.
+The shapes bench (`make shapes`, outside CI, run on commit 36765c1 at tt, ss_hot and ff_cold, with the aggressor running and no injected noise) drives the calibrated channel with trapezoids of 0.2 ns edges, each width (at half height) on a ladder of 1, 1.1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 5 and 6 times the corner's static threshold, and with 4 ns overloads each followed 100 ns later by a 10 uA, 4 ns pulse. The smallest charge is the lowest step of the ladder that gave an edge, so it is known to the ladder's step.
 
 | Pulse | tt | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|
-| Static threshold | 4.86 | 4.16 | 5.80 | uA |
+| Static threshold | 4.84 | 4.17 | 5.82 | uA |
 | Smallest charge detected, 1 ns | 7.3 | 7.3 | 8.7 | fC |
 | Smallest charge detected, 2 ns | 10.7 | 10.4 | 12.8 | fC |
-| Smallest charge detected, 3 ns | 16.0 | 13.7 | 19.1 | fC |
-| Smallest charge detected, 4 ns | 21.4 | 18.3 | 25.5 | fC |
+| Smallest charge detected, 3 ns | 16.0 | 13.8 | 19.2 | fC |
+| Smallest charge detected, 4 ns | 21.3 | 18.4 | 25.6 | fC |
 | Detect high after a 0.4 pC overload (100 uA, 4 ns) | 6.1 | 7.1 | 5.4 | ns |
 | Detect high after a 4 pC overload (1 mA, 4 ns) | 8.2 | 10.0 | 6.9 | ns |
 | Detect high after a 12 pC overload (3 mA, 4 ns) | 17.5 | 18.6 | 14.0 | ns |
-| Delay of a 10 uA pulse 100 ns after each overload | 1.66 to 1.68 | 1.91 to 1.92 | 1.50 to 1.52 | ns |
+| Delay of a 10 uA pulse 100 ns after each overload | 1.66 to 1.68 | 1.91 to 1.92 | 1.50 to 1.51 | ns |
 
 Pulses of 3 and 4 ns need little more than the threshold, and a 1 ns pulse needs about one and a half times it, since the channel's band at the comparator (223 to 366 MHz) passes only part of its peak. After an overload of up to 12 pC detect falls within 19 ns, and a 10 uA pulse 100 ns later is detected with the delay of the 10 uA pulse in the electrical table (detect delay), so the dead time after an overload is the time detect stays high.
 
-The same bench on commit a1826a2, whose limiter carried capacitors across both stages as a band limit (156 MHz at the comparator at ss_hot), needed 9.7, 10.4 and 8.7 fC for 1 ns and 12.1, 12.5 and 12.8 fC for 2 ns at tt, ss_hot and ff_cold, and delayed the 10 uA pulse by 2.07, 2.43 and 1.79 ns. The walk bench (`signoff sim signoff/kasor.toml walk`) gave 0.71 to 0.84 ns of walk on that commit and 0.54 to 0.62 ns on commit 8d646c7.
+The same bench on commit 93c355a, whose limiter carried capacitors across both stages as a band limit (156 MHz at the comparator at ss_hot), needed 9.7, 10.4 and 8.7 fC for 1 ns and 12.2, 12.5 and 12.8 fC for 2 ns at tt, ss_hot and ff_cold, and delayed the 10 uA pulse by 2.07, 2.43 and 1.79 ns. The walk bench (`signoff sim signoff/kasor.toml walk` at the four corners) gave 0.71 to 0.84 ns of walk on that commit and 0.54 to 0.62 ns in the CI check run of commit 9f0158d.
 
 ### Transimpedance on the schematic
 

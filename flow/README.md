@@ -7,7 +7,7 @@ The search logic `kasor_search` goes through the stock OpenROAD-flow-scripts (OR
     bash flow/run.sh build/flow
     python3 scripts/flow_figures.py build/flow
 
-flow/run.sh empties the ORFS folders (logs, objects, reports, results) in the work folder first, so every run starts from the RTL. It takes FLOW_HOME and PDK_ROOT from the environment, or /opt/orfs/flow and /opt/pdk where they are unset, and sets NUM_CORES to what `nproc` gives. The flow's output goes to flow.log in the work folder, and the tail of that log is printed if the flow fails.
+flow/run.sh empties the ORFS folders (logs, objects, reports, results) in the work folder first, so every run starts from the RTL. It takes FLOW_HOME and PDK_ROOT from the environment, or /opt/orfs/flow and /opt/pdk where they are unset, and runs on one thread (NUM_CORES = 1 in flow/config.mk), as each sign-off run has one core. The flow's output goes to flow.log in the work folder, and the tail of that log is printed if the flow fails.
 
 ## Constraints
 
