@@ -121,10 +121,23 @@ def failures(code, log):
     return errors or ([f"exit code {code}"] if code else [])
 
 
+# A deck that asks for KLU and fails is run again with ngspice's default Sparse solver, whose runs
+# the co-simulation's time steps were first settled on; the first deck and log are kept beside the
+# second (NAME.klu.sp, NAME.klu.log), and the run prints NAME_sparse_again = 1.
+KLU_LINE = re.compile(r"^option klu\s*$", re.M)
+
+
 def run(text, folder, name):
     """Runs a deck in folder and returns its log; any ngspice error fails."""
     code, log = ngspice(text, folder, name)
     errors = failures(code, log)
+    if errors and KLU_LINE.search(text):
+        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.klu.log")
+        (Path(folder) / f"{name}.sp").rename(Path(folder) / f"{name}.klu.sp")
+        text = KLU_LINE.sub("* option klu left out: the run with KLU failed", text)
+        code, log = ngspice(text, folder, name)
+        print(f"{name}_sparse_again = 1")
+        errors = failures(code, log)
     retry = smaller_step(text) if any("timestep too small" in line.lower() for line in errors) else None
     if retry is not None:
         (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.first.log")
