@@ -175,7 +175,7 @@ Transimpedance and bandwidth from the schematics, beside the extracted figures a
 
 The threshold is 10 LSB plus the residual, at the trim code that the trim bench chose as a tester would: at 27 C and 1.8 V with the corner's process and passives, the code whose trip 10 LSB above a noiseless null lies nearest 5.0 uA (trim_code: 14 at tt, 5 at ss_hot and ss_cold, 27 at ff_cold, and 11 to 19 over the ten seeds at tt; the trips at the tester, 4.93 to 5.05 uA). The search and the threshold then run at the corner's own temperature and supply. Without noise the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB: 4.82 to 5.28 uA over every corner and seed, within the 4.5 to 5.5 uA of those rows. At the reset trim code 16 the LSB spreads from 0.418 uA (ss_hot) to 0.575 uA (ff_cold) (model_dac_lsb), and the CI check run of commit a48ef46, before the trim, put the threshold at 3.988 to 5.533 uA and its window at 4.085 to 5.896 uA; trimmed, the LSB is 0.494 to 0.515 uA and the threshold 4.76 to 5.36 uA. Every noisy run (detect, trim, edges, pulse, track) injects a seeded current at the input, sized from its own noise run's transfer so that 400 nA rms reaches the comparator with 2% to spare (the channel's own is 178 to 258 nA there), and measures it in the dark at the comparator before it starts; where a seed's draws read under 400 nA the source is scaled up and measured again (injected_noise; 401.9 to 439.3 nA over every run). The tracking rows come from the track bench at each corner: after calibration a 2 uA step of background light, five tracking windows of 200 ns a microsecond apart with the aggressor running through them, then the threshold over the background, measured as the trim bench does (5.06 to 5.12 uA), and ten 10 uA pulses detected with no false edge. The edge rows count every rising edge of detect for pulses of 1.1 and 1.5 times the threshold and for ramps of 10 to 30 ns, with the aggressor and the noise: one edge per pulse at every corner. At ff_cold the edge bench's transient stopped once on a time step too small and ran through at a 40 ps largest step (the design note on the edge bench's time step). The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 4.4 to 9.4 nA per mV, against 10.5 to 21.3 before the input's pad and clamps moved into rgc_pair. The detect, edge, pulse and walk benches run at the trim register's reset code 16.
 
-The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit f6fdcfa, the commit of the run above), and the run ended SIGNOFF PASS with no row missed. Every block works at every crossing, and the references settle within 0.22 us of 1.71 V at every crossing. At every corner and crossing the offset DAC's block bench finds a trim code of 4 to 27, with room to spare in the 0 to 31 of the trim, the trimmed LSB within 0.496 to 0.503 uA and steps of at most 1.84%. Over ten mismatch seeds at ss_hot and ff_cold, each trimmed at 27 C as a tester would, the threshold lies within 4.74 to 5.26 uA and its residual window within 4.72 to 5.29 uA, against 3.82 to 6.04 uA and 3.86 to 6.13 uA before the trim (commit 6b3c884). The output buffer's delay at the crossings is 0.81 to 1.14 ns, and the detect rows over three mismatch seeds at ss_hot and ff_cold gave ten hits and no false edge in every run. The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan, of the first channel and of the drawn channel are in doc/design_review.rst.
+The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit f3ff36d, whose channel is that of the run above), and the run ended SIGNOFF FAIL on one row: at ss_hot with mismatch seed 3 the detect bench counted one false edge, a dip of 4 mV for a few picoseconds in the middle of a rising edge of detect that crossed half the supply twice, 10 ps apart, while all ten pulses were hit (signoff/pending, and the design note on the rising edge's wiggle at ss_hot). Every block works at every crossing, and the references settle within 0.22 us of 1.71 V at every crossing. At every corner and crossing the offset DAC's block bench finds a trim code of 4 to 27, with room to spare in the 0 to 31 of the trim, the trimmed LSB within 0.496 to 0.503 uA and steps of at most 1.84%. Over ten mismatch seeds at ss_hot and ff_cold, each trimmed at 27 C as a tester would, the threshold lies within 4.71 to 5.26 uA and its residual window within 4.72 to 5.25 uA, against 3.82 to 6.04 uA and 3.86 to 6.13 uA before the trim (commit 6b3c884). The output buffer's delay at the crossings is 0.81 to 1.14 ns, and the detect rows over three mismatch seeds at ss_hot and ff_cold gave ten hits in every run. The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan, of the first channel and of the drawn channel are in doc/design_review.rst.
 
 ## The search logic
 

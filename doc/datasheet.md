@@ -174,7 +174,7 @@ With tracking, the chip asserts `track` between laser shots, for at least 20 clo
 
 ### Reset hold
 
-`kasor_search` does not enforce a reset hold. The host must keep `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled before the first trial. The bias's PMOS mirror is cascoded, so the references no longer follow the supply once it has passed 1.71 V: they settle within 0.24 us of 1.71 V on ramps of 1 and 100 us at the four corners (the CI check run of commit f6fdcfa) and within 0.22 us at the six crossings of the specification's ranges (make crossings on commit f6fdcfa).
+`kasor_search` does not enforce a reset hold. The host must keep `rst_n` low for at least 0.8 us after the supply passes 1.71 V, so that the bias and the DAC's reference have settled before the first trial. The bias's PMOS mirror is cascoded, so the references no longer follow the supply once it has passed 1.71 V: they settle within 0.24 us of 1.71 V on ramps of 1 and 100 us at the four corners (the CI check run of commit 6c34c94) and within 0.22 us at the six crossings of the specification's ranges (make crossings on commit f3ff36d).
 
 ### Arrays with one shared bias
 
