@@ -399,7 +399,7 @@ pulse trains and background light at tt, ss_hot and ff_cold.
        limit and 124.5 without either. The model's poles come from the transfer to the
        comparator's input and its delay is the buffer's alone.
      - bandwidth_comparator (ac, at least 200 MHz at every corner: 223.1 to 365.8 MHz), edge
-       rows, walk (0.54 to 0.62 ns) and model_delay in the CI check run of commit 88fb75d; the
+       rows, walk (0.54 to 0.62 ns) and model_delay in the CI check run of commit 0ea283b; the
        shapes bench before and after in the datasheet; the design note on supply ringing at the
        comparator through the deep n-well.
    * - F2
@@ -430,4 +430,4 @@ pulse trains and background light at tt, ss_hot and ff_cold.
      - minor
      - The detect bench releases the reset 0.15 ns after a rising clock edge, the phase that the
        reset synchroniser makes longest.
-     - calibration_time (970.3 ns at tt in the CI check run of commit 88fb75d).
+     - calibration_time (970.3 ns at tt in the CI check run of commit 0ea283b).

@@ -90,10 +90,10 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 | Supply | 1.71 to 1.89 V |
 | Temperature | -20 to 85 C |
 | Photodiode model | 500 fF with 50 Ohm in series, 4.3 nH bond wire (Q of 20 at 1 GHz) |
-| Detect threshold | 10 LSB above the searched null, 5 uA nominal (4 to 6 uA); trimmed, 4.76 to 5.36 uA over the corners and seeds, its residual window within 4.82 to 5.28 uA (CI check run of commit f6fdcfa) |
-| Hysteresis while detect is high | 2 LSB at the gain stage's input and 1.2 to 1.8 uA at the comparator, 2.05 to 2.98 uA in all over the corners (make model-runs on commit f6fdcfa) |
-| DAC LSB, input referred | 0.484 uA at typical at the reset trim code 16, 0.418 to 0.575 uA over the corners; at the tester's trim code 0.494 to 0.501 uA (CI check run of commit f6fdcfa) |
-| Trim | five bits, LSB x 53 / (53 + trim), 1.2 to 1.9% a code; codes 5 to 27 chosen over the corners, 11 to 19 over ten seeds at tt |
+| Detect threshold | 10 LSB above the searched null, 5 uA nominal (4 to 6 uA); trimmed, 4.76 to 5.28 uA over the corners and seeds, its residual window within 4.74 to 5.19 uA (CI check run of commit 0ea283b) |
+| Hysteresis while detect is high | 2 LSB at the gain stage's input and 1.2 to 1.8 uA at the comparator, 2.05 to 2.98 uA in all over the corners (make model-runs on commit 36765c1) |
+| DAC LSB, input referred | 0.484 uA at typical at the reset trim code 16, 0.418 to 0.575 uA over the corners; at the tester's trim code 0.497 to 0.500 uA (CI check run of commit 0ea283b) |
+| Trim | five bits, LSB x 53 / (53 + trim), 1.2 to 1.9% a code; codes 5 to 27 chosen over the corners, 11 to 16 over ten seeds at tt |
 | Tracking window | 20 clock cycles while `track` is high, one step of the null a window, a quarter LSB up to 12 quarters |
 | Calibration | 97 clock cycles, about 966 ns from reset release at 100 MHz; `track` low during it |
 | Minimum reset hold | 0.8 us after the supply passes 1.71 V |
@@ -101,7 +101,7 @@ The search logic `kasor_search` has `clk` (100 MHz), `rst_n` (asynchronous, acti
 
 ## Results
 
-Every figure below comes from the CI check run of commit f6fdcfa: .ci/run on a clean clone with an empty HOME and the machine to itself (`signoff run -j 4 signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models, and the search logic co-simulated from its RTL. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF PASS for signoff/kasor.toml, with every row met at its corners and seeds, and SIGNOFF PASS for signoff/core.toml. The four planted faults (vss_pd tied to vss, the DAC's reference resistor drawn at half its length, the threshold step that wraps, and the core's layout fault) each failed their row or check. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
+Every figure below comes from the CI check run of commit 0ea283b: .ci/run on a clean clone with an empty HOME and the machine to itself (`signoff run -j 2 signoff/kasor.toml`, build/signoff/kasor/spec/values.csv), and the table was written from that run by scripts/results_table.py. The run simulated rgc_pair and gain_stage from their extracted layouts (capacitance only) and the other cells from their schematics, with ngspice and the kit's models, and the search logic co-simulated from its RTL. The model rows compare the real-number model with those transistors, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow at the kit's slow and fast Liberty. Rows with a range hold several runs (two supply ramps, or ten mismatch seeds at tt). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -20 C, passives low) and ss_cold (1.71 V, -20 C, passives high). The run's verdict was SIGNOFF PASS for signoff/kasor.toml, with every row met at its corners and seeds, and SIGNOFF PASS for signoff/core.toml. The five planted faults (vss_pd tied to vss, the DAC's reference resistor drawn at half its length, the threshold step that wraps, and the two layout faults of signoff/core.toml) each failed their row or check. The datasheet, doc/datasheet.md, gives the same run as minimum, typical and maximum, with its curves.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | ss_cold | 10 samples at tt | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -110,59 +110,61 @@ Every figure below comes from the CI check run of commit f6fdcfa: .ci/run on a c
 | detect | at least 10, at most 10 | pulses | 10 | 10 | 10 | 10 |  | met |
 | false_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
 | early_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
-| calibration_time | at most 1000 | ns | 965.5 | 965.6 | 965.4 | 965.7 |  | met |
+| calibration_time | at most 1000 | ns | 970.3 | 970.4 | 970.3 | 970.5 |  | met |
 | supply_current | at most 7 | mA | 2.513 |  |  |  |  | met |
 | current_rgc_pair | at most 1.2 | mA | 0.6509 |  |  |  |  | met |
-| current_gain_stage | at most 0.8 | mA | 0.6661 |  |  |  |  | met |
-| current_limiter | at most 1.2 | mA | 0.9941 |  |  |  |  | met |
-| current_bias_dac_buffer | at most 0.4 | mA | 0.202 |  |  |  |  | met |
+| current_gain_stage | at most 0.8 | mA | 0.6662 |  |  |  |  | met |
+| current_limiter | at most 1.2 | mA | 0.9942 |  |  |  |  | met |
+| current_bias_dac_buffer | at most 0.4 | mA | 0.2021 |  |  |  |  | met |
 | transimpedance | at least 66 | dBOhm | 71.68 |  |  |  |  | met |
-| bandwidth | at least 200 | MHz | 326.8 | 255 | 426.2 | 268.5 |  | met |
+| bandwidth | at least 200 | MHz | 328.9 | 256.7 | 428.9 | 270.4 |  | met |
 | residual_offset | at most 0.5 | uA | 0.0211 | 0.0189 | 0.1789 | 0.0189 |  | met |
-| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  | 0.0189 to 0.3389 | met |
-| threshold | at least 4, at most 6 | uA | 5.021 | 4.941 | 4.761 | 4.99 |  | met |
-| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  | 4.781 to 5.361 | met |
-| offset_untrimmed | reported | uA | 0.0211 | -0.0189 | 0.0681 | -0.0189 |  | reported |
-| offset_untrimmed_sigma | reported | uA |  |  |  |  | 1.809 | reported |
-| supply_rejection | at most 1 | uA | 0.2008 | 0.4527 | 0.1314 | 0.4394 |  | met |
-| supply_rejection_mismatch | at most 1 | uA |  |  |  |  | 0.1262 to 0.3186 | met |
-| rgc_phase_margin | at least 45 | deg | 71.99 | 85.21 | 63.55 | 81.2 |  | met |
-| gain_phase_margin | at least 45 | deg | 124.5 | 126 | 125 | 124.6 |  | met |
+| residual_offset_mismatch | at most 0.5 | uA |  |  |  |  | 0.0211 to 0.2589 | met |
+| threshold | at least 4, at most 6 | uA | 5.021 | 4.958 | 4.79 | 4.985 |  | met |
+| threshold_mismatch | at least 4, at most 6 | uA |  |  |  |  | 4.761 to 5.281 | met |
+| offset_untrimmed | reported | uA | 0.0211 | -0.0189 | 0.0695 | -0.0189 |  | reported |
+| offset_untrimmed_sigma | reported | uA |  |  |  |  | 1.125 | reported |
+| supply_rejection | at most 1 | uA | 0.1987 | 0.4494 | 0.1309 | 0.4361 |  | met |
+| supply_rejection_mismatch | at most 1 | uA |  |  |  |  | 0.1597 to 0.2827 | met |
+| rgc_phase_margin | at least 45 | deg | 72.14 | 85.24 | 63.9 | 81.25 |  | met |
+| gain_phase_margin | at least 45 | deg | 124.2 | 125.5 | 124.8 | 124.2 |  | met |
 | dac_reference_phase_margin | at least 45 | deg | 61.79 | 64.62 | 59.12 | 67.88 |  | met |
 | bias_startup | at least 1 | uA | 19.95 | 19.42 | 21.49 | 15.23 |  | met |
-| bias_settling | at most 5 | us | 0 to 0.05164 | 0 to 0.008896 | 0 to 0.07537 | 0 to 0.2342 |  | met |
-| model_delay | at most 0.3 | ns | 0.0168 | 0.0176 | 0.0133 | 0.0179 |  | met |
+| bias_settling | at most 5 | us | 0 to 0.05168 | 0 to 0.008935 | 0 to 0.07541 | 0 to 0.2343 |  | met |
+| model_delay | at most 0.3 | ns | 0.0006 | 0.0014 | 0.0064 | 0.0053 |  | met |
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | met |
 | logic_checks | at least 64 | checks | 1738 |  |  |  |  | met |
 | reset_unknowns | at most 0 | outputs | 0 |  |  |  |  | met |
 | flow_violations | at most 0 | violations | 0 |  |  |  |  | met |
 | flow_setup_slack | at least 0 | ns | 0.9185 |  |  |  |  | met |
 | flow_hold_slack | at least 0 | ns | 0.1019 |  |  |  |  | met |
-| walk | at most 1 | ns | 0.7517 | 0.8377 | 0.7108 | 0.75 |  | met (stretch) |
-| input_noise | at most 400 | nA | 223.8 | 199.9 | 257.9 | 177.8 |  | met (stretch) |
-| bias_settled_at_reset | at most 0.8 | us | 0 to 0.05164 | 0 to 0.008896 | 0 to 0.07537 | 0 to 0.2342 |  | met |
-| reference_at_reset | at most 2 | % | 0.2546 | 0.178 | 0.3356 | 0.161 |  | met |
-| threshold_window_low | at least 4.5 | uA | 4.875 | 4.836 | 4.817 | 4.884 |  | met |
-| threshold_window_high | at most 5.5 | uA | 5.125 | 5.084 | 5.064 | 5.135 |  | met |
-| threshold_window_low_mismatch | at least 4.5 | uA |  |  |  |  | 4.836 to 5.025 | met |
-| threshold_window_high_mismatch | at most 5.5 | uA |  |  |  |  | 5.084 to 5.283 | met |
+| walk | at most 1 | ns | 0.5649 | 0.6199 | 0.5522 | 0.5359 |  | met (stretch) |
+| input_noise | at most 400 | nA | 335.4 | 311.1 | 367 | 270.7 |  | met (stretch) |
+| bias_settled_at_reset | at most 0.8 | us | 0 to 0.05168 | 0 to 0.008935 | 0 to 0.07541 | 0 to 0.2343 |  | met |
+| reference_at_reset | at most 2 | % | 0.1902 | 0.1094 | 0.2923 | 0.1469 |  | met |
+| threshold_window_low | at least 4.5 | uA | 4.875 | 4.853 | 4.845 | 4.879 |  | met |
+| threshold_window_high | at most 5.5 | uA | 5.125 | 5.101 | 5.093 | 5.129 |  | met |
+| threshold_window_low_mismatch | at least 4.5 | uA |  |  |  |  | 4.739 to 4.934 | met |
+| threshold_window_high_mismatch | at most 5.5 | uA |  |  |  |  | 4.982 to 5.187 | met |
 | trim_code | reported | code | 14 | 5 | 27 | 5 |  | reported |
-| trim_code_mismatch | reported | code |  |  |  |  | 11 to 19 | reported |
-| dac_lsb | reported | uA | 0.5 | 0.496 | 0.494 | 0.5009 |  | reported |
-| pulse_threshold | at most 0.5 | uA | 0 | 0.16 | 0 | 0.16 |  | met |
-| ground_transfer | reported | nA/mV | 661.3 | 790.6 | 455.6 | 828.8 |  | reported |
-| ground_at_comparator | reported | nA/mV | 4.859 | 4.447 | 9.407 | 4.942 |  | reported |
-| input_noise_gain_stage | reported | nA | 464.6 | 422.5 | 505.1 | 369.1 |  | reported |
+| trim_code_mismatch | reported | code |  |  |  |  | 11 to 16 | reported |
+| dac_lsb | reported | uA | 0.5 | 0.4977 | 0.4969 | 0.5004 |  | reported |
+| pulse_threshold | at most 0.5 | uA | 0 | 0.08 | 0 | 0.08 |  | met |
+| ground_transfer | reported | nA/mV | 1175 | 1286 | 962.4 | 1321 |  | reported |
+| ground_at_comparator | reported | nA/mV | 35 | 23.16 | 63.53 | 27.99 |  | reported |
+| bandwidth_comparator | at least 200 | MHz | 282.9 | 223.1 | 365.8 | 234.1 |  | met |
+| input_noise_gain_stage | reported | nA | 459.6 | 418.2 | 499.4 | 365.2 |  | reported |
 | edges_per_pulse | at most 1 | edges | 1 | 1 | 1 | 1 |  | met |
 | edges_between_pulses | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
 | edges_clear_pulses_missed | at most 0 | pulses | 0 | 0 | 0 | 0 |  | met |
-| injected_noise | reported | nA | 407.7 | 407.1 | 408.2 | 406.6 |  | reported |
+| injected_noise | reported | nA | 413.6 | 413.2 | 413.7 | 412.9 |  | reported |
+| dark_at_comparator | reported | mV | 38.12 | 43.84 | 32.64 | 38.34 |  | reported |
 | model_dac_lsb | at least 0.4, at most 0.6 | uA | 0.4836 | 0.4183 | 0.5745 | 0.4203 |  | met |
-| tracking_threshold | at least 4, at most 6 | uA | 5.081 | 5.061 | 5.121 | 5.111 |  | met |
+| tracking_threshold | at least 4, at most 6 | uA | 5.081 | 5.041 | 5.121 | 5.109 |  | met |
 | tracking_hits | at least 10, at most 10 | pulses | 10 | 10 | 10 | 10 |  | met |
 | tracking_false_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
 | tracking_early_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
-| tracking_injected_noise | reported | nA | 407.7 | 407.1 | 408.2 | 406.6 |  | reported |
+| tracking_injected_noise | reported | nA | 413.6 | 413.2 | 413.7 | 412.9 |  | reported |
 
 Transimpedance and bandwidth from the schematics, beside the extracted figures above, come from `signoff sim signoff/kasor.toml ac --schematic` at each corner on commit 1ab2b00, whose core cells are those of the run above:
 
@@ -173,7 +175,7 @@ Transimpedance and bandwidth from the schematics, beside the extracted figures a
 | bandwidth, schematic (MHz) | 346.3 | 267.9 | 455.0 | 283.3 |
 | bandwidth, extracted (MHz) | 326.8 | 255.0 | 426.2 | 268.5 |
 
-The threshold is 10 LSB plus the residual, at the trim code that the trim bench chose as a tester would: at 27 C and 1.8 V with the corner's process and passives, the code whose trip 10 LSB above a noiseless null lies nearest 5.0 uA (trim_code: 14 at tt, 5 at ss_hot and ss_cold, 27 at ff_cold, and 11 to 19 over the ten seeds at tt; the trips at the tester, 4.93 to 5.05 uA). The search and the threshold then run at the corner's own temperature and supply. Without noise the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB: 4.82 to 5.28 uA over every corner and seed, within the 4.5 to 5.5 uA of those rows. At the reset trim code 16 the LSB spreads from 0.418 uA (ss_hot) to 0.575 uA (ff_cold) (model_dac_lsb), and the CI check run of commit a48ef46, before the trim, put the threshold at 3.988 to 5.533 uA and its window at 4.085 to 5.896 uA; trimmed, the LSB is 0.494 to 0.515 uA and the threshold 4.76 to 5.36 uA. Every noisy run (detect, trim, edges, pulse, track) injects a seeded current at the input, sized from its own noise run's transfer so that 400 nA rms reaches the comparator with 2% to spare (the channel's own is 178 to 258 nA there), and measures it in the dark at the comparator before it starts; where a seed's draws read under 400 nA the source is scaled up and measured again (injected_noise; 401.9 to 439.3 nA over every run). The tracking rows come from the track bench at each corner: after calibration a 2 uA step of background light, five tracking windows of 200 ns a microsecond apart with the aggressor running through them, then the threshold over the background, measured as the trim bench does (5.06 to 5.12 uA), and ten 10 uA pulses detected with no false edge. The edge rows count every rising edge of detect for pulses of 1.1 and 1.5 times the threshold and for ramps of 10 to 30 ns, with the aggressor and the noise: one edge per pulse at every corner. At ff_cold the edge bench's transient stopped once on a time step too small and ran through at a 40 ps largest step (the design note on the edge bench's time step). The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 4.4 to 9.4 nA per mV, against 10.5 to 21.3 before the input's pad and clamps moved into rgc_pair. The detect, edge, pulse and walk benches run at the trim register's reset code 16.
+The threshold is 10 LSB plus the residual, at the trim code that the trim bench chose as a tester would: at 27 C and 1.8 V with the corner's process and passives, the code whose trip 10 LSB above a noiseless null lies nearest 5.0 uA (trim_code: 14 at tt, 5 at ss_hot and ss_cold, 27 at ff_cold, and 11 to 16 over the ten seeds at tt; the trips at the tester, 4.95 to 5.03 uA). The search and the threshold then run at the corner's own temperature and supply. Without noise the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB: 4.74 to 5.19 uA over every corner and seed, within the 4.5 to 5.5 uA of those rows. At the reset trim code 16 the LSB spreads from 0.418 uA (ss_hot) to 0.575 uA (ff_cold) (model_dac_lsb), and the CI check run of commit a48ef46, before the trim, put the threshold at 3.988 to 5.533 uA and its window at 4.085 to 5.896 uA; trimmed, the LSB is 0.497 to 0.500 uA over the corners and the threshold 4.76 to 5.28 uA. Every noisy run (detect, trim, edges, pulse, track) injects a seeded current at the input, sized from its own noise run's transfer so that 400 nA rms reaches the comparator with 2% to spare (the channel's own is 271 to 367 nA there), and measures it in the dark at the comparator before it starts; where a seed's draws read under 400 nA the source is scaled up and measured again (injected_noise; 402.1 to 438.7 nA over every run). The tracking rows come from the track bench at each corner: after calibration a 2 uA step of background light, five tracking windows of 200 ns a microsecond apart with the aggressor running through them, then the threshold over the background, measured as the trim bench does (5.04 to 5.12 uA), and ten 10 uA pulses detected with no false edge. The edge rows count every rising edge of detect for pulses of 1.1 and 1.5 times the threshold and for ramps of 10 to 30 ns, with the aggressor and the noise: one edge per pulse at every corner. A long transient that stops is run again, first with Sparse where it ran with KLU and then at a smaller largest step (the design notes on the co-simulation's time reversal and on the edge bench's time step); no run of this check run needed either. The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 23 to 64 nA per mV near 1.4 GHz, against 4.4 to 9.4 while the limiter carried its band limit: the comparator now sees the channel's whole band (bandwidth_comparator, 223 to 366 MHz), and with it more of the ground's ringing. What reaches it in the dark after calibration, with the aggressor and the injected noise together, is 32.6 to 43.8 mV rms (dark_at_comparator), and the edge rows hold one edge per pulse at every corner. The detect, edge, pulse and walk benches run at the trim register's reset code 16.
 
 The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md, on commit f3ff36d, whose channel is that of the run above), and the run ended SIGNOFF FAIL on one row: at ss_hot with mismatch seed 3 the detect bench counted one false edge, a dip of 4 mV for a few picoseconds in the middle of a rising edge of detect that crossed half the supply twice, 10 ps apart, while all ten pulses were hit (signoff/pending, and the design note on the rising edge's wiggle at ss_hot). Every block works at every crossing, and the references settle within 0.22 us of 1.71 V at every crossing. At every corner and crossing the offset DAC's block bench finds a trim code of 4 to 27, with room to spare in the 0 to 31 of the trim, the trimmed LSB within 0.496 to 0.503 uA and steps of at most 1.84%. Over ten mismatch seeds at ss_hot and ff_cold, each trimmed at 27 C as a tester would, the threshold lies within 4.71 to 5.26 uA and its residual window within 4.72 to 5.25 uA, against 3.82 to 6.04 uA and 3.86 to 6.13 uA before the trim (commit 6b3c884). The output buffer's delay at the crossings is 0.81 to 1.14 ns, and the detect rows over three mismatch seeds at ss_hot and ff_cold gave ten hits in every run. The design failures met so far, with their causes and fixes, are in doc/notes, and the reviews of the plan, of the first channel and of the drawn channel are in doc/design_review.rst.
 
@@ -211,43 +213,44 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 | `make track-runs` | outside CI, after `make model-runs`: background tracking around the model over 100 us records of background ramps at each corner's trim, written to the tracking section of doc/model-runs.md |
 
-CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off on four cores at a time (SIGNOFF_JOBS); each ngspice run is single-threaded, as signoff's .spiceinit sets it. The CI check run of commit f0b237f, on a clean clone of main with an empty HOME and alone on this 8-core machine, ended SIGNOFF PASS for both configurations with the same figures as the run of commit f6fdcfa above (values.csv identical), took 28 minutes and printed 100.9 CPU-minutes (99.7 user, 1.1 system), within the 110 that a two-core machine needs to finish inside 120 minutes; the run of commit f6fdcfa printed 104.0. The table below, written by scripts/bench_times.py from the folders of the run of commit f0b237f, gives each bench's runs timed from their first file to their last:
+CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off two runs at a time (SIGNOFF_JOBS), as a two-core machine runs them; each ngspice run is single-threaded, as signoff's .spiceinit sets it, and the OpenROAD flow runs on one thread. The CI check run of commit 0ea283b, on a clean clone of main with an empty HOME and alone on this 8-core machine, ended SIGNOFF PASS for both configurations, took 56 minutes and printed 106.3 CPU-minutes (104.9 user, 1.4 system), within the 110 that a two-core machine needs to finish inside 120 minutes. The host's speed varies: in an earlier check run, benches that no change touched took 20 to 25% longer than in the run before it (the note on CI's CPU time). The table below, written by scripts/bench_times.py from the folders of the run of commit 0ea283b, gives each bench's runs timed from their first file to their last:
 
 | Bench | Group | Runs | Minutes in all | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | spec | 14 | 32.9 | 2.8 |
-| detect | spec | 4 | 18.6 | 4.8 |
-| track | spec | 4 | 17.6 | 4.9 |
-| edges | spec | 4 | 6.3 | 1.8 |
-| pulse | spec | 4 | 5.6 | 1.4 |
-| flow | spec | 1 | 4.0 | 4.0 |
-| dac_reference_half_length | faults | 1 | 3.2 | 3.2 |
-| walk | spec | 4 | 3.1 | 0.8 |
-| model | spec | 4 | 3.1 | 0.8 |
-| psrr | spec | 14 | 1.9 | 0.1 |
+| trim | spec | 14 | 33.5 | 3.0 |
+| detect | spec | 4 | 18.0 | 4.9 |
+| track | spec | 4 | 16.0 | 4.1 |
+| edges | spec | 4 | 6.8 | 1.8 |
+| pulse | spec | 4 | 4.6 | 1.2 |
+| flow | spec | 1 | 4.4 | 4.4 |
+| walk | spec | 4 | 3.7 | 1.0 |
+| dac_reference_half_length | faults | 1 | 3.6 | 3.6 |
+| model | spec | 4 | 3.6 | 0.9 |
+| psrr | spec | 14 | 2.3 | 0.2 |
 | startup | spec | 8 | 1.0 | 0.2 |
+| threshold_step_wraps | faults | 1 | 0.7 | 0.7 |
+| loop | spec | 4 | 0.7 | 0.2 |
+| logic | spec | 1 | 0.6 | 0.6 |
 | vss_pd_tied_to_vss | faults | 1 | 0.6 | 0.6 |
-| threshold_step_wraps | faults | 1 | 0.6 | 0.6 |
-| logic | spec | 1 | 0.5 | 0.5 |
-| loop | spec | 4 | 0.5 | 0.1 |
-| noise | spec | 4 | 0.3 | 0.1 |
-| ac | spec | 4 | 0.2 | 0.1 |
+| noise | spec | 4 | 0.4 | 0.1 |
+| ac | spec | 4 | 0.3 | 0.1 |
 | reset | spec | 1 | 0.0 | 0.0 |
-| all | | 78 | 100.1 | 4.9 |
+| all | | 78 | 100.8 | 4.9 |
 
-signoff/core.toml, run by `make test` after it, took under a minute of runs (block_rgc_pair, block_gain_stage and its layout fault) besides its DRC, LVS and extraction.
+signoff/core.toml, run by `make test` after it, runs its rows on each block alone (its spec check took 206 s) and its two layout faults besides its DRC, LVS, extraction and LEF checks.
 
-While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs two of them on the extracted rgc_pair and gain_stage alone.
+While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs them on the extracted cells.
 
 ## Open items
 
-signoff/pending holds one finding of a run outside CI, not mended yet (the background rate that tracking follows), and one item of the drawn channel: the five cells drawn after the core are clean in DRC, LVS and LEF but are not yet simulated extracted in the channel's benches. Every row of the specification and of the project is met in CI, and no part of the specification is left unbuilt.
+signoff/pending holds two findings of runs outside CI, not mended yet (the background rate that tracking follows, and a wiggle on detect's rising edge counted as a false edge in the crossings run), and one item of the drawn channel: the five cells drawn after the core are clean in DRC, LVS and LEF but are not yet simulated extracted in the channel's benches. Every row of the specification and of the project is met in CI, and no part of the specification is left unbuilt.
 
 | Item | Finding |
 |---|---|
 | model_runs_tracking_rate | with a tracking window every microsecond, the model runs keep the threshold above a ramp of background light within 4 to 6 uA up to 0.1 uA/us at every corner (make track-runs on commit def0fc3); faster ramps need windows more often |
+| crossings_detect_rising_wiggle | at ss_hot with mismatch seed 3 (make crossings on commit f3ff36d) detect dipped 4 mV for a few ps at half the supply on a rising edge, which the count took as a second edge; its source is not yet traced |
 
-The threshold at ss_cold under the full injected noise, its spread over mismatch at the crossings and in the model runs, the injected noise that some runs measured under its target, the output buffer's delay at the crossings and CI's CPU time, listed here before, are mended: the trim, the noise's sizing with its second probe, the mended buffer bench and the measured CPU time, each in the CI check run of commit f6fdcfa or the runs outside CI on that commit.
+The threshold at ss_cold under the full injected noise, its spread over mismatch at the crossings and in the model runs, the injected noise that some runs measured under its target, the output buffer's delay at the crossings and CI's CPU time, listed here before, are mended: the trim, the noise's sizing with its second probe, the mended buffer bench and the measured CPU time, each in the CI check run of commit 0ea283b or the runs outside CI named above.
 
 ## Layout of the repository
 

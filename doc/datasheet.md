@@ -69,39 +69,40 @@ The cells are delivered as GDS and LEF abstracts (build/layout/, from `make layo
 Minimum and maximum are taken over the four corners (tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with the passives high, ff at 1.89 V and -20 C with the passives low, ss at 1.71 V and -20 C with the passives high) and, where the runs hold them, ten mismatch seeds at tt. Typical is tt without mismatch. Every figure comes from transistor-level ngspice runs with the RGC pair and gain stage extracted from their layout (capacitance only) and the other cells from their schematics. The model row compares the real-number model with the transistors.
 
 <!-- electrical table -->
-Written by scripts/datasheet.py from the CI run of commit f6fdcfa (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
+Written by scripts/datasheet.py from the CI run of commit 0ea283b (signoff run signoff/kasor.toml), rgc_pair and gain_stage extracted.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Runs |
 |---|---|---|---|---|---|---|
 | Transimpedance | gain-stage output, low frequency | 70.2 | 71.68 | 72.97 | dBOhm | 4 corners |
-| Bandwidth, -3 dB | photodiode model | 255 | 326.8 | 426.2 | MHz | 4 corners |
+| Bandwidth, -3 dB | photodiode model, gain-stage output | 256.7 | 328.9 | 428.9 | MHz | 4 corners |
+| Bandwidth at the comparator, -3 dB | photodiode model, lim_p less lim_n | 223.1 | 282.9 | 365.8 | MHz | 4 corners |
 | Trim code | chosen at 27 C and 1.8 V, trip nearest 5.0 uA | 5 | 14 | 27 |  | 4 corners and 10 seeds |
-| Trip at the tester | 10 LSB above a noiseless null, 27 C, chosen trim | 4.929 | 4.978 | 5.049 | uA | 4 corners and 10 seeds |
+| Trip at the tester | 10 LSB above a noiseless null, 27 C, chosen trim | 4.946 | 4.978 | 5.03 | uA | 4 corners and 10 seeds |
 | DAC LSB before trim | reset trim code 16, input referred | 0.4183 | 0.4836 | 0.5745 | uA | 4 corners |
 | Threshold step before trim | 10 LSB at the reset trim code 16 | 4.183 | 4.836 | 5.745 | uA | 4 corners |
-| DAC LSB after trim | at the tester's trim code, input referred | 0.494 | 0.5 | 0.5154 | uA | 4 corners and 10 seeds |
-| Detect threshold | 10 LSB above the searched null, trimmed | 4.761 | 5.021 | 5.361 | uA | 4 corners and 10 seeds |
-| Threshold window low | 10 LSB less a quarter LSB, trimmed | 4.817 | 4.875 | 5.025 | uA | 4 corners and 10 seeds |
-| Threshold window high | 10 LSB plus a quarter LSB, trimmed | 5.064 | 5.125 | 5.283 | uA | 4 corners and 10 seeds |
-| Residual offset after search | before the threshold step | 0.0189 | 0.0211 | 0.3389 | uA | 4 corners and 10 seeds |
-| Offset before calibration | at the DAC's zero correction | -3.377 | 0.0211 | 2.973 | uA | 4 corners and 10 seeds |
-| Calibration time | reset release to cal_done, 100 MHz clock | 965.4 | 965.5 | 965.7 | ns | 4 corners and 10 seeds |
-| Threshold after tracking | 2 uA background step, five 200 ns windows 1 us apart | 5.061 | 5.081 | 5.121 | uA | 4 corners |
+| DAC LSB after trim | at the tester's trim code, input referred | 0.486 | 0.5 | 0.506 | uA | 4 corners and 10 seeds |
+| Detect threshold | 10 LSB above the searched null, trimmed | 4.761 | 5.021 | 5.281 | uA | 4 corners and 10 seeds |
+| Threshold window low | 10 LSB less a quarter LSB, trimmed | 4.739 | 4.875 | 4.934 | uA | 4 corners and 10 seeds |
+| Threshold window high | 10 LSB plus a quarter LSB, trimmed | 4.982 | 5.125 | 5.187 | uA | 4 corners and 10 seeds |
+| Residual offset after search | before the threshold step | 0.0189 | 0.0211 | 0.2589 | uA | 4 corners and 10 seeds |
+| Offset before calibration | at the DAC's zero correction | -2.369 | 0.0211 | 0.7639 | uA | 4 corners and 10 seeds |
+| Calibration time | reset release to cal_done, 100 MHz clock, worst phase | 970.3 | 970.3 | 970.5 | ns | 4 corners |
+| Threshold after tracking | 2 uA background step, five 200 ns windows 1 us apart | 5.041 | 5.081 | 5.121 | uA | 4 corners |
 | Pulses detected after tracking | ten 10 uA, 4 ns pulses over the background | 10 | 10 | 10 | pulses | 4 corners |
-| Hysteresis | rising less falling trip, light swept at 1 uA/us | 2.054 | 2.676 | 2.982 | uA | 4 corners |
+| Hysteresis | rising less falling trip, light swept at 1 uA/us | 2.053 | 2.672 | 2.977 | uA | 4 corners |
 | Detect edges per pulse | 1.1 and 1.5 times the threshold, ramps up to 30 ns | 1 | 1 | 1 | edges | 4 corners |
-| Detect delay | 10 uA, 4 ns pulse, from its start | 1.993 | 2.239 | 2.63 | ns | 4 corners |
-| Walk | 10 uA against 100 uA pulses | 0.7108 | 0.7517 | 0.8377 | ns | 4 corners |
-| Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1262 | 0.2008 | 0.4527 | uA pp | 4 corners and 10 seeds |
-| Input noise at the comparator | estimate from .noise | 177.8 | 223.8 | 257.9 | nA rms | 4 corners |
-| Seeded noise at the comparator | injected in the detect runs, measured dark | 406.6 | 407.7 | 408.2 | nA rms | 4 corners |
-| Supply current | dark, after calibration | 1.947 | 2.513 | 2.8 | mA | 4 corners |
-| RGC phase margin | main and dummy | 63.55 | 71.99 | 85.21 | deg | 4 corners |
-| Gain-stage phase margin | differential and common mode | 124.5 | 124.5 | 126 | deg | 4 corners |
+| Detect delay | 10 uA, 4 ns pulse, from its start | 1.698 | 1.851 | 2.113 | ns | 4 corners |
+| Walk | 10 uA against 100 uA pulses | 0.5359 | 0.5649 | 0.6199 | ns | 4 corners |
+| Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1309 | 0.1987 | 0.4494 | uA pp | 4 corners and 10 seeds |
+| Input noise at the comparator | estimate from .noise | 270.7 | 335.4 | 367 | nA rms | 4 corners |
+| Seeded noise at the comparator | injected in the detect runs, measured dark | 412.9 | 413.6 | 413.7 | nA rms | 4 corners |
+| Supply current | dark, after calibration | 1.948 | 2.513 | 2.8 | mA | 4 corners |
+| RGC phase margin | main and dummy | 63.9 | 72.14 | 85.24 | deg | 4 corners |
+| Gain-stage phase margin | differential and common mode | 124.2 | 124.2 | 125.5 | deg | 4 corners |
 | DAC reference phase margin |  | 59.12 | 61.79 | 67.88 | deg | 4 corners |
-| Model against transistors | detect delay of the 10 uA pulse | 0.0133 | 0.0168 | 0.0179 | ns | 4 corners |
-| Background light rise | after calibration without tracking, threshold kept within 4 to 6 uA | 0.817 | 0.875 |  | uA | 4 corners and 10 seeds |
-| Background light fall | after calibration without tracking, threshold kept within 4 to 6 uA | 0.717 | 0.875 |  | uA | 4 corners and 10 seeds |
+| Model against transistors | detect delay of the 10 uA pulse | 0.0006 | 0.0006 | 0.0064 | ns | 4 corners |
+| Background light rise | after calibration without tracking, threshold kept within 4 to 6 uA | 0.739 | 0.875 |  | uA | 4 corners and 10 seeds |
+| Background light fall | after calibration without tracking, threshold kept within 4 to 6 uA | 0.813 | 0.875 |  | uA | 4 corners and 10 seeds |
 <!-- end of electrical table -->
 
 The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect, trim, edge, pulse and tracking runs inject a seeded current at the input, sized from the same run's noise transfer so that the channel's own level, and at least 400 nA rms, reaches the comparator with 2% to spare; each run measures it there in the dark, scales the source up and measures again where a seed's draws read under the target, and fails when it is still more than 5% short. Every run of the table was judged at or above its target.
@@ -158,13 +159,13 @@ The trim bench of the sign-off does the same on the transistors at each corner's
 
 | Threshold | Before trim (code 16) | After trim (tester's code) |
 |---|---|---|
-| DAC LSB over the corners | 0.418 to 0.575 uA | 0.494 to 0.501 uA |
-| Threshold over the corners | 3.988 to 5.533 uA | 4.761 to 5.021 uA |
-| Threshold over ten seeds at tt | 4.641 to 5.101 uA | 4.781 to 5.361 uA |
-| Residual window (10 LSB less and plus a quarter LSB), corners and seeds | 4.085 to 5.896 uA | 4.817 to 5.283 uA |
-| Trim code chosen | | 5 to 27 over the corners, 11 to 19 over the seeds |
+| DAC LSB over the corners | 0.418 to 0.575 uA | 0.497 to 0.500 uA |
+| Threshold over the corners | 3.988 to 5.533 uA | 4.790 to 5.021 uA |
+| Threshold over ten seeds at tt | 4.641 to 5.101 uA | 4.761 to 5.281 uA |
+| Residual window (10 LSB less and plus a quarter LSB), corners and seeds | 4.085 to 5.896 uA | 4.739 to 5.187 uA |
+| Trim code chosen | | 5 to 27 over the corners, 11 to 16 over the seeds |
 
-The before-trim column is the CI check run of commit a48ef46, whose channel had the LSB of trim code 16 and no trim pins, except its LSB row, which is the model bench's at code 16 in the CI check run of commit f6fdcfa; the after-trim column is the CI check run of commit f6fdcfa. Over the corners the trimmed threshold still moves by its residual and by the LSB's drift from 27 C to the corner's temperature and supply, under 2%.
+The before-trim column is the CI check run of commit a48ef46, whose channel had the LSB of trim code 16 and no trim pins, except its LSB row, which is the model bench's at code 16 in the CI check run of commit 0ea283b; the after-trim column is the CI check run of commit 0ea283b. Over the corners the trimmed threshold still moves by its residual and by the LSB's drift from 27 C to the corner's temperature and supply, under 2%.
 
 ### Background light
 

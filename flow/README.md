@@ -53,7 +53,7 @@ The per-corner slacks come from flow/corner_slack.tcl, which ORFS sources after 
 
 ## Results
 
-These figures come from the flow bench of the CI check run of commit f6fdcfa (`signoff run signoff/kasor.toml`, one core, with three other sign-off runs sharing the machine), read from the flow's final report (6_report.json).
+These figures come from the flow bench of the CI check run of commit 0ea283b (`signoff run -j 2 signoff/kasor.toml`, one thread, with one other sign-off run sharing the machine), read from the flow's final report (6_report.json).
 
 | Result | Value |
 |---|---|
@@ -64,7 +64,7 @@ These figures come from the flow bench of the CI check run of commit f6fdcfa (`s
 | Worst setup slack, slow / fast | 0.918 / 2.430 ns |
 | Worst hold slack, slow / fast | 0.769 / 0.102 ns |
 | Routing violations | 0 |
-| Wall time, CPU time | 224 s, 224 s (1 core) |
+| Wall time, CPU time | 266 s, 267 s (one thread) |
 
 The tracking mode (the `track` input, its synchroniser, the null and its moved copy, the step's rank and the vote's classes) roughly doubled the block; the die grew from 70 x 70 um to 100 x 100 um for it (doc/notes, the tracking logic on the search's die). The worst setup path of the slow corner now ends at the register of the moved null, which keeps the tracking step out of the path into the code (doc/notes, the tracking step in the path into the code).
 

@@ -11,6 +11,9 @@
 3. The sign-off runs on four cores at a time, against eight, to cut the slowdown of runs that share the memory bus; and a probe window of 0.5 us, rejected because its two halves at tt gave 385 and 412 nA against 400 nA, too close to the 5% shortfall that fails a run.
 
 4. The trim bench's ramps only where their trips can lie, its untrimmed offset from the residual's trip, and the offset DAC's unit arrays as mult instances (191 to 98 devices, about a quarter off every transient). The CI run of commit 93c355a printed 105 CPU-minutes.
-5. With the trim (a tester's procedure of about 100 operating points in the trim and model runs) and the tracking bench (four corners of about 6 us co-simulated with the noise, the aggressor only in bursts through the windows; see the note on the tracking bench's cost), the CI check run of commit 18842b0 printed 123.5 CPU-minutes and that of commit 9c407b1 121.6. Neither had the machine to itself: simulations were run beside both while they ran. Each ngspice run is single-threaded (signoff's .spiceinit sets num_threads=1; a run's user time equals its wall time).
+5. With the trim (a tester's procedure of about 100 operating points in the trim and model runs) and the tracking bench (four corners of about 6 us co-simulated with the noise, the aggressor only in bursts through the windows; see the note on the tracking bench's cost), two CI check runs of earlier commits of the trim's work (not kept in the history: the work was later committed again as one change) printed 123.5 and 121.6 CPU-minutes. Neither had the machine to itself: simulations were run beside both while they ran. Each ngspice run is single-threaded (signoff's .spiceinit sets num_threads=1; a run's user time equals its wall time). A later check run of that work, alone on the machine with four sign-off runs at a time, printed 104.0 CPU-minutes.
+6. With the channel deciding at its full band (the limiter's band-limiting capacitors removed, each analog supply damped) and the noise probed again where a seed's draws read short, the long transients take more time points: the CI check run of commit 9f0158d, with two sign-off runs at a time rather than four, as a two-core machine runs them (beside one detect run the trim bench at tt took 3.8 minutes against 3.0 alone), and the noise probe at a 200 ps largest step (five eighths of its time at 100 ps, reading 0.3% more), printed 124.2 CPU-minutes (122.7 user and 1.4 system) and took 65 minutes. Its first half had the machine to itself: the detect runs took 5.2 to 6.0 minutes and the trim runs 2.7 each, against 4.6 and 2.35 before. Other simulations shared the machine for its second half.
+7. The detect, trim, edge and pulse transients at a largest step of 100 ps in place of 50 ps, a fifth fewer time points with the same rows (trim at ss_hot, detect and edges at ff_cold; see the comment in benches/transient.ctl), and the OpenROAD flow on one thread: on eight it took 8.4 CPU-minutes for 3.6 minutes of wall time, against 4.6 on one, with the same route and slacks. The CI check run of commit 6c34c94 was stopped before its end: the host had slowed, so that benches it had not changed took 20 to 25% longer than in the run of commit 9f0158d (model 3.8 against 3.3 minutes, psrr 2.4 against 1.9), and its trim and detect runs, 38.7 and 25.0 minutes, were no shorter. Measured side by side, the detect deck at ff_cold took 5.2 minutes at 100 ps against 6.0 at 50 ps.
+8. The long transients with KLU in place of Sparse, with Sparse again where KLU fails (see the note on the co-simulation's time reversal): the trim bench's search at tt took the same time points in 76 s against 92 s, with the same figures.
 
-**Status.** Met. The CI check run of commit f6fdcfa, alone on the machine with four sign-off runs at a time, printed 104.0 CPU-minutes (102.9 user and 1.1 system) and took 28 minutes on 8 cores. The README's table of bench times is from that run: trim 36.1 minutes, detect 20.5, track 16.5, edges 6.0, pulse 5.2, flow 3.7 and the rest under 3.5 each. The CI check run of commit f0b237f, with the same figures, printed 100.9. What would still save time without easing a bench: the tracking windows continued in the trim bench's own search at the four corners, which saves a tester's procedure, a noise run, a probe and a search a corner, and the detect bench's dark gap between calibration and the pulses.
+**Status.** Met. The CI check run of commit 0ea283b, alone on the machine with two sign-off runs at a time, printed 106.3 CPU-minutes (104.9 user and 1.4 system) and took 56 minutes on 8 cores. The README's table of bench times is from that run: trim 33.5 minutes, detect 18.0, track 16.0, edges 6.8, pulse 4.6, flow 4.4 and the rest under 4 each. The margin is small against the host's drift seen in attempt 7, so the next savings that keep every bench are worth taking: the tracking windows continued in the trim bench's own search at the four corners (a tester's procedure, a noise run, a probe and a search a corner, less the finer steps that the windows' gaps would then take).
