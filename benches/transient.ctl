@@ -8,10 +8,10 @@
 * Sparse solver and the same figures to the last digits in a sixth less time (the trim bench's search
 * at tt). With KLU and trtol 7 the detect bench at ss_cold once stopped with a time step too small on
 * the dummy input during the search (see the note on the co-simulation's time steps), so a deck that
-* fails with KLU is run again with Sparse (scripts/spice.py). The detect, trim, edge and pulse decks take steps of at
-* most 100 ps: the aggressor's edges and the package's ringing hold the steps near 25 ps anyway, and
-* against 50 ps the same runs at ss_hot (trim) and ff_cold (detect, edges) latched the same codes and
-* gave the same rows with a fifth fewer time points, the detect delay 13 ps longer and the
-* comparator's input in the dark 2% larger in rms (see the note on CI's CPU time).
+* fails with KLU is run again with Sparse (scripts/spice.py). The detect, trim, edge and pulse decks
+* take steps of at most 100 ps: the aggressor's edges and the package's ringing hold the steps near
+* 25 ps anyway, and against 50 ps the same runs at ss_hot (trim) and ff_cold (detect, edges) latched
+* the same codes and gave the same rows with a fifth fewer time points, the detect delay 13 ps longer
+* and the comparator's input in the dark 2% larger in rms (see the note on CI's CPU time).
 set xtrtol=7
 option klu

@@ -24,7 +24,8 @@ def main():
     found = spice.values(log)
     spice.print_noise(noise, target, sigma, measured)
     for name in ("idd_rgc_ma", "idd_gain_ma", "idd_limiter_ma", "idd_aux_ma", "idd_ma",
-                 "bias_error_pct", "dac_error_pct", "iref_error_pct", "code", "half", "dark_comparator_rms_mv"):
+                 "bias_error_pct", "dac_error_pct", "iref_error_pct", "code", "half",
+                 "dark_comparator_rms_mv"):
         if name not in found:
             print(f"detect: the run printed no {name}", file=sys.stderr)
             return 1

@@ -127,21 +127,25 @@ def failures(code, log):
 KLU_LINE = re.compile(r"^option klu\s*$", re.M)
 
 
+def set_aside(folder, name, suffix):
+    """Keeps a failed run's deck and log beside the next run's, as NAME.SUFFIX.sp and .log."""
+    for kind in ("log", "sp"):
+        (Path(folder) / f"{name}.{kind}").rename(Path(folder) / f"{name}.{suffix}.{kind}")
+
+
 def run(text, folder, name):
     """Runs a deck in folder and returns its log; any ngspice error fails."""
     code, log = ngspice(text, folder, name)
     errors = failures(code, log)
     if errors and KLU_LINE.search(text):
-        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.klu.log")
-        (Path(folder) / f"{name}.sp").rename(Path(folder) / f"{name}.klu.sp")
+        set_aside(folder, name, "klu")
         text = KLU_LINE.sub("* option klu left out: the run with KLU failed", text)
         code, log = ngspice(text, folder, name)
         print(f"{name}_sparse_again = 1")
         errors = failures(code, log)
     retry = smaller_step(text) if any("timestep too small" in line.lower() for line in errors) else None
     if retry is not None:
-        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.first.log")
-        (Path(folder) / f"{name}.sp").rename(Path(folder) / f"{name}.first.sp")
+        set_aside(folder, name, "first")
         (Path(folder) / f"{name}.retry.txt").write_text(
             f"{errors[0].strip()}\nrun again with its largest step cut to {RETRY_STEP:g} of it\n")
         deck_again, largest = retry

@@ -40,14 +40,14 @@ class SmallerStep(unittest.TestCase):
 class SparseAgain(unittest.TestCase):
     """run() with ngspice replaced by a stand-in that fails every deck that asks for KLU."""
 
-    def run_decks(self, deck, fails_with_klu=True):
+    def run_decks(self, deck):
         seen = []
 
         def fake(text, folder, name):
             seen.append(text)
             (Path(folder) / f"{name}.sp").write_text(text)
             (Path(folder) / f"{name}.log").write_text("")
-            if fails_with_klu and spice.KLU_LINE.search(text):
+            if spice.KLU_LINE.search(text):
                 return 1, "Error: the stand-in fails with KLU"
             return 0, "done"
 
