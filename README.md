@@ -166,14 +166,16 @@ Every figure below comes from the CI check run of commit 0ea283b: .ci/run on a c
 | tracking_early_edges | at most 0 | edges | 0 | 0 | 0 | 0 |  | met |
 | tracking_injected_noise | reported | nA | 413.6 | 413.2 | 413.7 | 412.9 |  | reported |
 
-Transimpedance and bandwidth from the schematics, beside the extracted figures above, come from `signoff sim signoff/kasor.toml ac --schematic` at each corner on commit 1ab2b00, whose core cells are those of the run above:
+Transimpedance and bandwidth from the schematics, beside the extracted figures above, come from `signoff sim signoff/kasor.toml ac --schematic` at each corner on commit d0e5fa0, whose cells are those of the run above; the extracted figures are the run's:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | transimpedance, schematic (dBOhm) | 71.68 | 73.00 | 70.16 | 72.60 |
 | transimpedance, extracted (dBOhm) | 71.68 | 72.97 | 70.20 | 72.55 |
-| bandwidth, schematic (MHz) | 346.3 | 267.9 | 455.0 | 283.3 |
-| bandwidth, extracted (MHz) | 326.8 | 255.0 | 426.2 | 268.5 |
+| bandwidth at the gain stage's output, schematic (MHz) | 348.4 | 269.6 | 457.5 | 285.0 |
+| bandwidth at the gain stage's output, extracted (MHz) | 328.9 | 256.7 | 428.9 | 270.4 |
+| bandwidth at the comparator's input, schematic (MHz) | 297.1 | 232.8 | 386.4 | 244.9 |
+| bandwidth at the comparator's input, extracted (MHz) | 282.9 | 223.1 | 365.8 | 234.1 |
 
 The threshold is 10 LSB plus the residual, at the trim code that the trim bench chose as a tester would: at 27 C and 1.8 V with the corner's process and passives, the code whose trip 10 LSB above a noiseless null lies nearest 5.0 uA (trim_code: 14 at tt, 5 at ss_hot and ss_cold, 27 at ff_cold, and 11 to 16 over the ten seeds at tt; the trips at the tester, 4.95 to 5.03 uA). The search and the threshold then run at the corner's own temperature and supply. Without noise the search leaves the residual within a quarter of an LSB, so the rows threshold_window_low and threshold_window_high judge the 10 LSB step less and plus a quarter LSB: 4.74 to 5.19 uA over every corner and seed, within the 4.5 to 5.5 uA of those rows. At the reset trim code 16 the LSB spreads from 0.418 uA (ss_hot) to 0.575 uA (ff_cold) (model_dac_lsb), and the CI check run of commit a48ef46, before the trim, put the threshold at 3.988 to 5.533 uA and its window at 4.085 to 5.896 uA; trimmed, the LSB is 0.497 to 0.500 uA over the corners and the threshold 4.76 to 5.28 uA. Every noisy run (detect, trim, edges, pulse, track) injects a seeded current at the input, sized from its own noise run's transfer so that 400 nA rms reaches the comparator with 2% to spare (the channel's own is 271 to 367 nA there), and measures it in the dark at the comparator before it starts; where a seed's draws read under 400 nA the source is scaled up and measured again (injected_noise; 402.1 to 438.7 nA over every run). The tracking rows come from the track bench at each corner: after calibration a 2 uA step of background light, five tracking windows of 200 ns a microsecond apart with the aggressor running through them, then the threshold over the background, measured as the trim bench does (5.04 to 5.12 uA), and ten 10 uA pulses detected with no false edge. The edge rows count every rising edge of detect for pulses of 1.1 and 1.5 times the threshold and for ramps of 10 to 30 ns, with the aggressor and the noise: one edge per pulse at every corner. A long transient that stops is run again, first with Sparse where it ran with KLU and then at a smaller largest step (the design notes on the co-simulation's time reversal and on the edge bench's time step); no run of this check run needed either. The pulse_threshold row is the shift of the threshold that 4 ns pulses meet with the aggressor running, from the static one, to the ladder's 0.08 uA step. The ground rows report the on-chip ground's transfer to the input up to 2 GHz: referred by the gain at each frequency it peaks at 2 GHz, far outside the band, and referred by the low-frequency gain, as the comparator sees it, it is 23 to 64 nA per mV near 1.4 GHz, against 4.4 to 9.4 while the limiter carried its band limit: the comparator now sees the channel's whole band (bandwidth_comparator, 223 to 366 MHz), and with it more of the ground's ringing. What reaches it in the dark after calibration, with the aggressor and the injected noise together, is 32.6 to 43.8 mV rms (dark_at_comparator), and the edge rows hold one edge per pulse at every corner. The detect, edge, pulse and walk benches run at the trim register's reset code 16.
 

@@ -7,7 +7,7 @@ The channel is delivered as analog IP: seven leaf cells on the PDK's devices, a 
 ## Features
 
 - 10 uA, 4 ns pulses detected at every corner with the TDC logic switching beside the channel
-- Transimpedance of 71.7 dBOhm and a bandwidth of 255 to 426 MHz with the photodiode model
+- Transimpedance of 71.7 dBOhm and a bandwidth of 257 to 429 MHz at the gain stage's output and 223 to 366 MHz at the comparator's input with the photodiode model (CI check run of commit 0ea283b)
 - Offset cancelled at power-up in 97 clock cycles at 100 MHz by a search whose votes grow toward the null, within a quarter of an LSB in the absence of noise
 - Threshold trimmed at production test: a five-bit trim of the DAC's unit in steps of under 1.9%, chosen at 27 C against a 5.0 uA reference current, holds the threshold window within 4.5 to 5.5 uA at every corner
 - Background tracking: each assertion of `track` between laser shots moves the null one step toward the background light in 20 clock cycles, with `detect` held low
@@ -207,7 +207,7 @@ The same bench on commit 93c355a, whose limiter carried capacitors across both s
 
 ### Transimpedance on the schematic
 
-The electrical table gives the transimpedance with rgc_pair and gain_stage extracted. On their schematics (`signoff sim signoff/kasor.toml ac --schematic` at each corner, on commit 1ab2b00) it is 71.68 dBOhm at tt, 73.00 at ss_hot, 70.16 at ff_cold and 72.60 at ss_cold, with bandwidths of 346.3, 267.9, 455.0 and 283.3 MHz; against the CI run's extracted figures, the layout takes 4.8 to 6.3% of the bandwidth and moves the transimpedance by under 0.05 dB.
+The electrical table gives the transimpedance with rgc_pair and gain_stage extracted. On their schematics (`signoff sim signoff/kasor.toml ac --schematic` at each corner, on commit d0e5fa0, whose cells are those of the CI check run of commit 0ea283b) it is 71.68 dBOhm at tt, 73.00 at ss_hot, 70.16 at ff_cold and 72.60 at ss_cold, with bandwidths of 348.4, 269.6, 457.5 and 285.0 MHz at the gain stage's output and 297.1, 232.8, 386.4 and 244.9 MHz at the comparator's input; against the CI run's extracted figures, the layout takes 4.8 to 6.2% of the bandwidth at the gain stage's output and 4.2 to 5.3% at the comparator's input.
 
 ### Using the model
 
