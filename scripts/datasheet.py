@@ -38,8 +38,10 @@ ELECTRICAL = [
     ("Pulses detected after tracking", "ten 10 uA, 4 ns pulses over the background", "track", "hits", "pulses", 1),
     ("Hysteresis", "rising less falling trip, light swept at 1 uA/us", "model", "hysteresis_total_ua", "uA", 1),
     ("Detect edges per pulse", "1.1 and 1.5 times the threshold, ramps up to 30 ns", "edges", "edges_most", "edges", 1),
-    ("Detect delay", "10 uA, 4 ns pulse, from its start", "detect", "delay_ns", "ns", 1),
-    ("Walk", "10 uA against 100 uA pulses", "walk", "walk_ns", "ns", 1),
+    ("Detect delay", "10 uA, 4 ns pulse, 0.5 ns edges, from its start; trim code 16; five cells from "
+     "schematics", "detect", "delay_ns", "ns", 1),
+    ("Walk", "10 uA against 100 uA pulses, 0.5 ns edges; trim code 16; five cells from schematics", "walk",
+     "walk_ns", "ns", 1),
     ("Supply rejection", "20 mV pp tone, 1 to 100 MHz, input referred", "psrr", "iin_pp_ua", "uA pp", 1),
     ("Input noise at the comparator", "estimate from .noise", "noise", "in_rms_na", "nA rms", 1),
     ("Seeded noise at the comparator", "injected in the detect runs, measured dark", "detect",
@@ -48,7 +50,8 @@ ELECTRICAL = [
     ("RGC phase margin", "main and dummy", "loop", "rgc_pm_deg", "deg", 1),
     ("Gain-stage phase margin", "differential and common mode", "loop", "gain_pm_deg", "deg", 1),
     ("DAC reference phase margin", "", "loop", "dac_pm_deg", "deg", 1),
-    ("Model against transistors", "detect delay of the 10 uA pulse", "model", "delay_error_ns", "ns", 1),
+    ("Model against transistors", "detect delay of the 10 uA pulse, tester's trim code; five cells from "
+     "schematics", "model", "delay_error_ns", "ns", 1),
 ]
 
 

@@ -13,7 +13,7 @@ Kasor is the photodiode receiver channel of a direct time-of-flight sensor, on S
  clk 100 MHz, rst_n, track -> kasor_search (SystemVerilog) -- code5..0, half, quarter, cal_done --+<-------+
 ```
 
-The channel is analog IP: seven leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. Every cell is drawn in Magic by the scripts under layout/. The benches simulate the RGC pair and the gain stage from their extracted layouts and the other cells from their schematics, as signoff/pending records. A real-number SystemVerilog model of the channel, with its parameters taken from block runs at each corner, lets a chip team run the channel in its own logic benches. Everything here is judged by the sign-off command `signoff`, and the product datasheet is doc/datasheet.md.
+The channel is analog IP: seven leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. Every cell is drawn in Magic by the scripts under layout/. The benches simulate the RGC pair and the gain stage from their extracted layouts and the other cells from their schematics, as signoff/pending records. With every cell extracted the detect delay came out up to 0.4 ns longer, outside the datasheet's delay and walk rows, and the model's corner parameters fell over 0.3 ns short of it at the slow corners. A real-number SystemVerilog model of the channel, with its parameters taken from block runs at each corner, lets a chip team run the channel in its own logic benches. Everything here is judged by the sign-off command `signoff`, and the product datasheet is doc/datasheet.md.
 
 ## How it works
 
@@ -245,12 +245,13 @@ While a block is designed, one bench at one corner is run with `signoff sim sign
 
 ## Open items
 
-signoff/pending holds two findings of runs outside CI, not mended yet (the background rate that tracking follows, and a wiggle on detect's rising edge counted as a false edge in the crossings run), and one item of the drawn channel: the five cells drawn after the core are clean in DRC, LVS and LEF but are not yet simulated extracted in the channel's benches. Every row of the specification and of the project is met in CI, and no part of the specification is left unbuilt.
+signoff/pending holds two findings of runs outside CI, not mended yet (the background rate that tracking follows, and a wiggle on detect's rising edge counted as a false edge in the crossings run), and one item of the drawn channel: the five cells drawn after the core are clean in DRC, LVS and LEF but are not yet simulated extracted in the channel's benches, and with them extracted the delay, walk and model figures were seen outside their datasheet ranges. Every row of the specification and of the project is met in CI, and no part of the specification is left unbuilt.
 
 | Item | Finding |
 |---|---|
 | model_runs_tracking_rate | with a tracking window every microsecond, the model runs keep the threshold above a ramp of background light within 4 to 6 uA up to 0.1 uA/us at every corner (make track-runs on commit def0fc3); faster ramps need windows more often |
 | crossings_detect_rising_wiggle | at ss_hot with mismatch seed 3 (make crossings on commit f3ff36d) detect dipped 4 mV for a few ps at half the supply on a rising edge, which the count took as a second edge; its source is not yet traced |
+| channel_benches_extracted | the channel's benches simulate offset_dac, limiter, output_buffer, bias and supply_damper from their schematics; with every cell extracted (signoff sim of the walk and model benches on commit cede757) the 10 uA delay was 1.936 to 2.498 ns and the walk 0.575 to 0.680 ns, outside the datasheet's rows at tt, ss_hot and ss_cold, and the model's corner parameters fell 0.35 and 0.39 ns short at ss_hot and ss_cold, over the 0.3 ns of model_delay |
 
 The threshold at ss_cold under the full injected noise, its spread over mismatch at the crossings and in the model runs, the injected noise that some runs measured under its target, the output buffer's delay at the crossings and CI's CPU time, listed here before, are mended: the trim, the noise's sizing with its second probe, the mended buffer bench and the measured CPU time, each in the CI check run of commit 0ea283b or the runs outside CI named above.
 

@@ -16,7 +16,7 @@ The channel is delivered as analog IP: seven leaf cells on the PDK's devices, a 
 - Separate quiet ground `vss_pd` for the input devices, bonded beside the photodiode's anode, with their deep n-well fed through 20 kOhm so that the supply's ringing stays out of it
 - A damper of 10 Ohm and 10 pF on each analog supply inside the IP, against the package's 1 nH and 10 pF resonance
 - 2.5 mA from 1.8 V at typical
-- Every cell drawn in Magic with matched rows, common-centroid arrays and dummies, with a LEF abstract of each; the core (RGC pair and gain stage) is simulated from its extracted layout and the other cells from their schematics
+- Every cell drawn in Magic with matched rows, common-centroid arrays and dummies, with a LEF abstract of each; the core (RGC pair and gain stage) is simulated from its extracted layout and the other cells from their schematics; with every cell extracted the detect delay came out up to 0.4 ns longer, outside the table's delay and walk rows and the model's 0.3 ns at the slow corners
 
 ## Pins
 
@@ -91,8 +91,8 @@ Written by scripts/datasheet.py from the CI run of commit 0ea283b (signoff run s
 | Pulses detected after tracking | ten 10 uA, 4 ns pulses over the background | 10 | 10 | 10 | pulses | 4 corners |
 | Hysteresis | rising less falling trip, light swept at 1 uA/us | 2.053 | 2.672 | 2.977 | uA | 4 corners |
 | Detect edges per pulse | 1.1 and 1.5 times the threshold, ramps up to 30 ns | 1 | 1 | 1 | edges | 4 corners |
-| Detect delay | 10 uA, 4 ns pulse, from its start | 1.698 | 1.851 | 2.113 | ns | 4 corners |
-| Walk | 10 uA against 100 uA pulses | 0.5359 | 0.5649 | 0.6199 | ns | 4 corners |
+| Detect delay | 10 uA, 4 ns pulse, 0.5 ns edges, from its start; trim code 16; five cells from schematics | 1.698 | 1.851 | 2.113 | ns | 4 corners |
+| Walk | 10 uA against 100 uA pulses, 0.5 ns edges; trim code 16; five cells from schematics | 0.5359 | 0.5649 | 0.6199 | ns | 4 corners |
 | Supply rejection | 20 mV pp tone, 1 to 100 MHz, input referred | 0.1309 | 0.1987 | 0.4494 | uA pp | 4 corners and 10 seeds |
 | Input noise at the comparator | estimate from .noise | 270.7 | 335.4 | 367 | nA rms | 4 corners |
 | Seeded noise at the comparator | injected in the detect runs, measured dark | 412.9 | 413.6 | 413.7 | nA rms | 4 corners |
@@ -100,14 +100,14 @@ Written by scripts/datasheet.py from the CI run of commit 0ea283b (signoff run s
 | RGC phase margin | main and dummy | 63.9 | 72.14 | 85.24 | deg | 4 corners |
 | Gain-stage phase margin | differential and common mode | 124.2 | 124.2 | 125.5 | deg | 4 corners |
 | DAC reference phase margin |  | 59.12 | 61.79 | 67.88 | deg | 4 corners |
-| Model against transistors | detect delay of the 10 uA pulse | 0.0006 | 0.0006 | 0.0064 | ns | 4 corners |
+| Model against transistors | detect delay of the 10 uA pulse, tester's trim code; five cells from schematics | 0.0006 | 0.0006 | 0.0064 | ns | 4 corners |
 | Background light rise | after calibration without tracking, threshold kept within 4 to 6 uA | 0.739 | 0.875 |  | uA | 4 corners and 10 seeds |
 | Background light fall | after calibration without tracking, threshold kept within 4 to 6 uA | 0.813 | 0.875 |  | uA | 4 corners and 10 seeds |
 <!-- end of electrical table -->
 
 The input noise is an estimate from .noise, taken at the comparator's input and referred to the input, because ngspice has no noise in a transient. The detect, trim, edge, pulse and tracking runs inject a seeded current at the input, sized from the same run's noise transfer so that the channel's own level, and at least 400 nA rms, reaches the comparator with 2% to spare; each run measures it there in the dark, scales the source up and measures again where a seed's draws read under the target, and fails when it is still more than 5% short. Every run of the table was judged at or above its target.
 
-The trim rows come from the trim bench, which chooses the trim code as a production tester would (see Trim at production test) and then runs the search and the threshold at the corner's own temperature and supply with that code; the rows DAC LSB before trim and Threshold step before trim are the model bench's, at the trim register's reset code. The detect, edge, pulse and walk runs keep the reset code 16, and the tracking runs use the tester's code. The supply current is specified at typical, and the other corners are given for information.
+The trim rows come from the trim bench, which chooses the trim code as a production tester would (see Trim at production test) and then runs the search and the threshold at the corner's own temperature and supply with that code; the rows DAC LSB before trim and Threshold step before trim are the model bench's, at the trim register's reset code. The detect, edge, pulse and walk runs keep the reset code 16, and the tracking runs use the tester's code. The supply current is specified at typical, and the other corners are given for information. At the tester's trim code the delay is longer at the slow corners, up to 2.209 ns at ss_cold in the model bench's transistor runs (make model-runs on commit 36765c1). With all seven cells extracted (every cell given its layout key, capacitance only, as signoff/core.toml extracts them; `signoff sim` of the walk and model benches on commit cede757, outside CI) the walk bench gave a 10 uA delay of 2.126, 2.405, 1.936 and 2.498 ns and a walk of 0.614, 0.680, 0.594 and 0.575 ns at tt, ss_hot, ff_cold and ss_cold: outside the Detect delay row at tt, ss_hot and ss_cold and the Walk row at ss_hot. These rows are not yet the figures of the drawn channel (signoff/pending, channel_benches_extracted).
 
 ## Timing
 
@@ -211,4 +211,4 @@ The electrical table gives the transimpedance with rgc_pair and gain_stage extra
 
 ### Using the model
 
-model/kasor_model.sv is a real-number model of the channel for the chip's own testbenches, with the same pins as the channel and the photodiode current as a real in amperes. Its parameters at each corner come from block runs on transistors and are kept as macros in model/kasor_model_corners.svh. It matches the transistors' detect delay of the 10 uA pulse to within the table's figure at every corner. model/README.md gives its equations, an instance for a corner, and what it leaves out (supply and ground pickup, power-up, the limiter's shorter delay at large overdrive).
+model/kasor_model.sv is a real-number model of the channel for the chip's own testbenches, with the same pins as the channel and the photodiode current as a real in amperes. Its parameters at each corner come from block runs on transistors and are kept as macros in model/kasor_model_corners.svh. Those block runs simulate offset_dac, limiter, output_buffer, bias and supply_damper from their schematics, and the model matches that channel's detect delay of the 10 uA pulse to within the table's figure at every corner. Against the channel with every cell extracted (the run named under the electrical table) the macros' delay falls 0.30, 0.35, 0.26 and 0.39 ns short at tt, ss_hot, ff_cold and ss_cold, over the specification's 0.3 ns at ss_hot and ss_cold, so the model does not yet stand for the drawn cells. model/README.md gives its equations, an instance for a corner, and what it leaves out (supply and ground pickup, power-up, the limiter's shorter delay at large overdrive).

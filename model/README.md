@@ -76,6 +76,7 @@ The bench then runs the model in Icarus, at the tester's trim code, with the 10 
 
 - The DAC is a straight line through codes 17 and 37, with exact half and quarter cells. Its DNL, its MSB step and its settling after a code change are not modelled.
 - The trim is an ideal ratio of diode units. The trim pins, their steps and the reference's own spread over the trim code are not from block runs.
+- The drawn cells. The block runs simulate offset_dac, limiter, output_buffer, bias and supply_damper from their schematics. Against the channel with every cell extracted the corner macros' detect delay falls 0.26 to 0.39 ns short, over the specification's 0.3 ns at ss_hot and ss_cold (the datasheet, Using the model).
 - DELAY_NS holds for the 10 uA pulse. The limiter's shorter delay at large overdrive (the walk row) is not modelled, and the transfer never limits, so a 100 uA pulse stays linear.
 - The correction and the hysteresis pass both poles, while on chip they enter at the gain stage's input. This moves a code change by a fraction of a nanosecond.
 - Supplies, ground, the package and the aggressor are ideal. Supply rejection and ground pickup are absent.
