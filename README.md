@@ -13,7 +13,7 @@ Kasor is the photodiode receiver channel of a direct time-of-flight sensor, on S
  clk 100 MHz, rst_n, track -> kasor_search (SystemVerilog) -- code5..0, half, quarter, cal_done --+<-------+
 ```
 
-The channel is analog IP: seven leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. Every cell is drawn in Magic by the scripts under layout/. The benches simulate the RGC pair and the gain stage from their extracted layouts and the other cells from their schematics, as signoff/pending records. With every cell extracted the detect delay came out up to 0.4 ns longer, outside the datasheet's delay and walk rows, and the model's corner parameters fell over 0.3 ns short of it at the slow corners. A real-number SystemVerilog model of the channel, with its parameters taken from block runs at each corner, lets a chip team run the channel in its own logic benches. Everything here is judged by the sign-off command `signoff`, and the product datasheet is doc/datasheet.md.
+The channel is analog IP: seven leaf cells drawn as xschem schematics on the kit's devices, a SPICE hierarchy that joins them, and the search logic in synthesisable SystemVerilog. Every cell is drawn in Magic by the scripts under layout/. The benches simulate the RGC pair and the gain stage from their extracted layouts and the other cells from their schematics, as signoff/pending records. With every cell extracted (signoff sim of the walk and model benches on commit cede757, outside CI) the detect delay came out up to 0.4 ns longer, outside the datasheet's delay and walk rows, and the model's corner parameters fell over 0.3 ns short of it at the slow corners. A real-number SystemVerilog model of the channel, with its parameters taken from block runs at each corner, lets a chip team run the channel in its own logic benches. Everything here is judged by the sign-off command `signoff`, and the product datasheet is doc/datasheet.md.
 
 ## How it works
 
@@ -215,31 +215,31 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 | `make track-runs` | outside CI, after `make model-runs`: background tracking around the model over 100 us records of background ramps at each corner's trim, written to the tracking section of doc/model-runs.md |
 
-CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off two runs at a time (SIGNOFF_JOBS), as a two-core machine runs them; each ngspice run is single-threaded, as signoff's .spiceinit sets it, and the OpenROAD flow runs on one thread. The CI check run of commit 0ea283b, on a clean clone of main with an empty HOME and alone on this 8-core machine, ended SIGNOFF PASS for both configurations, took 56 minutes and printed 106.3 CPU-minutes (104.9 user, 1.4 system), within the 110 that a two-core machine needs to finish inside 120 minutes. The host's speed varies: in an earlier check run, benches that no change touched took 20 to 25% longer than in the run before it (the note on CI's CPU time). The table below, written by scripts/bench_times.py from the folders of the run of commit 0ea283b, gives each bench's runs timed from their first file to their last:
+CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off two runs at a time (SIGNOFF_JOBS), as a two-core machine runs them; each ngspice run is single-threaded, as signoff's .spiceinit sets it, and the OpenROAD flow runs on one thread. The CI check run of commit 6271281, on a clean clone of main with an empty HOME and alone on this 8-core machine, ended SIGNOFF PASS for both configurations, took 49 minutes and printed 93.7 CPU-minutes (92.4 user, 1.3 system), within the 110 that a two-core machine needs to finish inside 120 minutes. The host's speed varies: the CI check run of commit 0ea283b, whose benches and circuits are the same, printed 106.3 CPU-minutes, and in an earlier pair of check runs benches that no change touched took 20 to 25% longer in the second (the note on CI's CPU time). The table below, written by scripts/bench_times.py from the folders of the run of commit 6271281, gives each bench's runs timed from their first file to their last:
 
 | Bench | Group | Runs | Minutes in all | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | spec | 14 | 33.5 | 3.0 |
-| detect | spec | 4 | 18.0 | 4.9 |
-| track | spec | 4 | 16.0 | 4.1 |
-| edges | spec | 4 | 6.8 | 1.8 |
-| pulse | spec | 4 | 4.6 | 1.2 |
-| flow | spec | 1 | 4.4 | 4.4 |
-| walk | spec | 4 | 3.7 | 1.0 |
-| dac_reference_half_length | faults | 1 | 3.6 | 3.6 |
-| model | spec | 4 | 3.6 | 0.9 |
-| psrr | spec | 14 | 2.3 | 0.2 |
-| startup | spec | 8 | 1.0 | 0.2 |
-| threshold_step_wraps | faults | 1 | 0.7 | 0.7 |
-| loop | spec | 4 | 0.7 | 0.2 |
-| logic | spec | 1 | 0.6 | 0.6 |
+| trim | spec | 14 | 28.6 | 2.4 |
+| detect | spec | 4 | 16.8 | 4.3 |
+| track | spec | 4 | 14.3 | 3.7 |
+| edges | spec | 4 | 5.8 | 1.5 |
+| pulse | spec | 4 | 4.1 | 1.1 |
+| flow | spec | 1 | 3.9 | 3.9 |
+| walk | spec | 4 | 3.2 | 0.9 |
+| dac_reference_half_length | faults | 1 | 3.1 | 3.1 |
+| model | spec | 4 | 3.1 | 0.8 |
+| psrr | spec | 14 | 1.8 | 0.2 |
+| startup | spec | 8 | 1.1 | 0.2 |
 | vss_pd_tied_to_vss | faults | 1 | 0.6 | 0.6 |
-| noise | spec | 4 | 0.4 | 0.1 |
+| threshold_step_wraps | faults | 1 | 0.6 | 0.6 |
+| loop | spec | 4 | 0.6 | 0.1 |
+| logic | spec | 1 | 0.6 | 0.6 |
 | ac | spec | 4 | 0.3 | 0.1 |
+| noise | spec | 4 | 0.3 | 0.1 |
 | reset | spec | 1 | 0.0 | 0.0 |
-| all | | 78 | 100.8 | 4.9 |
+| all | | 78 | 88.8 | 4.3 |
 
-signoff/core.toml, run by `make test` after it, runs its rows on each block alone (its spec check took 206 s) and its two layout faults besides its DRC, LVS, extraction and LEF checks.
+signoff/core.toml, run by `make test` after it, runs its rows on each block alone (its spec check took 187 s in that run) and its two layout faults besides its DRC, LVS, extraction and LEF checks.
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs them on the extracted cells.
 

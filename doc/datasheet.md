@@ -16,7 +16,7 @@ The channel is delivered as analog IP: seven leaf cells on the PDK's devices, a 
 - Separate quiet ground `vss_pd` for the input devices, bonded beside the photodiode's anode, with their deep n-well fed through 20 kOhm so that the supply's ringing stays out of it
 - A damper of 10 Ohm and 10 pF on each analog supply inside the IP, against the package's 1 nH and 10 pF resonance
 - 2.5 mA from 1.8 V at typical
-- Every cell drawn in Magic with matched rows, common-centroid arrays and dummies, with a LEF abstract of each; the core (RGC pair and gain stage) is simulated from its extracted layout and the other cells from their schematics; with every cell extracted the detect delay came out up to 0.4 ns longer, outside the table's delay and walk rows and the model's 0.3 ns at the slow corners
+- Every cell drawn in Magic with matched rows, common-centroid arrays and dummies, with a LEF abstract of each; the core (RGC pair and gain stage) is simulated from its extracted layout and the other cells from their schematics; with every cell extracted (signoff sim on commit cede757, outside CI) the detect delay came out up to 0.4 ns longer, outside the table's delay and walk rows and the model's 0.3 ns at the slow corners
 
 ## Pins
 
