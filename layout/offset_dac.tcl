@@ -592,7 +592,9 @@ namespace eval dac {
         row $row_y $devices $d $c
         set well_left [expr {[lindex $groups 0 0] - 1.5}]
         set well_right [expr {[lindex $groups end 1] + 1.5}]
-        rect nwell $well_left [expr {$ring_low - 1.5}] $well_right [expr {$band_top + 1.5}]
+        # The well's lower edge lies 0.4 um above the centre line of band 1's p+ tap ring,
+        # 0.315 um from the tap's edge, where the kit asks 0.13 um from a p+ tap to an n-well
+        rect nwell $well_left [expr {$ring_low - 1.2}] $well_right [expr {$band_top + 1.5}]
         foreach group $groups {
             lassign $group x1 x2
             ring $x1 $ring_low $x2 $band_top nwell 0.4
