@@ -215,31 +215,31 @@ The project needs the sign-off command `signoff` (installed on the design machin
 | `make model-runs` | outside CI: the model bench at every corner, then the search logic around the real-number model over offsets and noise seeds, written to doc/model-runs.md and model/kasor_model_corners.svh |
 | `make track-runs` | outside CI, after `make model-runs`: background tracking around the model over 100 us records of background ramps at each corner's trim, written to the tracking section of doc/model-runs.md |
 
-CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off two runs at a time (SIGNOFF_JOBS), as a two-core machine runs them; each ngspice run is single-threaded, as signoff's .spiceinit sets it, and the OpenROAD flow runs on one thread. The CI check run of commit 6271281, on a clean clone of main with an empty HOME and alone on this 8-core machine, ended SIGNOFF PASS for both configurations, took 49 minutes and printed 93.7 CPU-minutes (92.4 user, 1.3 system), within the 110 that a two-core machine needs to finish inside 120 minutes. The host's speed varies: the CI check run of commit 0ea283b, whose benches and circuits are the same, printed 106.3 CPU-minutes, and in an earlier pair of check runs benches that no change touched took 20 to 25% longer in the second (the note on CI's CPU time). The table below, written by scripts/bench_times.py from the folders of the run of commit 6271281, gives each bench's runs timed from their first file to their last:
+CI runs .ci/run, which installs the Debian packages it uses, calls `make test`, and prints the wall and CPU time whatever the verdict. `make test` runs the sign-off two runs at a time (SIGNOFF_JOBS), as a two-core machine runs them; each ngspice run is single-threaded, as signoff's .spiceinit sets it, and the OpenROAD flow runs on one thread. The CI check run of commit 9945b5c, on a clean clone of main with an empty HOME and alone on this 8-core machine, ended SIGNOFF PASS for both configurations, took 46 minutes and printed 86.9 CPU-minutes (85.7 user, 1.2 system), within the 110 that a two-core machine needs to finish inside 120 minutes. The host's speed varies: the CI check run of commit 0ea283b, whose benches and circuits are the same, printed 106.3 CPU-minutes, and in an earlier pair of check runs benches that no change touched took 20 to 25% longer in the second (the note on CI's CPU time). The table below, written by scripts/bench_times.py from the folders of the run of commit 9945b5c, gives each bench's runs timed from their first file to their last:
 
 | Bench | Group | Runs | Minutes in all | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | spec | 14 | 28.6 | 2.4 |
-| detect | spec | 4 | 16.8 | 4.3 |
-| track | spec | 4 | 14.3 | 3.7 |
-| edges | spec | 4 | 5.8 | 1.5 |
-| pulse | spec | 4 | 4.1 | 1.1 |
-| flow | spec | 1 | 3.9 | 3.9 |
-| walk | spec | 4 | 3.2 | 0.9 |
-| dac_reference_half_length | faults | 1 | 3.1 | 3.1 |
-| model | spec | 4 | 3.1 | 0.8 |
-| psrr | spec | 14 | 1.8 | 0.2 |
-| startup | spec | 8 | 1.1 | 0.2 |
-| vss_pd_tied_to_vss | faults | 1 | 0.6 | 0.6 |
+| trim | spec | 14 | 26.5 | 2.2 |
+| detect | spec | 4 | 15.1 | 3.9 |
+| track | spec | 4 | 12.7 | 3.2 |
+| edges | spec | 4 | 5.7 | 1.4 |
+| pulse | spec | 4 | 3.8 | 1.0 |
+| flow | spec | 1 | 3.7 | 3.7 |
+| walk | spec | 4 | 3.0 | 0.8 |
+| model | spec | 4 | 3.0 | 0.9 |
+| dac_reference_half_length | faults | 1 | 3.0 | 3.0 |
+| psrr | spec | 14 | 1.7 | 0.1 |
+| startup | spec | 8 | 1.0 | 0.2 |
 | threshold_step_wraps | faults | 1 | 0.6 | 0.6 |
-| loop | spec | 4 | 0.6 | 0.1 |
-| logic | spec | 1 | 0.6 | 0.6 |
-| ac | spec | 4 | 0.3 | 0.1 |
+| vss_pd_tied_to_vss | faults | 1 | 0.5 | 0.5 |
+| logic | spec | 1 | 0.5 | 0.5 |
+| loop | spec | 4 | 0.5 | 0.1 |
 | noise | spec | 4 | 0.3 | 0.1 |
+| ac | spec | 4 | 0.2 | 0.1 |
 | reset | spec | 1 | 0.0 | 0.0 |
-| all | | 78 | 88.8 | 4.3 |
+| all | | 78 | 81.8 | 3.9 |
 
-signoff/core.toml, run by `make test` after it, runs its rows on each block alone (its spec check took 187 s in that run) and its two layout faults besides its DRC, LVS, extraction and LEF checks.
+signoff/core.toml, run by `make test` after it, runs its rows on each block alone (its spec check took 197 s in that run) and its two layout faults besides its DRC, LVS, extraction and LEF checks.
 
 While a block is designed, one bench at one corner is run with `signoff sim signoff/kasor.toml BENCH --corner tt`. The block benches under benches/blocks are listed in the configuration for that use and are not run by `signoff run signoff/kasor.toml`. signoff/core.toml runs them on the extracted cells.
 

@@ -16,4 +16,4 @@
 7. The detect, trim, edge and pulse transients at a largest step of 100 ps in place of 50 ps, a fifth fewer time points with the same rows (trim at ss_hot, detect and edges at ff_cold; see the comment in benches/transient.ctl), and the OpenROAD flow on one thread: on eight it took 8.4 CPU-minutes for 3.6 minutes of wall time, against 4.6 on one, with the same route and slacks. The CI check run of commit 6c34c94 was stopped before its end: the host had slowed, so that benches it had not changed took 20 to 25% longer than in the run of commit 9f0158d (model 3.8 against 3.3 minutes, psrr 2.4 against 1.9), and its trim and detect runs, 38.7 and 25.0 minutes, were no shorter. Measured side by side, the detect deck at ff_cold took 5.2 minutes at 100 ps against 6.0 at 50 ps.
 8. The long transients with KLU in place of Sparse, with Sparse again where KLU fails (see the note on the co-simulation's time reversal): the trim bench's search at tt took the same time points in 76 s against 92 s, with the same figures.
 
-**Status.** Met. The CI check run of commit 0ea283b, alone on the machine with two sign-off runs at a time, printed 106.3 CPU-minutes (104.9 user and 1.4 system) and took 56 minutes on 8 cores. The CI check run of commit 6271281, with the same benches and circuits and also alone, printed 93.7 (92.4 user and 1.3 system) in 49 minutes; the README's table of bench times is from that run: trim 28.6 minutes, detect 16.8, track 14.3, edges 5.8, pulse 4.1, flow 3.9 and the rest under 4 each. The margin is small against the host's drift seen in attempt 7, so the next savings that keep every bench are worth taking: the tracking windows continued in the trim bench's own search at the four corners (a tester's procedure, a noise run, a probe and a search a corner, less the finer steps that the windows' gaps would then take).
+**Status.** Met. The CI check run of commit 0ea283b, alone on the machine with two sign-off runs at a time, printed 106.3 CPU-minutes (104.9 user and 1.4 system) and took 56 minutes on 8 cores. The CI check run of commit 9945b5c, with the same benches and circuits (it moved only an n-well edge of the drawn offset DAC) and also alone, printed 86.9 (85.7 user and 1.2 system) in 46 minutes; the README's table of bench times is from that run: trim 26.5 minutes, detect 15.1, track 12.7, edges 5.7, pulse 3.8, flow 3.7 and the rest under 4 each. The margin is small against the host's drift seen in attempt 7, so the next savings that keep every bench are worth taking: the tracking windows continued in the trim bench's own search at the four corners (a tester's procedure, a noise run, a probe and a search a corner, less the finer steps that the windows' gaps would then take).
